@@ -1,0 +1,37 @@
+* amacc power-up in both supply orders, pad low
+.include ../ip/amacc.spice
+.include fixture.spice
+
+* first: vdd5 ramps with vlogic at 0 V, vlogic follows at 40 us
+vsupply_a vdd5_a 0 pwl(0 0 10u {vdd})
+vlogic_a vlogic_a 0 pwl(0 0 40u 0 50u {vlogic})
+
+* second: vlogic ramps first, vdd5 follows at 20 us
+vsupply_b vdd5_b 0 pwl(0 0 20u 0 30u {vdd})
+vlogic_b vlogic_b 0 pwl(0 0 10u {vlogic})
+
+* pads held at 0 V
+vsource source 0 0
+rsource_a source pad_a 42
+rsource_b source pad_b 42
+
+* code 4, release held low
+rtrim0_a trim0_a 0 1k
+rtrim1_a trim1_a 0 1k
+rtrim2_a trim2_a vdd5_a 1k
+rtrim0_b trim0_b 0 1k
+rtrim1_b trim1_b 0 1k
+rtrim2_b trim2_b vdd5_b 1k
+xrelease_a vlogic_a 0 0 vlogic_a vlogic_a release_a sky130_fd_sc_hd__inv_1
+xrelease_b vlogic_b 0 0 vlogic_b vlogic_b release_b sky130_fd_sc_hd__inv_1
+
+xfixture_a pad_a cc_a flag_a vlogic_a 0 amacc_fixture
+xfixture_b pad_b cc_b flag_b vlogic_b 0 amacc_fixture
+xa pad_a cc_a trim0_a trim1_a trim2_a release_a flag_a vdd5_a vlogic_a 0 amacc
+xb pad_b cc_b trim0_b trim1_b trim2_b release_b flag_b vdd5_b vlogic_b 0 amacc
+
+.tran 0.1u 70u 0 0.2u
+.meas tran gate_low_a min v(xa.gate) from=15u to=70u
+.meas tran gate_low_b min v(xb.gate) from=35u to=70u
+.meas tran gate_droop_v param='max(vdd-gate_low_a, vdd-gate_low_b)'
+.end
