@@ -1,5 +1,3 @@
-"""Command benches of the whole guard, run by signoff at each corner and sample."""
-
 import math
 import os
 import sys
@@ -20,10 +18,25 @@ def corner_vdd():
     return float(setting("VDD"))
 
 
-def surge_source(peak, start=SURGE_START):
-    # 1.2/50 us open-circuit wave of IEC 61000-4-5, 1.037 times the peak
-    shape = f"(exp(-(time-{start})/68.22u)-exp(-(time-{start})/0.4074u))"
-    return f"bsource source 0 v = time < {start} ? 0 : {peak * 1.037}*{shape}"
+# 1.2/50 us open-circuit wave of IEC 61000-4-5
+SURGE_GAIN = 1.037
+SURGE_TAIL = 68.22e-6
+SURGE_FRONT = 0.4074e-6
+
+
+def surge_value(time, peak, start=SURGE_START):
+    if time < start:
+        return 0.0
+    return peak * SURGE_GAIN * (math.exp(-(time - start) / SURGE_TAIL) - math.exp(-(time - start) / SURGE_FRONT))
+
+
+def surge_expression(peak, start=SURGE_START):
+    return (f"(time < {start} ? 0 : {peak * SURGE_GAIN}*(exp(-(time-{start})/{SURGE_TAIL})"
+            f"-exp(-(time-{start})/{SURGE_FRONT})))")
+
+
+def surge_source(*starts, peak):
+    return "bsource source 0 v = " + " + ".join(surge_expression(peak, start) for start in starts)
 
 
 def ramp_source():
@@ -92,47 +105,47 @@ def trip_ramp(name, code, production=False):
 def production_trim():
     untrimmed = trip_ramp("untrimmed", trim.UNTRIMMED_CODE, production=True)
     code = trim.production_code(untrimmed)
-    print(f"trip_untrimmed_v = {untrimmed:.4f}")
+    print(f"trip_untrimmed_v = {untrimmed:.6g}")
     print(f"trim_code = {code}")
     return untrimmed, code
 
 
 def bench_trim():
     _, code = production_trim()
-    print(f"trip_trimmed_v = {trip_ramp('trimmed', code):.4f}")
+    print(f"trip_trimmed_v = {trip_ramp('trimmed', code):.6g}")
 
 
 def bench_surge7():
     _, code = production_trim()
     vdd = corner_vdd()
-    wave = run("surge7", deck(code, surge_source(7.0), ".tran 0.1u 200u 0 0.2u"), ["v(pad)", "v(xdut.gate)"])
+    wave = run("surge7", deck(code, surge_source(SURGE_START, peak=7.0), ".tran 0.1u 200u 0 0.2u"), ["v(pad)", "v(xdut.gate)"])
     low = waveform.trough(wave["time"], wave["v(xdut.gate)"], SURGE_START, wave["time"][-1])
-    print(f"gate_droop_v = {vdd - low:.4f}")
+    print(f"gate_droop_v = {vdd - low:.6g}")
 
 
 def bench_surge10():
     _, code = production_trim()
     level = trip_ramp("trimmed", code)
-    print(f"trip_trimmed_v = {level:.4f}")
-    wave = run("surge10", deck(code, surge_source(10.0), ".tran 0.02u 150u 0 0.05u"), ["v(pad)", "v(xdut.gate)", "v(cc)"])
+    print(f"trip_trimmed_v = {level:.6g}")
+    wave = run("surge10", deck(code, surge_source(SURGE_START, peak=10.0), ".tran 0.02u 150u 0 0.05u"), ["v(pad)", "v(xdut.gate)", "v(cc)"])
     time = wave["time"]
     crossed = waveform.crossing(time, wave["v(pad)"], level, "rise", SURGE_START)
     low = waveform.crossing(time, wave["v(xdut.gate)"], 0.3, "fall", SURGE_START)
-    print(f"trip_delay_us = {(low - crossed) * 1e6:.4f}")
-    print(f"rd_peak_v = {waveform.peak(time, wave['v(cc)'], SURGE_START, time[-1]):.4f}")
+    print(f"trip_delay_us = {(low - crossed) * 1e6:.6g}")
+    print(f"rd_peak_v = {waveform.peak(time, wave['v(cc)'], SURGE_START, time[-1]):.6g}")
 
 
 def bench_hold():
     _, code = production_trim()
-    wave = run("hold", deck(code, surge_source(10.0), ".tran 0.1u 200u 0 0.2u", vlogic=False),
+    wave = run("hold", deck(code, surge_source(SURGE_START, peak=10.0), ".tran 0.1u 200u 0 0.2u", vlogic=False),
                ["v(pad)", "v(xdut.gate)", "i(vsupply)"])
     time, gate = wave["time"], wave["v(xdut.gate)"]
 
     # the surge10 row gives the gate 1 us to fall, so the hold window opens there
     tripped = waveform.crossing(time, gate, corner_vdd() / 2, "fall", SURGE_START)
-    print(f"gate_max_v = {waveform.peak(time, gate, tripped + 1e-6, tripped + 100e-6):.4f}")
+    print(f"gate_max_v = {waveform.peak(time, gate, tripped + 1e-6, tripped + 100e-6):.6g}")
     current = -waveform.average(time, wave["i(vsupply)"], tripped + 80e-6, tripped + 100e-6)
-    print(f"tripped_current_ua = {current * 1e6:.4f}")
+    print(f"tripped_current_ua = {current * 1e6:.6g}")
 
 
 def bench_leak():
@@ -144,7 +157,7 @@ def bench_leak():
     time = wave["time"]
     pad = -waveform.average(time, wave["i(vsource)"], 80e-6, 100e-6)
     load = waveform.average(time, wave["v(cc)"], 80e-6, 100e-6) / 5.1e3
-    print(f"pad_current_ua = {(pad - load) * 1e6:.4f}")
+    print(f"pad_current_ua = {(pad - load) * 1e6:.6g}")
 
 
 def link_timer(folder):
@@ -161,25 +174,25 @@ def bench_cycle():
     _, code = production_trim()
     vdd = corner_vdd()
     link_timer(setting("DIR"))
-    second = 320e-6
-    surges = (f"bsource source 0 v = {surge_source(10.0).split('= ', 1)[1]}"
-              f" + (time < {second} ? 0 : {10.0 * 1.037}*(exp(-(time-{second})/68.22u)-exp(-(time-{second})/0.4074u)))")
-    wave = run("cycle", deck(code, surges, ".tran 0.05u 400u 0 0.1u", timer=200),
+
+    # the first surge comes more than 200 clock periods after the timer's reset, so a
+    # timer that counts at rest releases before it
+    first, second = 240e-6, 530e-6
+    wave = run("cycle", deck(code, surge_source(first, second, peak=10.0), ".tran 0.05u 600u 0 0.1u", timer=200),
                ["v(pad)", "v(xdut.gate)", "v(release_lv)"])
     time, gate, release = wave["time"], wave["v(xdut.gate)"], wave["v(release_lv)"]
     vlogic = float(setting("VLOGIC"))
 
-    # guards: no release before the surge, and a second surge after the release trips again
-    early = waveform.peak(time, release, 20e-6, SURGE_START)
-    tripped = waveform.crossing(time, gate, vdd / 2, "fall", SURGE_START)
+    early = waveform.peak(time, release, 20e-6, first)
+    tripped = waveform.crossing(time, gate, vdd / 2, "fall", first)
     released = waveform.release_time(time, gate, vdd, tripped)
     retripped = waveform.crossing(time, gate, vdd / 2, "fall", second)
-    print(f"release_early_v = {early:.4f}")
-    print(f"second_trip_us = {(retripped - second) * 1e6:.4f}")
+    print(f"release_early_v = {early:.6g}")
+    print(f"second_trip_us = {(retripped - second) * 1e6:.6g}")
     if early < 0.1 * vlogic and retripped < second + 5e-6:
-        print(f"release_us = {(released - tripped) * 1e6:.4f}")
+        print(f"release_us = {(released - tripped) * 1e6:.6g}")
     else:
-        print("release_us guard failed: release before the surge or no second trip", file=sys.stderr)
+        print("release_us is withheld: release came before the surge, or the second surge did not trip", file=sys.stderr)
 
 
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}

@@ -1,12 +1,14 @@
 """Production trim of the trip level.
 
 The trip level follows V_trip = I_t (R_lim + R_ladder) + N V_SG(I_t), with
-I_t = V_set / R_tap(code). Across codes only R_tap moves, so relative to code 4
+I_t = V_set / R_tap(code). The diodes run in strong inversion, where
+V_SG = V_T + V_ov sqrt(I / I_t4). Across codes only R_tap moves, so relative
+to code 4
 
-    V(code) - V(4) = V_R (r - 1) + N S ln r,    r = R_tap(4) / R_tap(code)
+    V(code) - V(4) = V_R (r - 1) + N V_ov (sqrt(r) - 1),    r = R_tap(4) / R_tap(code)
 
-where V_R is the resistive share at code 4 and S is dV_SG / d ln I of one
-diode. One untrimmed measurement at code 4 fixes the offset.
+where V_R is the resistive share and V_ov the overdrive of one diode, both at
+code 4. One untrimmed measurement at code 4 fixes the offset.
 """
 
 import math
@@ -16,18 +18,18 @@ TAP_UNITS = (191, 176, 163, 152, 142, 133, 125, 118)
 UNTRIMMED_CODE = 4
 TARGET_V = 8.5
 
-# design values at tt, 27 C: resistive share at code 4, diodes, slope of one diode
+# design values at tt and 27 C, code 4: 1.28 uA through 206 units of 6.75 kohm
 RESISTIVE_V = 1.78
 DIODES = 4
-SLOPE_V = 0.426
+OVERDRIVE_V = 0.81
 
 
-def shift(code, resistive=RESISTIVE_V, diodes=DIODES, slope=SLOPE_V):
+def shift(code, resistive=RESISTIVE_V, diodes=DIODES, overdrive=OVERDRIVE_V):
     """Trip level at code minus the level at the untrimmed code."""
     if code not in range(len(TAP_UNITS)):
         raise ValueError(f"trim code {code} is outside 0 to {len(TAP_UNITS) - 1}")
     ratio = TAP_UNITS[UNTRIMMED_CODE] / TAP_UNITS[code]
-    return resistive * (ratio - 1) + diodes * slope * math.log(ratio)
+    return resistive * (ratio - 1) + diodes * overdrive * (math.sqrt(ratio) - 1)
 
 
 def production_code(untrimmed, target=TARGET_V, **design):

@@ -1,6 +1,6 @@
 .subckt amacc_trigger pad sense trim0 trim1 trim2 vdd5 vss
 
-* current limit, at the pad
+* current limit at the pad, 15 units
 xrlim1 pad lim1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xrlim2 lim1 lim2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xrlim3 lim2 lim3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -17,21 +17,23 @@ xrlim13 lim12 lim13 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xrlim14 lim13 lim14 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xrlim15 lim14 stack0 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 
-* diode stack, biased near the zero-tc current of w/l 0.15 at about 1.3 uA
-* each device sits in its own n-well, tied to its source, so no diode sees body effect
+* diode stack
+* w/l 0.15 has its zero-tc current near the 1.3 uA trip current. each diode has its own n-well on its source, so none sees body effect.
 xd1 stack1 stack1 stack0 stack0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
 xd2 stack2 stack2 stack1 stack1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
 xd3 stack3 stack3 stack2 stack2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
 xd4 tap0 tap0 stack3 stack3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* n-well to substrate of each diode; the kit has no n-well diode model, so the deep n-well one stands in
+* n-well junctions
+* the kit has no n-well to substrate diode model, so the deep n-well one stands in for it.
 xwell1 vss stack0 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
 xwell2 vss stack1 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
 xwell3 vss stack2 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
 xwell4 vss stack3 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
 
-* ladder of equal units, 5.8 um x 0.35 um (6.75 kohm at tt)
-* taps are spaced so that every trim step is near 0.225 V: tap k has 191, 176, 163, 152, 142, 133, 125, 118 units below it, for codes 0 to 7
+* ladder of 5.8 um units, 6.75 kohm at tt
+* the taps are spaced for equal trim steps of about 0.225 V, not equal ratios, because the resistive share of the trip level grows with the code.
+* codes 0 to 7 have 191, 176, 163, 152, 142, 133, 125 and 118 units below their tap.
 * tap 0 to tap 1, 15 units
 xr0_1 tap0 lad0_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr0_2 lad0_1 lad0_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -231,7 +233,7 @@ xr7_115 lad7_114 lad7_115 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_116 lad7_115 lad7_116 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_117 lad7_116 lad7_117 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_118 lad7_117 vss vss sky130_fd_pr__res_high_po_0p35 l=5.8
-* trim bit complements
+* trim bit complements, minimum 5 V devices for static pins
 xinvp0 trim0_b trim0 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xinvp1 trim1_b trim1 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
@@ -239,8 +241,8 @@ xinvn1 trim1_b trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.
 xinvp2 trim2_b trim2 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xinvn2 trim2_b trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* tap selector, a binary tree of nmos switches
-* taps sit below 1.5 V, so a single nmos passes them with its gate at vdd5; no dc current flows through the tree
+* tap selector
+* the taps sit below 1.5 V before a trip, so single nmos switches pass them. no dc current flows through the tree.
 xsel0a tap0 trim0_b pair0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xsel0b tap1 trim0 pair0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xsel1a tap2 trim0_b pair1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

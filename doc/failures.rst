@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each failure met while the circuit was designed, with its cause and fix.
+Figures come from ngspice runs of the named bench at the named corner.
+
+Trip level set by the solver tolerance
+--------------------------------------
+
+With reltol at 1e-4, the code-4 trip level at tt read 8.56 V against 8.51 V,
+and the codes bench at ss_cold gave steps from 0.17 to 0.28 V. A shorter
+time step made it worse, not better. The latch sets at a fold, where the armed
+state stops existing, and near the fold the armed state moves fast with the
+pad. A loose tolerance lets the solver carry the armed state past the fold,
+so the trip comes late by up to 60 mV, by a different amount at each code.
+Every bench now runs with reltol at 1e-6 (``[spice]`` in
+``signoff/amacc.toml``). The codes bench at ss_cold then gives steps of 0.213
+to 0.224 V, and single ramps at codes 3, 5 and 7 at tt agree within 0.2 mV between 1e-5
+and 1e-6. The cost is about a third more run time.
+
+Trim steps grew with the code
+-----------------------------
+
+Taps spaced geometrically by 7 % gave steps from 0.19 V at code 0 to 0.27 V
+at code 7 at tt, and 0.27 V at ss_cold. The resistive share of the trip level
+is the trip current times the fixed resistance above ground, and the trip
+current rises with the code, so each step in ln R_tap moves the level more at
+high codes. The taps were solved from simulated levels for equal steps and
+rounded to whole units of one 5.8 um resistor, with a worst rounding error of
+2.4 % of a step. The codes bench then gives 0.220 to 0.229 V at tt.
+
+Set level drifted through the set device
+----------------------------------------
+
+With Mn0 at W 4 um, L 2 um, the latch set at a sense voltage of 0.85 V with a
+drift of -1.3 mV/K, because Mn0 was deep in weak inversion. The code-4 trip
+level at tt moved by +0.37 V at -40 C and -0.45 V at 85 C, outside the 0.4 V
+drift budget. Mn0 is now W 1 um, L 8 um, which sets near its own
+zero-temperature-coefficient current of about 1 to 1.5 uA, at a sense voltage
+of 1.21 V. The drift became +0.22 V and -0.32 V.
+
+Level shifter powered up released
+---------------------------------
+
+With vdd5 ramping and vlogic at 0 V, neither pull-down of ls_up conducts. A
+symmetric pair powered up in the wrong state (reset_hv at vdd5) with a 1 us
+ramp at ff_hot, and without a load capacitor the gate of the reset device
+coupled reset_hv up to 0.48 to 0.83 V during the ramp. The pull-down on the
+latch side is now twice as wide as the other, and a MOS gate capacitor holds
+reset_hv. In power-up runs of ls_up alone, at seven process and temperature corners
+with ramps of 1, 10 and 100 us, reset_hv now stays at or below 0.12 V.
+
+Interim trim law off at the end codes
+-------------------------------------
+
+A trim law with a constant diode slope (dV_SG / d ln I) missed the simulated
+code levels at tt by up to 27 mV at code 7. The diodes run in strong
+inversion at about 0.8 V of overdrive, where the overdrive grows with the
+square root of the current. The law now uses that form, and it matches the
+codes bench at tt within 3 mV.
+
+Early release through an unknown clock
+--------------------------------------
+
+With separate low and high thresholds on the timer's input bridges, the clock
+passed through the unknown state on each edge, and Verilog counted both
+0 to X and X to 1 as rising edges, so the release came 8 us early. Every
+input bridge now has one threshold at 0.9 V.
