@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -44,7 +43,7 @@ def ramp_source():
     return f"vsource source 0 pwl(0 0 {SURGE_START} 0 {SURGE_START + 20e-6} {RAMP_START_V} {stop} {RAMP_STOP_V})", stop
 
 
-def deck(code, source, analysis, production=False, vlogic=True, timer=None, extra=""):
+def deck(code, source, analysis, production=False, vlogic=True, timer=None):
     """Header, circuit and bench fixtures around one amacc instance."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [f'.include "{setting("HEADER")}"']
@@ -59,16 +58,16 @@ def deck(code, source, analysis, production=False, vlogic=True, timer=None, extr
         f'.include "{setting("NETLIST")}"',
         f'.include "{ROOT / "ip/amacc.spice"}"',
         f'.include "{KIT_CELLS}"',
+        f'.include "{ROOT / "benches/fixture.spice"}"',
         "",
         "* supplies",
         "vsupply vdd5 0 pwl(0 0 10u {vdd})",
         "vlogic vlogic 0 pwl(0 0 10u {vlogic})",
         "",
-        "* pad and cc load",
+        "* pad drive, bond pad, cc load and flag load",
         source,
         "rsource source pad 42",
-        "cpad pad 0 2p",
-        "rd cc 0 5.1k",
+        "xfixture pad cc trip_n_lv vlogic 0 amacc_fixture",
         "",
         "* trim pins",
         *(f"rtrim{bit} trim{bit} {'vdd5' if bits[bit] else '0'} 1k" for bit in range(3)),
@@ -76,17 +75,14 @@ def deck(code, source, analysis, production=False, vlogic=True, timer=None, extr
     ]
     if timer is None:
         lines += [
-            "* release held low by a kit inverter, flag loaded by another",
+            "* release held low by a kit inverter",
             "xrelease vlogic 0 0 vlogic vlogic release_lv sky130_fd_sc_hd__inv_1",
-            "xflag trip_n_lv 0 0 vlogic vlogic flag_out sky130_fd_sc_hd__inv_1",
-            "cflag flag_out 0 5f",
         ]
     else:
         lines += [f'.include "{ROOT / "benches/timer.spice"}"', f"xtimer trip_n_lv release_lv vlogic 0 amacc_timer_bench count={timer}"]
     lines += [
         "",
         "xdut pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic 0 amacc",
-        extra,
         analysis,
     ]
     return "\n".join(lines)
