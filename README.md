@@ -30,7 +30,7 @@ a ladder whose tap is chosen by a 3-bit trim code.
 ## Results
 
 The table is `spec/table.md` of `signoff run signoff/amacc.toml` (signoff
-1.6c) on the circuit as committed here, at the corners tt (5 V, 27 C),
+1.6c), as run by `.ci/run` in a clean clone of commit 8da701b, at the corners tt (5 V, 27 C),
 ss_cold (4.5 V, -40 C, resistance and capacitance high) and ff_hot (5.5 V,
 85 C, low), with 30 mismatch samples where a row asks for them. Every figure
 comes from the schematic, since no block is drawn yet. The verdict of that
@@ -40,22 +40,22 @@ run is SIGNOFF OPEN.
 |---|---|---|---|---|---|
 | 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2338 | V | ff_hot | met on the schematic |
 | 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.001962 | V | ss_cold | met on the schematic |
-| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 6.11e-05 | V | ff_hot | met on the schematic |
-| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.15021 | us | tt | met on the schematic |
+| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 6.1121e-05 | V | ff_hot | met on the schematic |
+| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.1502 | us | tt | met on the schematic |
 | 10 V surge, peak voltage at Rd | at most 5 | 4.3367 | V | ff_hot | met on the schematic |
-| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 1.1757e-05 | V | ff_hot | met on the schematic |
+| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 1.1753e-05 | V | ff_hot | met on the schematic |
 | whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.74 | us | tt | met on the schematic |
 | whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.82 | us | ff_hot | met on the schematic |
-| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.5728 | V | tt sample 25 | met on the schematic |
-| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.1091 | V | ff_hot | met on the schematic |
-| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.1091 | V | ff_hot | met on the schematic (stretch) |
+| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.572 | V | tt sample 13 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.109 | V | ff_hot | met on the schematic |
+| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.109 | V | ff_hot | met on the schematic (stretch) |
 | untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5109 | V | tt | measured on the schematic (stretch) |
-| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.019359 | V | tt, sigma of 30 samples | measured on the schematic (stretch) |
+| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.015391 | V | tt, sigma of 30 samples | measured on the schematic (stretch) |
 | trip level span over the eight trim codes | at least 1.4 | 1.5395 | V | ss_cold | met on the schematic |
 | smallest trip level step between adjacent trim codes | at least 0.15 | 0.21323 | V | ss_cold | met on the schematic |
 | largest trip level step between adjacent trim codes | at most 0.25 | 0.23337 | V | ff_hot | met on the schematic |
 | quiescent current from the 5 V supply | at most 20 | 9.0118e-05 | uA | tt | met on the schematic |
-| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.4052 | uA | ff_hot temp=85 | met on the schematic |
+| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.40521 | uA | ff_hot temp=85 | met on the schematic |
 | pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 7.6856e-07 | V | ff_hot | met on the schematic |
 | largest difference between model and transistor trip levels over the trim codes | at most 0.15 |  | V |  | not measured |
 | self-checking timer bench, failed checks | at most 0 |  |  |  | not measured |
