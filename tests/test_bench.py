@@ -1,4 +1,5 @@
 import math
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -78,7 +79,7 @@ def test_run_fails_on_a_missing_vector(tmp_path):
 # command line
 
 def test_bench_needs_signoff_settings(tmp_path):
-    environment = {key: value for key, value in __import__("os").environ.items() if not key.startswith("SIGNOFF_")}
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "-m", "amacc.bench", "trim"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert done.returncode == 1
     assert "SIGNOFF_HEADER is not set" in done.stderr
