@@ -4,9 +4,9 @@ CONFIG := signoff/amacc.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 NGSPICE_LIB := /usr/local/lib/ngspice
 
-.PHONY: all setup rtl test check signoff main clean
+.PHONY: all setup rtl layout test check signoff main clean
 
-all: rtl
+all: rtl layout
 
 # set-up
 
@@ -24,6 +24,20 @@ rtl: build/rtl/reset_timer.vvp
 build/rtl/reset_timer.vvp: $(RTL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s reset_timer_cosim -o $@ $(RTL_SOURCES)
+
+# layout
+
+LAYOUT_CELLS := amacc_trigger amacc_latch amacc_driver
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# each script draws its cell in the current folder and writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	test -s $@ || { echo "$@ was not written; see $(@D)/$*.log"; exit 1; }
 
 # tests and sign-off
 

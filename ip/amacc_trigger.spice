@@ -1,4 +1,4 @@
-.subckt amacc_trigger pad sense trim0 trim1 trim2 vdd5 vss
+.subckt amacc_trigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 vdd5 vss
 
 * current limit at the pad, 15 units
 xrlim1 pad lim1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -18,18 +18,11 @@ xrlim14 lim13 lim14 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xrlim15 lim14 stack0 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 
 * diode stack
-* w/l 0.15 has its zero-tc current near the 1.3 uA trip current. each diode has its own n-well on its source, so none sees body effect.
+* w/l 0.15 has its zero-tc current near the 1.3 uA trip current. each diode has its own n-well on its source, so none sees body effect. the wells are ports, because their junctions to the substrate are in the top.
 xd1 stack1 stack1 stack0 stack0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
 xd2 stack2 stack2 stack1 stack1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
 xd3 stack3 stack3 stack2 stack2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
 xd4 tap0 tap0 stack3 stack3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
-
-* n-well junctions
-* the kit has no n-well to substrate diode model, so the deep n-well one stands in for it.
-xwell1 vss stack0 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
-xwell2 vss stack1 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
-xwell3 vss stack2 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
-xwell4 vss stack3 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=20
 
 * ladder of 5.8 um units, 6.75 kohm at tt
 * the taps are spaced for equal trim steps of about 0.225 V, not equal ratios, because the resistive share of the trip level grows with the code.
