@@ -12,6 +12,9 @@ RAMP_SLEW = 10e3  # V/s, 10 mV/us
 PRODUCTION_TEMP = 27
 PRODUCTION_VDD = 5.0
 
+# the latch sets at a fold, so a trip ramp needs a fine step to be converged
+TRIP_STEP = "0.05u"
+
 
 def corner_vdd():
     return float(setting("VDD"))
@@ -90,7 +93,7 @@ def deck(code, source, analysis, production=False, vlogic=True, timer=None):
 
 def trip_ramp(name, code, production=False):
     source, stop = ramp_source()
-    wave = run(name, deck(code, source, f".tran 0.1u {stop} 0 0.2u", production), ["v(pad)", "v(xdut.gate)"])
+    wave = run(name, deck(code, source, f".tran 0.1u {stop} 0 {TRIP_STEP}", production), ["v(pad)", "v(xdut.gate)"])
     vdd = PRODUCTION_VDD if production else corner_vdd()
     try:
         return waveform.trip_level(wave["time"], wave["v(pad)"], wave["v(xdut.gate)"], vdd)

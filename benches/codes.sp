@@ -82,7 +82,8 @@ xrelease7 vlogic 0 0 vlogic vlogic release7 sky130_fd_sc_hd__inv_1
 xfixture7 pad7 cc7 flag7 vlogic 0 amacc_fixture
 x7 pad7 cc7 trim0_7 trim1_7 trim2_7 release7 flag7 vdd5 vlogic 0 amacc
 
-.tran 0.1u 500u 0 0.2u
+* the latch sets at a fold, so the ramp needs a fine step to be converged
+.tran 0.1u 500u 0 0.05u
 .meas tran trip0 find v(pad0) when v(x0.gate)=v(half) fall=1
 .meas tran trip1 find v(pad1) when v(x1.gate)=v(half) fall=1
 .meas tran trip2 find v(pad2) when v(x2.gate)=v(half) fall=1

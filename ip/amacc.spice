@@ -17,9 +17,9 @@ cwire_flag trip_n_lv vss 20f
 
 * n-well junctions of the trigger's diodes
 * a drawn well extracts as no device, so the junctions sit here and not in the trigger.
-dwell1 vss stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=40 pj=27
-dwell2 vss stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=40 pj=27
-dwell3 vss stack2 sky130_fd_pr__model__parasitic__diode_ps2nw area=40 pj=27
-dwell4 vss stack3 sky130_fd_pr__model__parasitic__diode_ps2nw area=40 pj=27
+dwell1 vss stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
+dwell2 vss stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
+dwell3 vss stack2 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
+dwell4 vss stack3 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
 
 .ends amacc

@@ -19,10 +19,10 @@ xrlim15 lim14 stack0 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 
 * diode stack
 * w/l 0.15 has its zero-tc current near the 1.3 uA trip current. each diode has its own n-well on its source, so none sees body effect. the wells are ports, because their junctions to the substrate are in the top.
-xd1 stack1 stack1 stack0 stack0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
-xd2 stack2 stack2 stack1 stack1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
-xd3 stack3 stack3 stack2 stack2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
-xd4 tap0 tap0 stack3 stack3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.5 as=0.5 pd=3 ps=3
+xd1 stack1 stack1 stack0 stack0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2 stack2 stack2 stack1 stack1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3 stack3 stack3 stack2 stack2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4 tap0 tap0 stack3 stack3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ladder of 5.8 um units, 6.75 kohm at tt
 * the taps are spaced for equal trim steps of about 0.225 V, not equal ratios, because the resistive share of the trip level grows with the code.
@@ -227,28 +227,28 @@ xr7_116 lad7_115 lad7_116 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_117 lad7_116 lad7_117 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_118 lad7_117 vss vss sky130_fd_pr__res_high_po_0p35 l=5.8
 * trim bit complements, minimum 5 V devices for static pins
-xinvp0 trim0_b trim0 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xinvp1 trim1_b trim1 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xinvn1 trim1_b trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xinvp2 trim2_b trim2 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xinvn2 trim2_b trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xinvp0 trim0_b trim0 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp1 trim1_b trim1 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn1 trim1_b trim1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp2 trim2_b trim2 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn2 trim2_b trim2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap selector
 * the taps sit below 1.5 V before a trip, so single nmos switches pass them. no dc current flows through the tree.
-xsel0a tap0 trim0_b pair0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel0b tap1 trim0 pair0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel1a tap2 trim0_b pair1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel1b tap3 trim0 pair1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel2a tap4 trim0_b pair2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel2b tap5 trim0 pair2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel3a tap6 trim0_b pair3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel3b tap7 trim0 pair3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel4a pair0 trim1_b quad0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel4b pair1 trim1 quad0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel5a pair2 trim1_b quad1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel5b pair3 trim1 quad1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel6a quad0 trim2_b sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-xsel6b quad1 trim2 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xsel0a tap0 trim0_b pair0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel0b tap1 trim0 pair0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel1a tap2 trim0_b pair1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel1b tap3 trim0 pair1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel2a tap4 trim0_b pair2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel2b tap5 trim0 pair2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel3a tap6 trim0_b pair3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel3b tap7 trim0 pair3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel4a pair0 trim1_b quad0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel4b pair1 trim1 quad0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel5a pair2 trim1_b quad1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel5b pair3 trim1 quad1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel6a quad0 trim2_b sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsel6b quad1 trim2 sense vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends amacc_trigger

@@ -1,0 +1,227 @@
+load amacc_driver
+units microns
+box 0 0 0 0
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# metal1 to metal2 via centred on x y
+proc via {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# column of via1 cuts along a drain strip
+proc via_column {x y1 y2} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
+    rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# local interconnect to metal1 contact on a guard ring
+proc ring_contact {x y} {
+    rect locali [expr {$x - 0.15}] [expr {$y - 0.145}] [expr {$x + 0.15}] [expr {$y + 0.145}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc vline {layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc hline {layer y x1 x2 {width 0.32}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc place {device name cx cy args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    select cell $name
+    set bbox [box values]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    move to [format %.3fum [expr {$cx - $width / 2.0}]] [format %.3fum [expr {$cy - $height / 2.0}]]
+    select clear
+}
+
+proc pin {name layer x y index} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+    port make $index
+}
+
+# floorplan
+# nmos row hangs below the vss rail at y 0, pmos row stands on its ring at ytop,
+# and the channel between them carries the hold, trip and trip_n tracks
+set ytop 2.8
+set ring 10.815
+set load_pitch 2.44
+set diode_pitch 2.35
+set xhold [expr {$ring + 1.065}]
+set xgate [expr {$xhold + 2.13}]
+set xtrip [expr {$xgate + 2.13}]
+# nmos rings overlap 20 nm short of sharing a strip, because the 0.7 um hvntm spacing
+# between neighbouring drains is 20 nm more than a shared strip leaves
+set xdet [expr {$ring + 1.835}]
+set xpull [expr {$xdet + 1.815 + 1.085}]
+set xkeep [expr {$xpull + 2.15}]
+set xinv [expr {$xkeep + 2.15}]
+set ywide [expr {$ytop + 5.01}]
+set ytrip_p [expr {$ytop + 2.01}]
+set yhold_track 1.9
+set ytrip_track 1.3
+set ytrip_n_track 0.7
+
+proc load_y {k} { return [expr {$::ytop + 1.22 + $::load_pitch * $k}] }
+proc diode_y {k} { return [expr {-1.175 - $::diode_pitch * $k}] }
+
+# monitor load, five long pfets stacked on shared rings
+# bottom to top: load5 (drain hold), load4, load3, load2, load1 (source vdd5)
+for {set k 0} {$k < 5} {incr k} {
+    place pfet_g5v0d10v5 load$k 0 [load_y $k] w 0.42 l 20 gtc [expr {$k == 4}]
+}
+foreach {k side} {0 -1 1 1 2 -1 3 1} {
+    set x [expr {$side * 10.53}]
+    set stub [expr {$side * 10.03}]
+    foreach y [list [load_y $k] [load_y [expr {$k + 1}]]] {
+        rect metal1 [expr {min($x - 0.13, $stub)}] [expr {$y - 0.21}] [expr {max($x + 0.13, $stub)}] [expr {$y + 0.21}]
+    }
+    vline metal1 $x [load_y $k] [load_y [expr {$k + 1}]]
+}
+set y [load_y 4]
+rect locali -10.8 [expr {$y - 0.175}] -10.1 [expr {$y + 0.175}]
+
+# monitor diodes, three long nfets stacked on shared rings
+# top to bottom: d3 (vdd5), d2, d1 (source vss)
+for {set k 0} {$k < 3} {incr k} {
+    place nfet_g5v0d10v5 diode$k 0 [diode_y $k] w 0.42 l 20 gtc [expr {$k == 0}]
+}
+# each diode's gate bar joins its drain end
+foreach {k side} {0 1 1 -1 2 1} {
+    set y [diode_y $k]
+    set inner [expr {$side * 9.9}]
+    set outer [expr {$side * 10.26}]
+    rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.2}] [expr {max($inner, $outer)}] [expr {$y + 0.6}]
+}
+foreach {k side} {0 -1 1 1} {
+    set x [expr {$side * 10.53}]
+    set stub [expr {$side * 10.03}]
+    foreach y [list [diode_y $k] [diode_y [expr {$k + 1}]]] {
+        rect metal1 [expr {min($x - 0.13, $stub)}] [expr {$y - 0.21}] [expr {max($x + 0.13, $stub)}] [expr {$y + 0.21}]
+    }
+}
+vline metal1 -10.53 [diode_y 0] [diode_y 1]
+set y [diode_y 2]
+rect locali -10.8 [expr {$y - 0.175}] -10.1 [expr {$y + 0.175}]
+
+# gate driver and detector
+place pfet_g5v0d10v5 hold_p $xhold $ywide w 8 l 0.5 glc 0
+place pfet_g5v0d10v5 gate_p $xgate $ywide w 8 l 0.5 glc 0
+place pfet_g5v0d10v5 trip_p $xtrip $ytrip_p w 2 l 0.5 glc 0
+place nfet_g5v0d10v5 detector $xdet -4.965 w 8 l 2 glc 0
+place nfet_g5v0d10v5 gate_n $xpull -4.965 w 8 l 0.5 glc 0
+place nfet_g5v0d10v5 hold_n $xkeep -1.465 w 1 l 0.5 glc 0
+place nfet_g5v0d10v5 trip_n $xinv -1.215 w 0.5 l 0.5 glc 0
+
+# vss: rail on the nmos ring tops
+rect locali -10.9 -0.145 [expr {$xinv + 1.15}] 0.145
+rect metal1 -10.9 -0.145 [expr {$xinv + 1.15}] 0.145
+rect viali -10.8 -0.085 [expr {$xinv + 1.05}] 0.085
+vline metal1 0 [expr {[load_y 4] + 0.645}] 0 0.3
+rect locali [expr {$xdet - 1.78}] -8.5 [expr {$xdet - 1.18}] -1.43
+rect metal1 [expr {$xpull + 0.37}] -8.965 [expr {$xpull + 1.0}] 0
+rect metal1 [expr {$xkeep + 0.38}] -1.965 [expr {$xkeep + 0.86}] 0
+rect metal1 [expr {$xinv + 0.37}] -1.465 [expr {$xinv + 0.96}] 0
+
+# vdd5: rail on the load ring top, strapped to the hold switch source
+set yrail [expr {[load_y 4] + 1.22}]
+rect locali -10.9 [expr {$yrail - 0.145}] 10.9 [expr {$yrail + 0.145}]
+rect metal1 -10.9 [expr {$yrail - 0.145}] [expr {$xhold - 0.43}] [expr {$yrail + 0.145}]
+rect viali -10.8 [expr {$yrail - 0.085}] 10.8 [expr {$yrail + 0.085}]
+rect metal1 [expr {$xhold - 0.88}] [expr {$ywide - 4.0}] [expr {$xhold - 0.43}] $yrail
+rect locali [expr {$xhold - 1.03}] [expr {$ywide - 3.5}] [expr {$xhold - 0.43}] [expr {$ywide + 3.5}]
+rect locali [expr {$xtrip - 1.04}] [expr {$ytrip_p - 0.8}] [expr {$xtrip - 0.44}] [expr {$ytrip_p + 0.8}]
+# d3 reaches the pmos ring in metal2 over the vss rail
+rect metal1 8.87 -0.805 9.13 -0.485
+via 9.0 -0.645
+vline metal2 9.0 -0.645 $ytop
+ring_contact 9.0 $ytop
+via 9.0 $ytop
+
+# mon1: d2 source, d1 drain and the detector gate, under the diode stack
+vline metal1 10.53 [diode_y 1] -9.355
+rect metal1 10.4 -9.355 [expr {$xdet - 0.8}] -9.125
+
+# pull: hold switch drain to gate switch source
+rect metal1 [expr {$xhold + 0.28}] [expr {$ywide - 3.8}] [expr {$xgate - 0.28}] [expr {$ywide + 3.8}]
+
+# gate: both drains in a wide metal2 strap, then across to the hold nfet
+rect metal1 [expr {$xgate + 0.28}] [expr {$ywide - 4.0}] [expr {$xgate + 0.61}] [expr {$ywide + 4.0}]
+via_column [expr {$xgate + 0.45}] [expr {$ywide - 3.8}] [expr {$ywide + 3.8}]
+rect metal1 [expr {$xpull - 0.76}] -8.965 [expr {$xpull - 0.28}] -0.965
+via_column [expr {$xpull - 0.52}] -8.7 -1.2
+rect metal2 [expr {$xgate + 0.29}] -8.8 [expr {$xpull - 0.31}] [expr {$ywide + 3.83}]
+rect metal1 [expr {$xkeep - 0.64}] -1.965 [expr {$xkeep - 0.28}] -0.965
+via [expr {$xkeep - 0.46}] -1.465
+rect metal2 [expr {$xgate + 0.29}] -1.9 [expr {$xkeep - 0.33}] -1.03
+
+# gate pads that take a via, stretched away from the channel
+foreach {x y} [list $xgate [expr {$ytop + 0.645}] $xtrip [expr {$ytop + 0.645}]] {
+    rect metal1 [expr {$x - 0.23}] [expr {$y - 0.16}] [expr {$x + 0.23}] [expr {$y + 0.16}]
+    via $x $y
+}
+foreach x [list $xpull $xkeep $xinv] {
+    rect metal1 [expr {$x - 0.23}] -0.805 [expr {$x + 0.23}] -0.485
+    via $x -0.645
+}
+
+# hold
+hline metal1 $yhold_track 10.4 [expr {$xkeep + 0.13}]
+vline metal1 10.53 [load_y 0] $yhold_track
+rect metal1 10.03 [expr {[load_y 0] - 0.21}] 10.66 [expr {[load_y 0] + 0.21}]
+rect metal1 [expr {$xhold - 0.23}] $yhold_track [expr {$xhold + 0.23}] [expr {$ytop + 0.805}]
+rect metal1 [expr {$xdet + 1.03}] -8.965 [expr {$xdet + 1.32}] -0.965
+via [expr {$xdet + 1.18}] -1.5
+hline metal2 -1.5 13.07 [expr {$xdet + 1.31}]
+vline metal2 13.2 -1.5 $yhold_track
+via 13.2 $yhold_track
+vline metal2 $xkeep -0.645 $yhold_track
+via $xkeep $yhold_track
+
+# trip
+hline metal1 $ytrip_track [expr {$xgate - 0.13}] [expr {$xinv - 0.32}]
+vline metal2 $xgate [expr {$ytop + 0.645}] $ytrip_track
+via $xgate $ytrip_track
+vline metal2 $xpull -0.645 $ytrip_track
+via $xpull $ytrip_track
+rect metal1 [expr {$xtrip + 0.28}] [expr {$ytrip_p - 1.0}] [expr {$xtrip + 0.61}] [expr {$ytrip_p + 1.0}]
+via [expr {$xtrip + 0.46}] $ytrip_p
+vline metal2 [expr {$xtrip + 0.46}] $ytrip_p $ytrip_track
+via [expr {$xtrip + 0.46}] $ytrip_track
+rect metal1 [expr {$xinv - 0.62}] -1.465 [expr {$xinv - 0.28}] -0.965
+via [expr {$xinv - 0.45}] -1.215
+vline metal2 [expr {$xinv - 0.45}] -1.215 $ytrip_track
+via [expr {$xinv - 0.45}] $ytrip_track
+
+# trip_n
+hline metal1 $ytrip_n_track [expr {$xtrip - 0.13}] [expr {$xinv + 0.5}]
+vline metal2 $xtrip [expr {$ytop + 0.645}] $ytrip_n_track
+via $xtrip $ytrip_n_track
+vline metal2 $xinv -0.645 $ytrip_n_track
+via $xinv $ytrip_n_track
+
+# ports
+pin trip_n metal1 [expr {$xinv + 0.3}] $ytrip_n_track 1
+pin trip metal1 [expr {$xinv - 0.9}] $ytrip_track 2
+pin gate metal2 [expr {$xgate + 0.75}] 1.6 3
+pin vdd5 metal1 [expr {$xhold - 0.65}] [expr {$yrail - 2.0}] 4
+pin vss metal1 [expr {$xkeep + 0.62}] -1.0 5
+
+select top cell
+gds write amacc_driver.gds
+quit -noprompt
