@@ -4,7 +4,7 @@ CONFIG := signoff/amacc.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 NGSPICE_LIB := /usr/local/lib/ngspice
 
-.PHONY: all setup rtl layout test check signoff main clean
+.PHONY: all setup rtl layout pictures test check signoff main clean
 
 all: rtl layout
 
@@ -12,7 +12,7 @@ all: rtl layout
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice iverilog magic $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@for file in ivlng.so ivlng.vpi libvvp.so; do test -e $(NGSPICE_LIB)/$$file || { echo "missing $(NGSPICE_LIB)/$$file, which d_cosim needs to run Icarus"; exit 1; }; done
 
 # rtl
@@ -38,6 +38,12 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	test -s $@ || { echo "$@ was not written; see $(@D)/$*.log"; exit 1; }
+
+# layout pictures for the datasheet, committed under doc/figures
+PYTHON_EXE ?= python3
+
+pictures: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/figures/$$cell.png || exit 1; done
 
 # tests and sign-off
 

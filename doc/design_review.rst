@@ -8,6 +8,11 @@ with its fix and the bench that shows the fix. A bench named under "covered
 by" ran in CI from the first landing of the whole circuit, unless the row says
 that it comes later.
 
+Rows 15 to 19 came from a reading of the first whole circuit, netlist by
+netlist, with runs at the three corners of the specification and at five
+crossings. Rows 20 to 22 came from a review of the power-up hold as first
+planned, a monitor that pulled trip_n low, made with three short power-up runs.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 40 9 30 17
@@ -115,3 +120,63 @@ that it comes later.
      - minor
      - CPU estimate restated, inside the 30-minute aim.
      - CI wall time, printed by ``.ci/run``
+   * - 15
+     - With the pad held at 9.5 V while vdd5 ramps over 100 us, the pass
+       gate follows vdd5 up to about 2 V and cc reaches 1.0 to 1.3 V,
+       because the tap selector cannot pass sense to Mn0 below about 2 V.
+     - serious
+     - A supply monitor in the driver cuts the gate inverter's pull-up with
+       a series pfet and holds the pass gate low with an nfet until vdd5
+       passes its threshold.
+     - startup, third case, with the row startup_pad_high at every corner
+       in CI
+   * - 16
+     - At ss, -40 C, 4.5 V with passives low, a 0.2 us maximum step put a
+       trim step at 0.292 V against 0.250 V when converged.
+     - serious
+     - Every trip ramp runs with a maximum step of 0.05 us. Halving it moves
+       no trip level by more than 0.1 mV at tt and at that corner.
+     - codes and trim at every corner in CI; the convergence run is recorded
+       in the design failures and ran once outside CI
+   * - 17
+     - At the crossings of passives against transistors the trim rows sit
+       at their limits.
+     - moderate
+     - The crossings were run once with converged benches and are kept in
+       their own table.
+     - the crossing table, run once outside CI
+   * - 18
+     - The diodes' n-well junctions used the deep n-well model, and a drawn
+       well extracts as no device, so LVS of the drawn trigger path would
+       fail.
+     - minor
+     - The kit's ps2nw diode with the drawn wells' area and perimeter, in the
+       top's load section on four well ports of the trigger path.
+     - LVS of the trigger path and leak, both in CI
+   * - 19
+     - The timer bench's sources sat at a fixed 1.8 V and its bridges
+       switched at 0.9 V while vlogic runs from 1.62 to 1.98 V.
+     - minor
+     - Sources at vlogic, bridge thresholds at half of it.
+     - cycle at every corner in CI
+   * - 20
+     - A hold on trip_n sets the latch at every power-up through Mp0 and
+       Mpr, and the pass gate stays at 0 V.
+     - serious
+     - The hold acts on the gate inverter only, and trip_n is left alone.
+     - startup (both orders), sine, surge7 and iq in CI
+   * - 21
+     - A divider onto one nfet set for 3.5 V at tt trips at 4.33 V at
+       ss_cold and 2.67 V at ff_hot.
+     - moderate
+     - The detector is biased from a stack of three long nfet diodes, so its
+       threshold tracks the nfet threshold as the latch's set point does. It
+       lets go at 3.16 V at tt, 3.65 V at ss_cold and 2.68 V at ff_hot on
+       the schematic.
+     - the row startup_hold_threshold (2.2 to 4.1 V) at every corner in CI
+   * - 22
+     - A hold on trip_n reports a trip to the timer for about half of every
+       power-up with vlogic up first.
+     - minor
+     - The hold leaves trip low, so trip_n_lv stays high.
+     - the row startup_flag at every corner in CI

@@ -66,3 +66,61 @@ With separate low and high thresholds on the timer's input bridges, the clock
 passed through the unknown state on each edge, and Verilog counted both
 0 to X and X to 1 as rising edges, so the release came 8 us early. Every
 input bridge now has one threshold at 0.9 V.
+
+Switch half on at power-up with the pad high
+--------------------------------------------
+
+With the pad held at 9.5 V through 42 ohm while vdd5 ramped from 0 V over
+100 us, the pass gate followed vdd5 up to 2.0 V at tt and cc reached 1.18 V.
+The tap selector's gates are the trim pins in the vdd5 domain, so below
+about 2 V the selector cannot pass sense to Mn0, the latch cannot set, and
+the gate inverter pulls the pass gate up with vdd5. A supply monitor in the
+driver now cuts the gate inverter's pull-up with a series pfet and holds the
+pass gate low with an nfet until vdd5 passes about 3.2 V at tt. The latch and
+trip_n are left alone, because holding trip_n low sets the latch through Mp0
+and Mpr at every power-up. cc now stays below 4 mV at tt, ss_cold and
+ff_hot (startup bench, third case).
+
+Monitor latched by its own hysteresis
+-------------------------------------
+
+The first monitor had an nfet from its detector node to vss, driven from a
+buffered copy of that node, to add hysteresis. At power-up both nodes start
+at 0 V, the buffer's output follows vdd5 before the weak load can raise the
+detector, and the feedback nfet then holds the detector low for good. The
+hold let go at vdd5 of 0.7 V and cc reached 1.18 V. The feedback and the
+buffer were removed, and the detector node drives the hold devices directly.
+The monitor has no hysteresis. Its falling threshold is lower than its rising
+one only because its stack discharges slowly.
+
+Trip levels not converged at a 0.2 us step
+------------------------------------------
+
+With reltol at 1e-6 and a maximum step of 0.2 us, the codes bench at ss,
+-40 C, 4.5 V with passives low put code 6 at 10.003 V and one step at
+0.292 V, against 9.953 V and 0.249 V when converged. At tt the single ramp
+of the trim bench read 8.512 V at code 4 while the codes bench read 8.493 V.
+The codes bench was run at that corner and at tt with maximum steps of 0.1,
+0.05 and 0.025 us. From 0.1 us down no trip level moved by more than 0.1 mV,
+and the trim bench at 0.05 us reads 8.4932 V at tt, within 0.2 mV of the
+codes bench. Every trip ramp (trim, codes and the ramp of surge10) now runs
+with a maximum step of 0.05 us. A codes run took about 41 s at 0.2 us and
+120 to 130 s at 0.05 us on a loaded machine.
+
+Driver fall time read negative
+------------------------------
+
+The first driver testbench let trip_n fall in 100 ns. The trip inverter
+switches above mid-supply, so the pass gate was already below 0.3 V 2 to
+3 ns before trip_n crossed half of vdd5, and the figure came out negative at
+tt and ff_hot. trip_n now falls in 1 ns, as it does when the latch
+regenerates, and the fall time reads 1.1 ns at tt.
+
+High-voltage implant spacing between 5 V nfets
+----------------------------------------------
+
+Neighbouring nfet_g5v0d10v5 devices whose guard rings share one strip put
+their high-voltage implants 0.68 um apart, under the 0.7 um of rule hvntm.2,
+in both KLayout's and Magic's decks. In the driver the rings are offset by
+20 nm so that they overlap, and in the latch Mn0 and its dummies are stacked
+in a column instead of a row.

@@ -1,38 +1,7 @@
 load amacc_trigger
 units microns
 box 0 0 0 0
-
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc via {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc vline {layer x y1 y2 {width 0.26}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc hline {layer y x1 x2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc place {device name cx cy args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    set bbox [box values]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    move to [format %.3fum [expr {$cx - $width / 2.0}]] [format %.3fum [expr {$cy - $height / 2.0}]]
-    select clear
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc pin {name layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
@@ -64,7 +33,7 @@ proc switch_x {d} { return [expr {$::switch_x0 + $::switch_pitch * $d}] }
 # resistor array
 # four rows of 55 units on shared guard rings, with dummies in columns 0 and 54
 for {set r 0} {$r < 4} {incr r} {
-    place sky130_fd_pr__res_high_po_0p35 rarray$r [column_x 27] [row_y $r] \
+    place res_high_po_0p35 rarray$r [column_x 27] [row_y $r] \
         w 0.35 l 5.8 nx $columns guard 1 viagl 100 viagr 100
 }
 set xleft [expr {[column_x 0] - 0.74}]
@@ -145,7 +114,7 @@ set taps [linsert $taps 0 $tap0]
 # wells sit 2 um apart for the spacing of high-voltage n-wells.
 for {set i 0} {$i < 4} {incr i} {
     set c [expr {$diode_x + $diode_pitch * $i}]
-    place sky130_fd_pr__pfet_g5v0d10v5 diode$i $c $diode_y w 1 l 6.5 guard 1
+    place pfet_g5v0d10v5 diode$i $c $diode_y w 1 l 6.5 guard 1
     rect locali [expr {$c - 4.15}] [expr {$diode_y - 0.1}] [expr {$c - 3.31}] [expr {$diode_y + 0.1}]
     rect metal1 [expr {$c + 3.0}] [expr {$diode_y + 0.44}] [expr {$c + 3.51}] [expr {$diode_y + 0.935}]
     if {$i < 3} {
@@ -179,11 +148,11 @@ set switches {
 # a pitch of 2.2 um keeps the hvntm of neighbours 0.7 um apart.
 for {set d 0} {$d < 17} {incr d} {
     set right_contacts [expr {$d == 16}]
-    place sky130_fd_pr__nfet_g5v0d10v5 nmos$d [switch_x $d] $switch_y w 1 l 0.5 guard 1 grc $right_contacts viagb 100
+    place nfet_g5v0d10v5 nmos$d [switch_x $d] $switch_y w 1 l 0.5 guard 1 grc $right_contacts viagb 100
 }
 rect metal1 0.33 [expr {$switch_y - 1.58}] [expr {[switch_x 16] + 1.04}] [expr {$switch_y - 1.35}]
 for {set k 0} {$k < 3} {incr k} {
-    place sky130_fd_pr__pfet_g5v0d10v5 pmos$k [expr {$pmos_x + $pmos_pitch * $k}] $switch_y w 1 l 0.5 guard 1 viagb 100
+    place pfet_g5v0d10v5 pmos$k [expr {$pmos_x + $pmos_pitch * $k}] $switch_y w 1 l 0.5 guard 1 viagb 100
 }
 rect metal1 [expr {$pmos_x - 1.04}] [expr {$switch_y - 1.625}] [expr {$pmos_x + 2 * $pmos_pitch + 1.04}] [expr {$switch_y - 1.395}]
 pin vdd5 metal1 [expr {$pmos_x + $pmos_pitch}] [expr {$switch_y - 1.51}]
