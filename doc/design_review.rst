@@ -12,6 +12,9 @@ Rows 15 to 19 came from a reading of the first whole circuit, netlist by
 netlist, with runs at the three corners of the specification and at five
 crossings. Rows 20 to 22 came from a review of the power-up hold as first
 planned, a monitor that pulled trip_n low, made with three short power-up runs.
+Rows 23 to 26 came from one more reviewer, who had only the specification, the
+plan and the netlists, and simulated the power-up hold as first built, a
+monitor in the driver without the capacitor on hold.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +183,34 @@ planned, a monitor that pulled trip_n low, made with three short power-up runs.
      - minor
      - The hold leaves trip low, so trip_n_lv stays high.
      - the row startup_flag at every corner in CI
+   * - 23
+     - After vdd5 falls and returns within milliseconds, the monitor's stack
+       keeps its charge and the detector starts half on. With the pad at
+       9.5 V, cc reached 1.34 V at tt after 20 us off.
+     - serious
+     - A MIM capacitor of about 300 fF from hold to vdd5.
+     - the row startup_power_cycle in CI; power cycles of 20 us and 2 ms at
+       the three corners, run once in scratch decks
+   * - 24
+     - On a vdd5 ramp faster than about 12 us, hold lags vdd5 behind its
+       weak load. With the pad at 9.5 V, a 1 us ramp gave cc of 1.19 V.
+     - serious
+     - The same capacitor.
+     - the row startup_fast_ramp (1 us) in CI; ramps of 1 us to 1 ms run
+       once in scratch decks
+   * - 25
+     - At 85 C with vdd5 parked below about 1.1 V the detector's leakage
+       beats the load, and cc reached 0.476 V at sf, 0.26 V at ff_hot.
+     - minor
+     - None. It stays within 0.5 V. The same weakness, with the latch
+       losing its state below about 1.1 V, lets cc reach 0.54 V on a slow
+       power-down at ff_hot, which is listed as a miss.
+     - the row startup_power_cycle, listed in ``signoff/pending``
+   * - 26
+     - The monitor has no hysteresis. With vdd5 parked at the threshold the
+       hold nfet fought the gate pull-up, 81 to 135 uA.
+     - minor
+     - The hold nfet is now W 0.42 um, L 4 um, which limits that current to
+       5 to 16 uA. Hysteresis was tried first and latched the monitor at
+       power-up.
+     - a scratch run with vdd5 ramped over 1 ms, run once

@@ -124,3 +124,36 @@ their high-voltage implants 0.68 um apart, under the 0.7 um of rule hvntm.2,
 in both KLayout's and Magic's decks. In the driver the rings are offset by
 20 nm so that they overlap, and in the latch Mn0 and its dummies are stacked
 in a column instead of a row.
+
+Power-up hold too slow on fast ramps and after a power cycle
+-------------------------------------------------------------
+
+The hold node is pulled up only by the monitor's load of about 1 uA, so on a
+vdd5 ramp faster than about 12 us the pass gate followed vdd5 part of the
+way. With the pad at 9.5 V, a 1 us ramp gave cc of 0.32 V at tt and 0.52 V at
+ff_hot, and a 10 us ramp 48 mV at ff_hot. After a short power cycle the
+stack's nodes kept their charge (mon1 at 0.36 to 0.50 V after 0.2 to 2 ms
+off), so the detector started half on and cc reached 1.27 V at tt after
+20 us off. A MIM capacitor of about 300 fF from hold to vdd5 now carries hold
+up with the supply. With it, cc stays below 3 mV at tt, ss_cold and ff_hot on
+ramps of 1 us to 1 ms and after 20 us or 2 ms off, except for the
+power-down described below (scratch decks on the schematic driver with the
+other drawn blocks extracted). With vdd5 parked at
+the threshold, the hold nfet fought the gate pull-up and the driver drew 53 to
+128 uA, so the hold nfet is now W 0.42 um, L 4 um, which limits that current
+to 5 to 16 uA.
+
+Slow power-down with the pad high at ff_hot
+-------------------------------------------
+
+With the pad at 9.5 V and vdd5 falling over 100 us at ff_hot, the latch loses
+its state once vdd5 drops below its set voltage (about 1.1 V), and the monitor
+has not re-asserted hold, because at 85 C the detector still conducts against
+the weak load and the new capacitor pulls hold down with the falling supply.
+The pass gate then follows vdd5 below 1.1 V and cc reaches 0.54 V, against
+the project's 0.5 V. Three changes were tried. The capacitor above, at 300 fF and at
+1 pF, fixes every power-up case but not this one. An nfet from mon1 to vss driven by mon2, meant
+to empty the stack after power-down, and the bottom diode of the stack driven
+from mon2 instead of its own drain both kept the detector off, so the hold
+never let go. The case stays in the startup bench as the row
+startup_power_cycle and is listed as a miss.

@@ -12,8 +12,9 @@ xhold_p pull hold vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.
 xgate_p gate trip pull vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * empties the pass gate in a few ns and holds it through a surge
 xgate_n gate trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* holds the pass gate low until the monitor lets go
-xhold_n gate hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds the pass gate low until the monitor lets go. weak, because with vdd5 parked at the threshold it
+* fights the pull-up
+xhold_n gate hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply monitor
 * three long nfet diodes from vdd5 bias the detector, so its threshold tracks the nfet threshold like the
@@ -29,4 +30,7 @@ xmon_load2 load2 vss load1 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12
 xmon_load3 load3 vss load2 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmon_load4 load4 vss load3 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmon_load5 hold vss load4 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 300 fF from hold to vdd5. the load alone is too weak for hold to follow a fast vdd5 ramp, and after a
+* short power cycle the stack's nodes keep their charge and leave the detector half on
+xhold_c hold vdd5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends amacc_driver

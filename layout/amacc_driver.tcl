@@ -17,6 +17,18 @@ proc ring_contact {x y} {
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# via stack from metal1 up to metal3 or metal4
+proc stack {x y top} {
+    via $x $y
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.19}] [expr {$x + 0.35}] [expr {$y + 0.19}]
+    if {$top == 4} {
+        rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    }
+}
+
 proc pin {name layer x y index} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
@@ -37,8 +49,7 @@ set xtrip [expr {$xgate + 2.13}]
 # between neighbouring drains is 20 nm more than a shared strip leaves
 set xdet [expr {$ring + 1.835}]
 set xpull [expr {$xdet + 1.815 + 1.085}]
-set xkeep [expr {$xpull + 2.15}]
-set xinv [expr {$xkeep + 2.15}]
+set xinv [expr {$xpull + 2.15}]
 set ywide [expr {$ytop + 5.01}]
 set ytrip_p [expr {$ytop + 2.01}]
 set yhold_track 1.9
@@ -87,13 +98,20 @@ vline metal1 -10.53 [diode_y 0] [diode_y 1]
 set y [diode_y 2]
 rect locali -10.8 [expr {$y - 0.175}] -10.1 [expr {$y + 0.175}]
 
+# hold nfet under the diode stack, source tied to the shared ring
+place nfet_g5v0d10v5 hold_n 8.0 [diode_y 3] w 0.42 l 4 gtc 0 grc 0
+set y [diode_y 3]
+rect locali 10.1 [expr {$y - 0.175}] 10.8 [expr {$y + 0.175}]
+
+# hold capacitor over the load stack
+place cap_mim_m3_1 hold_c 3.9 [load_y 2] w 12 l 12
+
 # gate driver and detector
 place pfet_g5v0d10v5 hold_p $xhold $ywide w 8 l 0.5 glc 0
 place pfet_g5v0d10v5 gate_p $xgate $ywide w 8 l 0.5 glc 0
 place pfet_g5v0d10v5 trip_p $xtrip $ytrip_p w 2 l 0.5 glc 0
 place nfet_g5v0d10v5 detector $xdet -4.965 w 8 l 2 glc 0
 place nfet_g5v0d10v5 gate_n $xpull -4.965 w 8 l 0.5 glc 0
-place nfet_g5v0d10v5 hold_n $xkeep -1.465 w 1 l 0.5 glc 0
 place nfet_g5v0d10v5 trip_n $xinv -1.215 w 0.5 l 0.5 glc 0
 
 # vss: rail on the nmos ring tops
@@ -103,10 +121,9 @@ rect viali -10.8 -0.085 [expr {$xinv + 1.05}] 0.085
 vline metal1 0 [expr {[load_y 4] + 0.645}] 0 0.3
 rect locali [expr {$xdet - 1.78}] -8.5 [expr {$xdet - 1.18}] -1.43
 rect metal1 [expr {$xpull + 0.37}] -8.965 [expr {$xpull + 1.0}] 0
-rect metal1 [expr {$xkeep + 0.38}] -1.965 [expr {$xkeep + 0.86}] 0
 rect metal1 [expr {$xinv + 0.37}] -1.465 [expr {$xinv + 0.96}] 0
 
-# vdd5: rail on the load ring top, strapped to the hold switch source
+# vdd5: rail on the load ring top, strapped to the hold switch source and the cap bottom plate
 set yrail [expr {[load_y 4] + 1.22}]
 rect locali -10.9 [expr {$yrail - 0.145}] 10.9 [expr {$yrail + 0.145}]
 rect metal1 -10.9 [expr {$yrail - 0.145}] [expr {$xhold - 0.43}] [expr {$yrail + 0.145}]
@@ -114,6 +131,8 @@ rect viali -10.8 [expr {$yrail - 0.085}] 10.8 [expr {$yrail + 0.085}]
 rect metal1 [expr {$xhold - 0.88}] [expr {$ywide - 4.0}] [expr {$xhold - 0.43}] $yrail
 rect locali [expr {$xhold - 1.03}] [expr {$ywide - 3.5}] [expr {$xhold - 0.43}] [expr {$ywide + 3.5}]
 rect locali [expr {$xtrip - 1.04}] [expr {$ytrip_p - 0.8}] [expr {$xtrip - 0.44}] [expr {$ytrip_p + 0.8}]
+stack 10.0 $yrail 3
+
 # d3 reaches the pmos ring in metal2 over the vss rail
 rect metal1 8.87 -0.805 9.13 -0.485
 via 9.0 -0.645
@@ -134,22 +153,21 @@ via_column [expr {$xgate + 0.45}] [expr {$ywide - 3.8}] [expr {$ywide + 3.8}]
 rect metal1 [expr {$xpull - 0.76}] -8.965 [expr {$xpull - 0.28}] -0.965
 via_column [expr {$xpull - 0.52}] -8.7 -1.2
 rect metal2 [expr {$xgate + 0.29}] -8.8 [expr {$xpull - 0.31}] [expr {$ywide + 3.83}]
-rect metal1 [expr {$xkeep - 0.64}] -1.965 [expr {$xkeep - 0.28}] -0.965
-via [expr {$xkeep - 0.46}] -1.465
-rect metal2 [expr {$xgate + 0.29}] -1.9 [expr {$xkeep - 0.33}] -1.03
+via 5.855 [diode_y 3]
+hline metal2 [diode_y 3] 5.855 [expr {$xgate + 0.5}]
 
 # gate pads that take a via, stretched away from the channel
 foreach {x y} [list $xgate [expr {$ytop + 0.645}] $xtrip [expr {$ytop + 0.645}]] {
     rect metal1 [expr {$x - 0.23}] [expr {$y - 0.16}] [expr {$x + 0.23}] [expr {$y + 0.16}]
     via $x $y
 }
-foreach x [list $xpull $xkeep $xinv] {
+foreach x [list $xpull $xinv] {
     rect metal1 [expr {$x - 0.23}] -0.805 [expr {$x + 0.23}] -0.485
     via $x -0.645
 }
 
 # hold
-hline metal1 $yhold_track 10.4 [expr {$xkeep + 0.13}]
+hline metal1 $yhold_track 10.4 13.33
 vline metal1 10.53 [load_y 0] $yhold_track
 rect metal1 10.03 [expr {[load_y 0] - 0.21}] 10.66 [expr {[load_y 0] + 0.21}]
 rect metal1 [expr {$xhold - 0.23}] $yhold_track [expr {$xhold + 0.23}] [expr {$ytop + 0.805}]
@@ -158,8 +176,14 @@ via [expr {$xdet + 1.18}] -1.5
 hline metal2 -1.5 13.07 [expr {$xdet + 1.31}]
 vline metal2 13.2 -1.5 $yhold_track
 via 13.2 $yhold_track
-vline metal2 $xkeep -0.645 $yhold_track
-via $xkeep $yhold_track
+via 8.0 -8.71
+hline metal2 -8.71 8.0 [expr {$xdet + 1.31}]
+via [expr {$xdet + 1.18}] -8.71
+
+# cap top plate down to the hold track
+stack 10.9 $yhold_track 4
+rect metal4 8.5 1.7 11.09 2.1
+rect metal4 8.5 1.7 8.975 3.2
 
 # trip
 hline metal1 $ytrip_track [expr {$xgate - 0.13}] [expr {$xinv - 0.32}]
@@ -188,7 +212,7 @@ pin trip_n metal1 [expr {$xinv + 0.3}] $ytrip_n_track 1
 pin trip metal1 [expr {$xinv - 0.9}] $ytrip_track 2
 pin gate metal2 [expr {$xgate + 0.75}] 1.6 3
 pin vdd5 metal1 [expr {$xhold - 0.65}] [expr {$yrail - 2.0}] 4
-pin vss metal1 [expr {$xkeep + 0.62}] -1.0 5
+pin vss metal1 [expr {$xpull + 0.68}] -1.0 5
 
 select top cell
 gds write amacc_driver.gds

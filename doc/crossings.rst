@@ -1,0 +1,245 @@
+Crossings
+=========
+
+The three corners of the specification (tt, ss_cold and ff_hot) move
+process, supply, temperature and passives together. The benches were run
+once more, outside CI, at the crossings that the specification's ranges
+allow, where passives go against transistors or the supply goes against
+temperature. Every figure below comes from the whole circuit with the trigger
+path, latch and driver extracted (capacitance only) and the pass switch and
+level shifters as schematics, on the circuit of commit 4f2e122, with every
+trip ramp at a maximum step of 0.05 us.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd5 (V)
+     - Temperature (C)
+     - Passives
+     - vlogic (V)
+   * - ss_cold_low
+     - ss
+     - 4.5
+     - -40
+     - low
+     - 1.62
+   * - ff_hot_low_supply
+     - ff
+     - 4.5
+     - 85
+     - low
+     - 1.62
+   * - ff_hot_high
+     - ff
+     - 5.5
+     - 85
+     - high
+     - 1.98
+   * - ss_27_high
+     - ss
+     - 5.0
+     - 27
+     - high
+     - 1.8
+   * - ss_27_low
+     - ss
+     - 5.0
+     - 27
+     - low
+     - 1.8
+   * - ff_27_high
+     - ff
+     - 5.0
+     - 27
+     - high
+     - 1.8
+   * - ff_27_low
+     - ff
+     - 5.0
+     - 27
+     - low
+     - 1.8
+
+The last four are the production trim at 27 C and 5 V, where the trimmed
+level is held to 8.5 V plus or minus 0.25 V.
+
+The runs used a scratch configuration that is not part of the project: a copy
+of ``signoff/amacc.toml`` and of each block's configuration whose limits
+include a corners file with the crossings above. The whole circuit was run by
+``signoff sim CONFIG codes trim startup surge10 hold sine surge7 leak iq cycle
+--corner CROSSINGS --samples 0``, and each block by ``signoff sim CONFIG BENCH
+--corner CROSSINGS`` with its own bench (trigger, latch, driver).
+
+Trim
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Untrimmed at 27 C, 5 V (V)
+     - Code
+     - Trimmed (V)
+     - Span (V)
+     - Smallest step (V)
+     - Largest step (V)
+     - Code 7 (V)
+   * - ss_cold_low
+     - 9.376
+     - 0
+     - 8.495
+     - 1.717
+     - 0.238
+     - 0.249
+     - 10.212
+   * - ff_hot_low_supply
+     - 8.410
+     - 4
+     - 8.143
+     - 1.610
+     - 0.224
+     - 0.234
+     - 8.833
+   * - ff_hot_high
+     - 7.800
+     - 7
+     - 8.043
+     - 1.406
+     - 0.196
+     - 0.204
+     - 8.043
+   * - ss_27_high
+     - 8.663
+     - 3
+     - 8.436
+     - 1.589
+     - 0.221
+     - 0.230
+     - 9.346
+   * - ss_27_low
+     - 9.376
+     - 0
+     - 8.350
+     - 1.800
+     - 0.250
+     - **0.261**
+     - 10.150
+   * - ff_27_high
+     - 7.800
+     - 7
+     - 8.405
+     - 1.408
+     - 0.196
+     - 0.204
+     - 8.405
+   * - ff_27_low
+     - 8.410
+     - 4
+     - 8.410
+     - 1.583
+     - 0.220
+     - 0.229
+     - 9.089
+
+Every trimmed level lies within 8.25 to 8.75 V at the four production
+crossings and within the 7.8 to 9.2 V stretch at the others. Code 7 stays
+below the 10.5 V drain rating. The span meets its 1.4 V at every crossing,
+with 6 mV to spare at ff with passives high.
+
+One row is missed. At ss, 27 C, 5 V with passives low the largest trim step
+is 0.261 V, against the 0.25 V of trim_step_max. The step is the sum of the
+resistive term, which scales with the latch's set voltage, and the diodes'
+term, which grows with the square root of the trip current. Both are highest
+there: low sheet resistance raises the trip current through the lower tap
+resistance, and low R_b raises the set voltage that Mn0 needs. The step at
+ff with passives high is 0.196 V, so the average step varies by a factor of
+1.28 over the crossings, while 0.25 V of largest step and 1.4 V of span allow
+about 1.23. Mending it needs a smaller diode share in the step or a set
+voltage that does not follow R_b, and either moves the drift and the pad
+current that the trigger path was sized for. It is listed in
+``signoff/pending`` with its figure. At that crossing the interim trim law,
+whose parameters are typical, also picks code 0 (8.350 V) where code 1 would
+give about 8.61 V.
+
+Other benches
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst over the crossings
+     - Where
+   * - sine rd_peak_v
+     - at most 5 V
+     - 4.234 V
+     - ff_hot_high
+   * - sine follow_error_v
+     - at most 0.2 V
+     - 2.5 mV
+     - ff_hot_low_supply
+   * - surge7 gate_droop_v
+     - at most 0.2 V
+     - 0.12 mV
+     - ff_hot_high
+   * - surge10 trip_delay_us
+     - at most 1 us
+     - 0.260 us
+     - ff_hot_high
+   * - surge10 rd_peak_v
+     - at most 5 V
+     - 4.343 V
+     - ff_hot_high
+   * - hold gate_max_v
+     - at most 0.3 V
+     - 8.9 uV
+     - ff_hot_low_supply
+   * - cycle release_us
+     - 180 to 220 us
+     - 201.76 to 201.84 us
+     - every crossing
+   * - iq vdd5_current_ua
+     - at most 20 uA
+     - 1.37 uA
+     - ff_hot_high
+   * - leak pad_current_ua, at 85 C
+     - at most 1 uA
+     - 0.408 uA
+     - ff_hot_low_supply
+   * - startup gate_droop_v
+     - at most 0.2 V
+     - 2.2 uV
+     - ff_hot_high
+   * - startup cc_max_v, pad at 9.5 V
+     - at most 0.5 V
+     - 19.8 mV
+     - ff_hot_high
+   * - startup hold_release_v
+     - 2.2 to 4.1 V
+     - 2.682 to 3.667 V
+     - ff_hot_low_supply, ss_cold_low
+   * - startup flag_min_ratio
+     - at least 0.9
+     - 0.99998
+     - ss_cold_low
+   * - trigger pad_current_ua, at 85 C
+     - at most 0.5 uA
+     - 0.415 uA
+     - ff_hot_low_supply
+   * - latch tripped_current_ua
+     - at most 20 uA
+     - 13.1 uA
+     - ss_27_low
+   * - driver fall_us
+     - at most 0.2 us
+     - 1.3 ns
+     - ff_hot_low_supply
+
+The latch sets at a sense voltage of 1.07 V (ff_hot_high) to 1.37 V
+(ss_cold_low) in its own testbench, and releases at every crossing.

@@ -8,12 +8,14 @@ diode-connected pfet_g5v0d10v5 devices and a tapped res_high_po ladder sets a
 cross-coupled latch, and a gate driver holds the switch off through a
 1.2/50 us surge. A reset timer in SystemVerilog releases the latch a
 programmed number of 1 MHz clock periods after the trip, and the latch rearms
-once the pad is below the trip level.
+once the pad is below the trip level. A supply monitor in the driver holds the
+switch off while vdd5 is too low for the latch to work, so a pad that is
+already high at power-up never finds the switch half on.
 
 ```
  pad ──┬──────────────── pass switch ─────────────── cc ── Rd, PHY
        │                      │ gate
-       │                driver (two inverters)
+       │                driver (two inverters, power-up hold)
        │                      │ trip_n
  trigger path ── sense ──> latch (Mn0, Mp0, Mpr, R_b) <── reset_hv ── ls_up <── release_lv ──┐
  R_lim, 4 pfet diodes,        │                                                             │
@@ -80,7 +82,7 @@ of `requirements.txt`, which the two commands install.
 
 | Command | What it does |
 |---|---|
-| `make main` | builds the timer and runs the whole-circuit bench (cycle) at tt |
+| `make main` | builds the timer and the layouts and runs the whole-circuit bench (cycle) at tt |
 | `make check` | builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests; CI runs exactly this |
 
 `signoff sim signoff/amacc.toml BENCH --corner tt` runs one bench while the
@@ -91,15 +93,36 @@ design is worked on.
 | Block | Ports | Content |
 |---|---|---|
 | amacc_pass | pad cc gate vss | nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um |
-| amacc_trigger | pad sense trim0 trim1 trim2 vdd5 vss | R_lim of 15 units, four pfet diodes of W 1 um and L 6.5 um in their own n-wells, a ladder of 191 units of 6.75 kohm, a tree of nmos tap switches |
-| amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 0.8 Mohm |
-| amacc_driver | trip_n trip gate vdd5 vss | two inverters of 5 V devices, the second sized for the pass gate |
+| amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 vdd5 vss | R_lim of 15 units, four pfet diodes of W 1 um and L 6.5 um in their own n-wells, a ladder of 191 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack3 are the wells, whose junctions to the substrate sit in the top |
+| amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm) |
+| amacc_driver | trip_n trip gate vdd5 vss | two inverters of 5 V devices, the second sized for the pass gate, and the power-up hold |
 | amacc_ls_up | release_lv reset_hv vlogic vdd5 vss | 1.8 V input inverter, cross-coupled 5 V pair that powers up with reset_hv low |
 | amacc_ls_down | trip trip_n_lv vlogic vss | one inverter of 5 V devices supplied from vlogic |
-| amacc | pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss | the top, which wires the blocks and carries estimated wire loads |
+| amacc | pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss | the top, which wires the blocks and carries the diodes' well junctions and estimated loads of the wires between blocks |
 | reset_timer | clk rst_n trip_n count[7:0] released | two-stage synchronizer on trip_n, release after count periods (0 means 256) |
 
 Each block is one SPICE subcircuit in `ip/`, and the timer is in `rtl/`.
+
+## Power-up hold
+
+While vdd5 rises, the tap selector cannot pass sense to Mn0 until vdd5 is
+about 2.0 V at tt (1.7 V at ff_hot, 2.4 V at ss_cold), because its gates are
+the trim pins in the vdd5 domain. Below that level the latch cannot set, and a
+pad that is already high (a CC short to VBUS at plug-in) would find the switch
+half on. The driver therefore contains a supply monitor. Three long
+diode-connected nfets from vdd5 bias a wide detector nfet, whose load is a
+chain of five long pfets. While the detector is off, its drain (hold) follows
+vdd5, turns off a pfet in series with the gate inverter's pull-up and turns
+on an nfet from the pass gate to vss. A MIM capacitor of about 300 fF from hold
+to vdd5 carries hold up with fast ramps and after a short power cycle, when
+the weak load alone would lag. The hold lets go near 3.2 V at tt, 3.7 V at
+ss_cold and 2.7 V at ff_hot, so its threshold tracks the nfet threshold as the
+latch's set point does. The monitor draws about 1.4 uA from vdd5 and has no
+hysteresis. On a slow power-down with the pad high at ff_hot the latch lets go
+below about 1.1 V before the hold returns, and cc reaches 0.54 V, a listed
+miss. It acts on the gate inverter only, because a low
+trip_n would set the latch through Mp0 and Mpr at every power-up, and trip
+stays low, so power-up reports no trip to the timer.
 
 ## Trip level and trim
 
@@ -134,11 +157,42 @@ which trims first and then measures at the production code.
 | codes | deck | range_v, step_min_v, step_max_v |
 | iq | deck | vdd5_current_ua |
 | leak | command | pad_current_ua |
-| startup | deck | gate_droop_v, the worse of the two supply orders |
+| startup | deck | gate_droop_v, the worse of the two supply orders with the pad low; cc_max_v, with the pad at 9.5 V while vdd5 ramps over 100 us; hold_release_v, the monitor's threshold; flag_min_ratio, the lowest trip_n_lv over vlogic while vdd5 follows vlogic up |
+| trigger | deck, trigger path alone | pad_current_ua at 5.5 V and 85 C, code 4, with the latch as the sense load |
+| latch | deck, latch alone | tripped_current_ua, set_v, released_v, with the driver and pass switch as the load |
+| driver | deck, driver alone | fall_us into the pass switch, gate_high_v, hold_release_v |
 
-Every bench runs with reltol at 1e-6, because the latch sets at a fold and a
-looser tolerance moves the trip level by tens of millivolts
+The block benches belong to the configurations `signoff/amacc_trigger.toml`,
+`signoff/amacc_latch.toml` and `signoff/amacc_driver.toml`, which also run
+DRC, LVS and extraction of their block.
+
+Every bench runs with reltol at 1e-6, and every trip ramp with a maximum step
+of 0.05 us, because the latch sets at a fold and a looser tolerance or a
+coarser step moves the trip level by tens of millivolts
 (`doc/failures.rst`).
+
+## Layout
+
+The trigger path, latch and driver are drawn by Magic Tcl scripts in
+`layout/`, which place the kit's device generators and wire them by explicit
+rectangles on metal1 and metal2. `make layout` writes their GDS under
+`build/layout/`. Each drawn block has its own configuration of kind analog,
+which runs the kit's DRC in KLayout and Magic, LVS with Magic and Netgen,
+extraction with capacitance only and the block's own bench at the three
+corners. `signoff/amacc.toml` names their layouts, so every whole-circuit
+bench simulates the three extractions with the pass switch and the level
+shifters as schematics. The estimated wire loads in the top stand for the
+routes between blocks, which are not drawn.
+
+| Block | Area (um2) | Drawing |
+|---|---|---|
+| amacc_trigger | 3068.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the four diodes side by side in their own wells, the tap tree in one row |
+| amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column |
+| amacc_driver | 782.0 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
+
+The areas are signoff's figures (CELL.area_um2) from `signoff run` on each
+block's configuration. The pictures in `doc/figures/` are made from the GDS
+by `make pictures`, which runs `layout/picture.py` in KLayout's Python module.
 
 ## Documents
 
@@ -146,3 +200,4 @@ looser tolerance moves the trip level by tens of millivolts
 |---|---|
 | `doc/design_review.rst` | the findings of the plan's review, with their fixes and benches |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
+| `doc/crossings.rst` | the benches run once at the crossings of the specification's ranges, and the mismatch runs of startup and hold |
