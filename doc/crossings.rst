@@ -7,8 +7,11 @@ once more, outside CI, at the crossings that the specification's ranges
 allow, where passives go against transistors or the supply goes against
 temperature. Every figure below comes from the whole circuit with the trigger
 path, latch and driver extracted (capacitance only) and the pass switch and
-level shifters as schematics, on the circuit of commit 4f2e122, with every
-trip ramp at a maximum step of 0.05 us.
+level shifters as schematics, with every trip ramp at a maximum step of
+0.05 us. The trim and most other benches ran on the circuit of commit
+4f2e122. The driver then gained the capacitor on hold and a weaker hold nfet,
+so startup, surge7 and the driver's own bench ran again on commit 827314d, and
+the table gives those figures.
 
 Corners
 -------
@@ -214,15 +217,23 @@ Other benches
      - ff_hot_low_supply
    * - startup gate_droop_v
      - at most 0.2 V
-     - 2.2 uV
+     - 1.5 uV
      - ff_hot_high
-   * - startup cc_max_v, pad at 9.5 V
+   * - startup cc_max_v, pad at 9.5 V, 100 us ramp
      - at most 0.5 V
-     - 19.8 mV
-     - ff_hot_high
+     - 2.3 mV
+     - ss_cold_low
+   * - startup cc_fast_max_v, pad at 9.5 V, 1 us ramp
+     - at most 0.5 V
+     - 3.0 mV
+     - ff_hot_low_supply
+   * - startup cc_cycle_max_v, pad at 9.5 V, power cycle
+     - at most 0.5 V
+     - **0.540 V** (0.450 V at ff_hot_high, at most 2.7 mV elsewhere)
+     - ff_hot_low_supply
    * - startup hold_release_v
      - 2.2 to 4.1 V
-     - 2.682 to 3.667 V
+     - 2.762 to 3.709 V
      - ff_hot_low_supply, ss_cold_low
    * - startup flag_min_ratio
      - at least 0.9
@@ -242,4 +253,60 @@ Other benches
      - ff_hot_low_supply
 
 The latch sets at a sense voltage of 1.07 V (ff_hot_high) to 1.37 V
-(ss_cold_low) in its own testbench, and releases at every crossing.
+(ss_cold_low) in its own testbench, and releases at every crossing. The power
+cycle misses at ff, 85 C, as it does at ff_hot, because the latch lets go
+below about 1.1 V on the falling supply before the power-up hold returns. It
+is the listed miss of the row startup_power_cycle.
+
+Mismatch of the power-up state
+------------------------------
+
+The level shifter powers up by a skew and the power-up hold by a threshold,
+so startup and hold were run with 30 fixed-seed mismatch samples at ss_cold
+and at ff_hot, on commit 827314d, through a scratch configuration whose limits
+give those rows ``samples = 30`` at the two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold, 30 samples
+     - ff_hot, 30 samples
+   * - startup gate_droop_v
+     - at most 0.2 V
+     - 23 to 32 nV
+     - 1.43 to 1.71 uV
+   * - startup cc_max_v
+     - at most 0.5 V
+     - 1.6 to 2.2 mV
+     - 1.9 to 2.2 mV
+   * - startup cc_fast_max_v
+     - at most 0.5 V
+     - 2.5 to 2.8 mV
+     - 2.8 to 3.1 mV
+   * - startup cc_cycle_max_v
+     - at most 0.5 V
+     - 2.1 to 2.5 mV
+     - **0.517 to 0.548 V**
+   * - startup hold_release_v
+     - 2.2 to 4.1 V
+     - 3.697 to 3.751 V (sigma 10.6 mV)
+     - 2.774 to 2.832 V (sigma 11.5 mV)
+   * - startup flag_min_ratio
+     - at least 0.9
+     - 0.99998
+     - 0.99998
+   * - hold gate_max_v
+     - at most 0.3 V
+     - 2.6 to 3.0 uV
+     - 6.4 to 8.6 uV
+   * - hold tripped_current_ua
+     - printed
+     - 8.40 to 8.44 uA
+     - 12.92 to 13.24 uA
+
+Every sample powers up with reset_hv low, so the latch holds in every sample
+of the hold bench. The worst sample of the hold threshold, 3.751 V at
+ss_cold, stays 0.35 V under the 4.1 V ceiling. The power cycle misses in every
+sample at ff_hot, as it does without mismatch.

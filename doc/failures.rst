@@ -105,7 +105,10 @@ The codes bench was run at that corner and at tt with maximum steps of 0.1,
 and the trim bench at 0.05 us reads 8.4932 V at tt, within 0.2 mV of the
 codes bench. Every trip ramp (trim, codes and the ramp of surge10) now runs
 with a maximum step of 0.05 us. A codes run took about 41 s at 0.2 us and
-120 to 130 s at 0.05 us on a loaded machine.
+120 to 130 s at 0.05 us on a loaded machine. The whole ``signoff run`` of
+``signoff/amacc.toml`` took 317 s on 8 cores at commit 827314d, with the drawn
+blocks extracted and the new power-up cases, against 64 s for the schematic at
+a 0.2 us step.
 
 Driver fall time read negative
 ------------------------------
