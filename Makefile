@@ -4,15 +4,15 @@ CONFIG := signoff/amacc.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 NGSPICE_LIB := /usr/local/lib/ngspice
 
-.PHONY: all setup rtl layout pictures test check signoff main clean
+.PHONY: all setup rtl layout flow pictures plots sweep test check signoff main clean
 
-all: rtl layout
+all: rtl layout flow
 
 # set-up
 
 setup:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for tool in ngspice iverilog magic $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice iverilog magic openroad yosys klayout $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@for file in ivlng.so ivlng.vpi libvvp.so; do test -e $(NGSPICE_LIB)/$$file || { echo "missing $(NGSPICE_LIB)/$$file, which d_cosim needs to run Icarus"; exit 1; }; done
 
 # rtl
@@ -24,6 +24,20 @@ rtl: build/rtl/reset_timer.vvp
 build/rtl/reset_timer.vvp: $(RTL_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s reset_timer_cosim -o $@ $(RTL_SOURCES)
+
+# flow
+
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_RESULTS := build/flow/results/sky130hd/reset_timer/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+# the stock flow keeps its whole work area under build/flow, started afresh
+$(FLOW_RESULTS)/6_final.odb: flow/config.mk flow/constraint.sdc rtl/reset_timer.sv
+	rm -rf build/flow
+	mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow finish > build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; exit 1; }
+	test -s $(FLOW_RESULTS)/6_final.v && test -s $(FLOW_RESULTS)/6_final.spef
 
 # layout
 
@@ -44,6 +58,23 @@ PYTHON_EXE ?= python3
 
 pictures: layout
 	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/figures/$$cell.png || exit 1; done
+
+# trip level over temperature and supply from the model, outside CI
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: setup all
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt,ss_cold,ff_hot -j 2 --out build/sweep
+	@# away from tt the trimmed rows are measured at the corner's own temperature, so the 27 C row can miss there;
+	@# the report reads the untrimmed samples alone and fails if any is missing
+	for corner in $(SWEEP_CORNERS); do $(SIGNOFF) sim $(CONFIG) trim --samples 30 --corner $$corner -j 2 --out build/sweep_trim/$$corner || echo "trim rows missed at $$corner"; done
+	python3 -m amacc.model report build/sweep $(SWEEP_CORNERS:%=build/sweep_trim/%)
+
+# datasheet plots, committed under doc/figures; run folders stay in build/plots
+# make sweep first for the model's curves, or PLOTS_FLAGS=--without-model until the model exists
+PLOTS_FLAGS ?=
+
+plots: setup rtl layout
+	python3 -m amacc.plots $(PLOTS_FLAGS)
 
 # tests and sign-off
 

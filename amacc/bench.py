@@ -2,7 +2,7 @@ import math
 import sys
 from pathlib import Path
 
-from amacc import trim, waveform
+from amacc import model, trim, waveform
 from amacc.spice import KIT_CELLS, ROOT, SimulationError, run, setting
 
 SURGE_START = 30e-6
@@ -103,7 +103,8 @@ def trip_ramp(name, code, production=False):
 
 def production_trim():
     untrimmed = trip_ramp("untrimmed", trim.UNTRIMMED_CODE, production=True)
-    code = trim.production_code(untrimmed)
+    parameters, _ = model.fit("production", temp=PRODUCTION_TEMP, vdd=PRODUCTION_VDD)
+    code = trim.production_code(untrimmed, parameters.levels())
     print(f"trip_untrimmed_v = {untrimmed:.6g}")
     print(f"trim_code = {code}")
     return untrimmed, code

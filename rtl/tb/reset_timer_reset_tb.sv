@@ -1,0 +1,85 @@
+`timescale 1ns / 1ps
+
+module reset_timer_reset_tb;
+
+    localparam int PERIOD = 1000;
+
+    // Every input but the reset stays unknown until the clock runs and the
+    // trip flag has settled, as at power-up.
+    logic       clk = 1'bx;
+    logic       rst_n = 1'bx;
+    logic       trip_n = 1'bx;
+    logic [7:0] count = 8'bx;
+    logic       released;
+
+    reset_timer dut (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .trip_n   (trip_n),
+        .count    (count),
+        .released (released)
+    );
+
+    int checks = 0;
+    int unknown = 0;
+
+    task automatic check_known(input string phase);
+        checks++;
+        if ($isunknown(released)) begin
+            unknown++;
+            $display("unknown: released is %b at %0d ns, %s", released, $time, phase);
+        end
+    endtask
+
+    initial begin
+        // The reset falls at 1 ns rather than starting low, because a level
+        // held from time zero gives the edge-triggered RTL no event.
+        #1;
+        rst_n = 1'b0;
+
+        // reset with the clock unknown
+        repeat (4) begin
+            #(PERIOD / 4);
+            check_known("reset, clock unknown");
+        end
+
+        // clock starts under reset
+        clk = 1'b0;
+        fork
+            forever #(PERIOD / 2) clk = !clk;
+        join_none
+        repeat (4) begin
+            @(negedge clk);
+            check_known("reset, clock running");
+        end
+
+        // inputs settle, then the reset is released
+        @(posedge clk);
+        #(PERIOD / 4);
+        trip_n = 1'b1;
+        count = 8'd200;
+        repeat (3) begin
+            @(negedge clk);
+            check_known("reset, inputs settled");
+        end
+        #(PERIOD / 4);
+        rst_n = 1'b1;
+        repeat (8) begin
+            @(negedge clk);
+            check_known("running, no trip");
+        end
+
+        // first trip after reset
+        #(PERIOD / 4);
+        trip_n = 1'b0;
+        repeat (8) begin
+            @(negedge clk);
+            check_known("running, tripped");
+        end
+
+        $display("checks = %0d", checks);
+        $display("unknown_outputs = %0d", unknown);
+        $finish(0);
+    end
+
+endmodule
