@@ -151,7 +151,7 @@ def trigger_deck(temp=None, vdd=None):
             *(f"rtrim{bit}_{code} trim{bit}_{code} {'vdd5' if bits[bit] else '0'} 1k" for bit in range(3)),
             *(f"dwell{node + 1}_{code} 0 stack{node}_{code} sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1"
               for node in range(4)),
-            f"xtrigger{code} pad{code} sense{code} trim0_{code} trim1_{code} trim2_{code} {stack} vdd5 0 amacc_trigger",
+            f"xtrigger{code} pad{code} sense{code} trim0_{code} trim1_{code} trim2_{code} {stack} ladder{code} vdd5 0 amacc_trigger",
         ]
     lines += ["", f".dc vpad {PAD_START_V} {PAD_STOP_V} {PAD_STEP_V}"]
     return "\n".join(lines)

@@ -10,7 +10,8 @@ bhalf half 0 v = {vdd}/2
 vtrip source 0 pwl(0 0 10u {vdd} 30u {vdd} 30.001u 0)
 rtrip source trip_n 10k
 
-xdut trip_n trip gate vdd5 0 amacc_driver
+* the ladder tap sits at 0 V with the pad at 5 V, below the diodes' threshold
+xdut trip_n trip gate 0 vdd5 0 amacc_driver
 
 * pass switch as the load, pad at 5 V
 vpad pad_source 0 5
@@ -21,7 +22,7 @@ rd cc 0 5.1k
 * second driver on a slow supply, for the monitor threshold
 vslow slow 0 pwl(0 0 100u {vdd})
 bslow_half slow_half 0 v = v(slow)/2
-xslow slow slow_trip slow_gate slow 0 amacc_driver
+xslow slow slow_trip slow_gate 0 slow 0 amacc_driver
 
 .tran 10n 110u 0 0.1u
 .meas tran trip_fall when v(trip_n)=v(half) fall=1 from=20u

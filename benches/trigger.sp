@@ -24,7 +24,7 @@ dwell4 0 stack3 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
 rreset reset_hv 0 1k
 xlatch sense trip_n reset_hv vdd5 0 amacc_latch
 
-xdut pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 vdd5 0 amacc_trigger
+xdut pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 ladder vdd5 0 amacc_trigger
 
 .tran 0.1u 60u 0 0.2u
 .meas tran pad_current_ua avg par('-i(vsource)*1e6') from=50u to=60u

@@ -158,5 +158,13 @@ the project's 0.5 V. Three changes were tried. The capacitor above, at 300 fF an
 1 pF, fixes every power-up case but not this one. An nfet from mon1 to vss driven by mon2, meant
 to empty the stack after power-down, and the bottom diode of the stack driven
 from mon2 instead of its own drain both kept the detector off, so the hold
-never let go. The case stays in the startup bench as the row
-startup_power_cycle and is listed as a miss.
+never let go. A fourth change mended it. Whatever vdd5 does, the pad alone
+biases the trigger path, and with the pad at 9.5 V its second tap (tap1) sits
+near 2.3 V. An nfet of W 1 um, L 1 um from the pass gate to vss, driven from
+tap1, now holds the gate low whenever the pad is well above the trip level.
+Below about 1.1 V of vdd5 the gate pull-up has too little drive to fight it.
+In the startup bench at ff_hot cc then stays below 5 mV on the power cycle
+(schematic, 0.532 V before). While vdd5 is up the pull-down only loads the
+pull-up, because tap1 is under 1.5 V below the trip level. The trigger gained
+the port tap1 and the driver the port ladder, both drawn, and the top wires
+them together. The row startup_power_cycle stays in the startup bench.

@@ -1,4 +1,4 @@
-.subckt amacc_driver trip_n trip gate vdd5 vss
+.subckt amacc_driver trip_n trip gate ladder vdd5 vss
 * trip inverter
 * strong pull-up sets the threshold above mid-supply
 xtrip_p trip trip_n vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -12,6 +12,10 @@ xhold_p pull hold vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.
 xgate_p gate trip pull vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * empties the pass gate in a few ns and holds it through a surge
 xgate_n gate trip vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pad-powered pull-down on a ladder tap, which the pad biases with no help from vdd5. it holds the gate
+* low on a power-down with the pad high, after the latch has let go and before the monitor returns.
+* near the trip level it sinks 20 to 50 uA, a few mV of droop against a pull-up that vdd5 drives fully.
+xladder_n gate ladder vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the pass gate low until the monitor lets go. weak, because with vdd5 parked at the threshold it
 * fights the pull-up
 xhold_n gate hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

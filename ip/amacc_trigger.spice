@@ -1,4 +1,4 @@
-.subckt amacc_trigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 vdd5 vss
+.subckt amacc_trigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 tap1 vdd5 vss
 
 * current limit at the pad, 15 units
 xrlim1 pad lim1 vss sky130_fd_pr__res_high_po_0p35 l=5.8

@@ -114,6 +114,11 @@ place nfet_g5v0d10v5 detector $xdet -4.965 w 8 l 2 glc 0
 place nfet_g5v0d10v5 gate_n $xpull -4.965 w 8 l 0.5 glc 0
 place nfet_g5v0d10v5 trip_n $xinv -1.215 w 0.5 l 0.5 glc 0
 
+# pad-powered pull-down under the trip inverter, rings shared with it and with the gate pull-down
+set xladder [expr {$xinv + 0.25}]
+set yladder -3.895
+place nfet_g5v0d10v5 ladder_n $xladder $yladder w 1 l 1 glc 0 gtc 0
+
 # vss: rail on the nmos ring tops
 rect locali -10.9 -0.145 [expr {$xinv + 1.15}] 0.145
 rect metal1 -10.9 -0.145 [expr {$xinv + 1.15}] 0.145
@@ -207,12 +212,20 @@ via $xtrip $ytrip_n_track
 vline metal2 $xinv -0.645 $ytrip_n_track
 via $xinv $ytrip_n_track
 
+# ladder pull-down: source up to the trip inverter's source strap, drain across to the gate strap
+rect metal1 [expr {$xladder + 0.53}] [expr {$yladder - 0.5}] [expr {$xladder + 0.89}] [expr {$yladder + 0.5}]
+vline metal1 [expr {$xladder + 0.76}] [expr {$yladder + 0.5}] -1.0
+via [expr {$xladder - 0.645}] $yladder
+hline metal2 $yladder [expr {$xpull - 0.5}] [expr {$xladder - 0.645}]
+
 # ports
 pin trip_n metal1 [expr {$xinv + 0.3}] $ytrip_n_track 1
 pin trip metal1 [expr {$xinv - 0.9}] $ytrip_track 2
 pin gate metal2 [expr {$xgate + 0.75}] 1.6 3
 pin vdd5 metal1 [expr {$xhold - 0.65}] [expr {$yrail - 2.0}] 4
 pin vss metal1 [expr {$xpull + 0.68}] -1.0 5
+rect metal1 [expr {$xladder - 0.48}] [expr {$yladder - 0.89}] [expr {$xladder + 0.48}] [expr {$yladder - 0.66}]
+pin ladder metal1 $xladder [expr {$yladder - 0.775}] 6
 
 select top cell
 gds write amacc_driver.gds

@@ -224,6 +224,9 @@ via 0.46 [expr {$switch_y - 1.465}]
 via 0.46 [row_y 0]
 vline metal2 0.46 [expr {$switch_y - 1.465}] [row_y 0]
 
+# the second tap also biases the driver's pad-powered pull-down
+pin tap1 metal1 {*}[lindex $taps 1]
+
 select top cell
 gds write amacc_trigger.gds
 quit -noprompt

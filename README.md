@@ -96,7 +96,8 @@ PASS.
 The project needs the `signoff` command that is installed on this machine.
 It is the project's sign-off, and only its last line SIGNOFF PASS means
 signed off. It also needs ngspice with d_cosim and its Icarus shim, Icarus
-Verilog, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`, and
+Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with the stock
+OpenROAD flow under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and
 Python 3 with the packages of `requirements.txt`, which the two commands
 install.
 
@@ -104,7 +105,10 @@ install.
 |---|---|
 | `make main` | builds the timer and the layouts and runs the whole-circuit bench (cycle) at tt |
 | `make layout` | draws the trigger path, latch and driver into `build/layout/` |
+| `make flow` | runs the kit's stock OpenROAD flow on the timer into `build/flow/` |
 | `make pictures` | redraws the layout pictures in `doc/figures/` from the GDS |
+| `make sweep` | outside CI: the model's trip levels over temperature and supply at each corner, 30 mismatch samples of trim at each, and the trim yield, in `build/sweep/summary.md` (about 25 minutes) |
+| `make plots` | outside CI: the datasheet's plots in `doc/figures/`, from runs in `build/plots/` (run `make sweep` first) |
 | `make check` | builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests; CI runs exactly this |
 
 `signoff sim signoff/amacc.toml BENCH --corner tt` runs one bench while the
@@ -115,9 +119,9 @@ design is worked on.
 | Block | Ports | Content |
 |---|---|---|
 | amacc_pass | pad cc gate vss | nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um |
-| amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 vdd5 vss | R_lim of 15 units, four pfet diodes of W 1 um and L 6.5 um in their own n-wells, a ladder of 191 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack3 are the wells, whose junctions to the substrate sit in the top |
+| amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 tap1 vdd5 vss | R_lim of 15 units, four pfet diodes of W 1 um and L 6.5 um in their own n-wells, a ladder of 191 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack3 are the wells, whose junctions to the substrate sit in the top, and tap1 is the ladder's second tap |
 | amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm) |
-| amacc_driver | trip_n trip gate vdd5 vss | two inverters of 5 V devices, the second sized for the pass gate, and the power-up hold |
+| amacc_driver | trip_n trip gate ladder vdd5 vss | two inverters of 5 V devices, the second sized for the pass gate, the power-up hold, and a pull-down on the pass gate driven from the ladder |
 | amacc_ls_up | release_lv reset_hv vlogic vdd5 vss | 1.8 V input inverter, cross-coupled 5 V pair that powers up with reset_hv low |
 | amacc_ls_down | trip trip_n_lv vlogic vss | one inverter of 5 V devices supplied from vlogic |
 | amacc | pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss | the top, which wires the blocks and carries the diodes' well junctions and estimated loads of the wires between blocks |
@@ -140,9 +144,13 @@ to vdd5 carries hold up with fast ramps and after a short power cycle, when
 the weak load alone would lag. The hold lets go near 3.2 V at tt, 3.7 V at
 ss_cold and 2.7 V at ff_hot, so its threshold tracks the nfet threshold as the
 latch's set point does. The monitor draws about 1.4 uA from vdd5 and has no
-hysteresis. On a slow power-down with the pad high at ff_hot the latch lets go
-below about 1.1 V before the hold returns, and cc reaches 0.54 V, a listed
-miss. It acts on the gate inverter only, because a low
+hysteresis. On a slow power-down the latch lets go below about 1.1 V, and at
+ff_hot the monitor has not yet returned, so a pad that stays high would find
+the switch half on. A small nfet from the pass gate to vss, driven from the
+ladder's second tap (tap1), closes that gap. The pad alone biases the ladder,
+so with the pad at 9.5 V tap1 holds this pull-down on whatever vdd5 does,
+while below the trip level it only loads the fully driven gate pull-up. The
+hold acts on the gate inverter only, because a low
 trip_n would set the latch through Mp0 and Mpr at every power-up, and trip
 stays low, so power-up reports no trip to the timer.
 
@@ -155,10 +163,17 @@ tap. The trip level is
     V_trip = I_t (R_lim + R_ladder) + 4 V_SG(I_t)
 
 Code 4 is the untrimmed code, code 0 gives the lowest level and code 7 the
-highest, in steps near 0.225 V. Production trim measures the untrimmed level
-once at 27 C and 5 V and picks the code whose predicted level is nearest
-8.5 V, from the design equation with the drawn tap ratios
-(`amacc/trim.py`). That code is then kept at every temperature and supply.
+highest, in steps near 0.225 V. `amacc/model.py` holds this equation as a
+model whose parameters come from block simulations at the same corner: V_set
+from the latch alone, R_lim and R_tap(code) from the trigger path alone, and
+V_SG(I) from its first diode, all through signoff's header and netlists, so the
+drawn blocks enter from their extraction. Production trim measures the
+untrimmed level once at code 4, 27 C and 5 V, fits the model at the same
+process corner, 27 C and 5 V without mismatch, and programs the code whose
+predicted level (the measurement plus the model's change from code 4) is
+nearest 8.5 V (`amacc/trim.py`). That code is then kept at every temperature
+and supply. The datasheet (`doc/datasheet.rst`) gives the trimmed level over
+temperature and supply from the model.
 
 ## Benches
 
@@ -176,6 +191,10 @@ which trims first and then measures at the production code.
 | hold | command | gate_max_v, tripped_current_ua (vlogic held at 0 V) |
 | cycle | command | release_us, printed only when release stays low for 225 clock periods before the surge and a second surge trips again |
 | trim | command | trip_untrimmed_v, trim_code, trip_trimmed_v |
+| model | command | trip_error_v (largest model minus transistor trip level over the eight codes), step_error_v (the same relative to code 4), the fitted parameters and both levels at each code |
+| sweep | command, outside CI | the model's levels over -40 to 85 C and 4.5 to 5.5 V at every code, in levels.csv |
+| timer | command, no corners | failures of the self-checking timer bench on the RTL and the routed netlist, unknown_outputs of the reset test, cases |
+| flow | command, no corners | setup and hold slack at the slow and fast corners with a 5% derate, route_violations |
 | codes | deck | range_v, step_min_v, step_max_v |
 | iq | deck | vdd5_current_ua |
 | leak | command | pad_current_ua |
@@ -220,6 +239,7 @@ by `make pictures`, which runs `layout/picture.py` in KLayout's Python module.
 
 | File | Content |
 |---|---|
+| `doc/datasheet.rst` | the reference manual: pins, operating conditions, electrical characteristics, trim procedure and area |
 | `doc/design_review.rst` | the findings of the plan's review, with their fixes and benches |
 | `doc/failures.rst` | design failures met so far, with cause and fix |
 | `doc/crossings.rst` | the benches run once at the crossings of the specification's ranges, and the mismatch runs of startup and hold |
