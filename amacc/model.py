@@ -15,7 +15,6 @@ latch alone, the resistances and V_SG(I) of one diode from the trigger alone.
 
 import csv
 import math
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -178,64 +177,23 @@ def latch_deck(resistance, step, temp=None, vdd=None):
     ])
 
 
+def pad_first(record, source):
+    """A dc wrdata record with its swept source renamed 'pad', which must rise."""
+    pad = record.pop("v-sweep")
+    if np.any(np.diff(pad) <= 0):
+        raise MeasureError(f"{source}: the swept pad voltage does not rise from row to row")
+    record["pad"] = pad
+    return record
+
+
 def read_sweep(path, names):
     """Columns of a dc wrdata file, keyed by vector name and 'pad' for the swept source."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-
-    expected = ["v-sweep", *names]
-    header = lines[0][1]
-    if [field.lower() for field in header] != [name.lower() for name in expected]:
-        raise MeasureError(f"{path}: header is '{' '.join(header)}', expected '{' '.join(expected)}'")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(expected):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: field is not a number in '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: field is not finite in '{' '.join(fields)}'")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 needed")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: the swept pad voltage does not rise from row to row")
-
-    record = {"pad": data[:, 0]}
-    for column, name in enumerate(names, start=1):
-        record[name] = data[:, column]
-    return record
+    return pad_first(waveform.read_wrdata(path, names, scale="v-sweep"), path)
 
 
 def run_sweep(name, body, vectors):
     """Run one dc deck in the run folder and return its columns."""
-    folder = Path(setting("DIR"))
-    deck, data, log = (folder / f"{name}{suffix}" for suffix in (".sp", ".txt", ".log"))
-    data.unlink(missing_ok=True)
-    control = ["set wr_singlescale", "set wr_vecnames", "run", f"wrdata {data.name} {' '.join(vectors)}"]
-    deck.write_text(f"* amacc {name}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck}: ngspice ran past 10 minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{deck}: ngspice failed ({bad[0] if bad else 'exit code ' + str(done.returncode)}); see {log}")
-    try:
-        return read_sweep(data, vectors)
-    except MeasureError as error:
-        raise SimulationError(str(error)) from None
+    return pad_first(run(name, body, vectors, minutes=10, scale="v-sweep"), name)
 
 
 # fits

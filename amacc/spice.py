@@ -19,7 +19,7 @@ def setting(name):
     return value
 
 
-def run(name, body, vectors, folder=None, minutes=20):
+def run(name, body, vectors, folder=None, minutes=20, scale="time"):
     """Run one deck in the run folder and return its waveforms."""
     folder = Path(folder or setting("DIR"))
     deck = folder / f"{name}.sp"
@@ -45,6 +45,6 @@ def run(name, body, vectors, folder=None, minutes=20):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck}: ngspice failed ({bad[0] if bad else 'exit code ' + str(done.returncode)}); see {log}")
     try:
-        return read_wrdata(data, vectors)
+        return read_wrdata(data, vectors, scale)
     except MeasureError as error:
         raise SimulationError(str(error)) from None

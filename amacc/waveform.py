@@ -8,7 +8,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -21,7 +21,7 @@ def read_wrdata(path, names):
 
     # header
     # ngspice writes an expression such as (v(a) - v(b)) with its spaces, so it splits into several fields
-    expected = ["time", *names]
+    expected = [scale, *names]
     for name in names:
         if len(name.split()) != 1:
             raise MeasureError(f"{path}: vector name '{name}' must be one word to match a wrdata header")
@@ -52,7 +52,7 @@ def read_wrdata(path, names):
         number = lines[backward[0] + 2][0]
         raise MeasureError(f"{path}:{number}: time goes backward")
 
-    record = {"time": data[:, 0]}
+    record = {scale: data[:, 0]}
     for column, name in enumerate(names, start=1):
         record[name] = data[:, column]
     return record

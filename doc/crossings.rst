@@ -310,3 +310,51 @@ Every sample powers up with reset_hv low, so the latch holds in every sample
 of the hold bench. The worst sample of the hold threshold, 3.751 V at
 ss_cold, stays 0.35 V under the 4.1 V ceiling. The power cycle misses in every
 sample at ff_hot, as it does without mismatch.
+
+After the ladder pull-down and the model's trim
+-----------------------------------------------
+
+The driver then gained the pull-down from the pass gate to vss driven by the
+ladder's second tap (see the design failures), and production trim moved from
+the interim law to the trip-level model. The startup, surge7, hold and trim
+benches ran once more at the seven crossings above on commit 30e4145, with
+the trigger path, latch and driver extracted, and startup with 30 mismatch
+samples at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Crossings, worst
+     - Mismatch, worst of 60 samples
+   * - startup cc_cycle_max_v, pad at 9.5 V, power cycle
+     - at most 0.5 V
+     - 5.9 mV (ff_hot_low_supply)
+     - 7.6 mV (ff_hot)
+   * - startup cc_max_v and cc_fast_max_v
+     - at most 0.5 V
+     - 2.8 mV
+     - 3.0 mV
+   * - startup hold_release_v
+     - 2.2 to 4.1 V
+     - 2.762 to 3.709 V
+     - 2.780 to 3.735 V
+   * - surge7 gate_droop_v
+     - at most 0.2 V
+     - 14.0 mV (ff_hot_high)
+     -
+   * - hold gate_max_v
+     - at most 0.3 V
+     - 7.8 uV
+     -
+
+The power cycle is now met at every crossing and in every sample. The
+pull-down raises the surge7 droop from microvolts to at most 14 mV, at
+ff_hot_high, well inside its 0.2 V. With the model the production
+codes change at two crossings. At ss, 27 C, 5 V with passives low the code is
+now 1 and the trimmed level 8.613 V (code 0 and 8.350 V before). At
+ss_cold_low the code is also 1, and the level at -40 C and 4.5 V is 8.744 V.
+The trimmed levels at the four production crossings are 8.405 to 8.613 V.
+The largest trim step at ss, 27 C, 5 V with passives low was not run again,
+because neither change touches the ladder or the latch, and stays listed.

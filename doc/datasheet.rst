@@ -132,3 +132,520 @@ capacitance, 5.5 V, 85 C, vlogic 1.98 V). Every bench drives the pad through
 42 ohm with 2 pF of bond pad, ramps both supplies from 0 V in 10 us and loads
 cc with 5.1 kohm. The drain rating of the 5 V devices is 10.5 V, so code 7
 must trip below it at every corner.
+
+Sources of the figures
+----------------------
+
+Every figure below names its source and its run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - What it simulates
+   * - A
+     - ``signoff run signoff/amacc.toml`` (``make check``) on the circuit and benches of commit 30e4145
+     - the whole circuit at tt, ss_cold and ff_hot, with the trigger path, latch and driver extracted from their layout (capacitance only) and the pass switch and level shifters as schematics, 30 mismatch samples at tt where a row asks for them
+   * - S
+     - ``make sweep`` on the circuit and benches of the same commit
+     - the trip-level model fitted from block simulations (trigger path and latch extracted) at -40, 0, 27, 50 and 85 C and 4.5, 5.0 and 5.5 V at each corner's process, and 30 mismatch samples of production trim at each corner
+   * - P
+     - ``make plots`` on the circuit and benches of the same commit
+     - the whole circuit as in run A, for the plots and the trimmed level at five temperatures
+
+Electrical characteristics
+--------------------------
+
+Unless stated otherwise each figure is measured at the corner's own supply and
+temperature, after production trim, from run A (extracted trigger path, latch
+and driver).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Limit
+   * - Untrimmed trip level
+     - code 4, 27 C, 5 V
+     - 8.506
+     - 8.664
+     - 8.410
+     - V
+     -
+   * - Untrimmed trip level, mismatch
+     - code 4, 27 C, 5 V, one sigma of 30 samples
+     - 14.5
+     -
+     -
+     - mV
+     -
+   * - Production code
+     - chosen at 27 C, 5 V
+     - 4
+     - 3
+     - 4
+     -
+     -
+   * - Trimmed trip level
+     - 27 C, 5 V, 30 mismatch samples
+     - 8.481 to 8.540
+     -
+     -
+     - V
+     - 8.25 to 8.75
+   * - Trimmed trip level
+     - corner's supply and temperature
+     - 8.506
+     - 8.641
+     - 8.105
+     - V
+     - 7.5 to 9.5 (7.8 to 9.2 stretch)
+   * - Trimmed trip level, transistors
+     - -40 to 85 C at the corner's supply (run P)
+     - 8.222 to 8.690
+     - 8.166 to 8.641
+     - 8.105 to 8.566
+     - V
+     - 7.5 to 9.5
+   * - Trimmed trip level, model
+     - -40 to 85 C, 4.5 to 5.5 V (run S)
+     - 8.20 to 8.70
+     - 8.13 to 8.64
+     - 8.10 to 8.60
+     - V
+     - 7.5 to 9.5
+   * - Trip level span
+     - code 0 to code 7
+     - 1.576
+     - 1.533
+     - 1.598
+     - V
+     - at least 1.4
+   * - Trim step
+     - adjacent codes, smallest to largest
+     - 0.218 to 0.230
+     - 0.212 to 0.222
+     - 0.222 to 0.235
+     - V
+     - 0.15 to 0.25
+   * - Trip level at code 7
+     - highest code
+     - 9.183
+     - 9.521
+     - 8.789
+     - V
+     - below 10.5
+   * - Surge response
+     - 10 V surge, pad at the trip level to pass gate below 0.3 V
+     - 0.226
+     - 0.214
+     - 0.219
+     - us
+     - at most 1
+   * - Rd peak, 10 V surge
+     - 5.1 kohm on cc
+     - 3.741
+     - 3.159
+     - 4.314
+     - V
+     - at most 5
+   * - Rd peak, 5 V sine
+     - 5 V peak at the pad
+     - 3.682
+     - 3.115
+     - 4.234
+     - V
+     - at most 5
+   * - Follow error, 5 V sine
+     - pad minus Rd while the pad is at most 2.5 V
+     - 1.6
+     - 2.0
+     - 1.5
+     - mV
+     - at most 200
+   * - Pass gate droop, 7 V surge
+     - below vdd5
+     - 0.76
+     - 0.07
+     - 6.2
+     - mV
+     - at most 200
+   * - Pass gate, held
+     - no reset, highest in the 100 us after a trip
+     - 3.5
+     - 2.4
+     - 7.6
+     - uV
+     - at most 300 mV
+   * - Release time
+     - timer at 200 periods of 1 MHz, trip to release
+     - 201.75
+     - 201.72
+     - 201.83
+     - us
+     - 180 to 220
+   * - Supply current, tripped
+     - vdd5, latch holding a trip
+     - 10.5
+     - 8.4
+     - 12.9
+     - uA
+     -
+   * - Quiescent current
+     - vdd5, armed, pad low
+     - 1.05
+     -
+     -
+     - uA
+     - at most 20
+   * - Pad current
+     - 5.5 V pad, 85 C, Rd's current excluded
+     - 0.339
+     - 0.287
+     - 0.405
+     - uA
+     - at most 1
+   * - Power-up hold threshold
+     - vdd5 at which the hold lets the pass gate go
+     - 3.253
+     - 3.716
+     - 2.795
+     - V
+     - 2.2 to 4.1
+   * - cc during power-up, pad at 9.5 V
+     - vdd5 ramp of 100 us / 1 us
+     - 1.1 / 2.2
+     - 1.5 / 2.5
+     - 1.7 / 2.9
+     - mV
+     - at most 500
+   * - cc during a power cycle, pad at 9.5 V
+     - vdd5 falls over 100 us, 20 us off, 10 us rise
+     - 1.6
+     - 1.9
+     - 5.4
+     - mV
+     - at most 500
+
+The limits of the two power-up rows and of the hold threshold are the
+project's own, and the others are the specification's. The quiescent current
+is held at tt alone, and the 30 mismatch samples of the trimmed level at 27 C
+are run at tt. The model row gives the lowest and highest trimmed level over
+the sweep's grid at the corner's process.
+
+Trip level and trim
+-------------------
+
+The latch sets when its sense input, the selected tap of the ladder, reaches
+V_set. The trip current I_t = V_set / R_tap(code) then flows through the
+current limit, the four diodes and the whole ladder, so the trip level is
+
+    V_trip(code) = V_set (R_lim + R_ladder) / R_tap(code) + 4 V_SG(I_t)
+
+where R_tap(code) is the ladder below the selected tap and R_ladder = R_tap(0).
+Code 4 is the untrimmed code, code 0 gives the lowest level and code 7 the
+highest. The taps lie 191, 176, 163, 152, 142, 133, 125 and 118 units of one
+5.8 um res_high_po_0p35 resistor above vss for codes 0 to 7.
+
+The model (``amacc/model.py``) takes every term from block simulations at one
+corner: V_set from the latch alone on a slow ramp through the tap's source
+resistance, R_lim and R_tap(code) from the trigger path alone with its pad
+held by a DC sweep, and V_SG(I) from its first diode, interpolated in ln I.
+The trigger path and the latch enter from their extraction. The number of
+diodes is the drawn four and is not fitted. The model bench compares the
+model with the whole circuit's converged trip ramps at every code (run A).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - V_set
+     - 1.230
+     - 1.309
+     - 1.140
+     - V
+   * - R_lim
+     - 101.0
+     - 108.4
+     - 91.9
+     - kohm
+   * - R_ladder
+     - 1286
+     - 1380
+     - 1170
+     - kohm
+   * - R_tap(4)
+     - 956.2
+     - 1026
+     - 870.0
+     - kohm
+   * - I_t at code 4
+     - 1.287
+     - 1.276
+     - 1.310
+     - uA
+   * - V_SG at that current
+     - 1.688
+     - 1.746
+     - 1.621
+     - V
+   * - Largest model error over the codes (trip_error_v)
+     - 29
+     - 28
+     - 38
+     - mV
+   * - Largest error relative to code 4 (step_error_v)
+     - 2.3
+     - 5.2
+     - 4.8
+     - mV
+
+The model error limit is 0.15 V, and the project's goal for the error
+relative to code 4 is 0.08 V at tt. The model reads about 30 mV high at every
+code, because the pad dips through its 42 ohm source as the pass gate
+discharges, so the whole circuit's level is read slightly below the pad
+voltage at which the latch set. The offset is common to every code and
+cancels in trim.
+
+.. figure:: figures/amacc_trip_codes.png
+
+   Trip level at each trim code at the three corners, at each corner's own
+   supply and temperature, from the codes testbench on the whole circuit
+   (run P, extracted trigger path, latch and driver). Crosses give the model.
+
+Production trim
+~~~~~~~~~~~~~~~
+
+Trim is done once per part, at 27 C and vdd5 = 5 V:
+
+1. Program code 4 and ramp the pad slowly (10 mV/us in the benches) until
+   the pass gate falls through vdd5/2. The pad voltage there is the untrimmed
+   level.
+2. Take the model's levels at the part's process corner, 27 C and 5 V, with
+   its parameters from block simulations without mismatch.
+3. Predict each code's level as the untrimmed level plus the model's change
+   from code 4 to that code.
+4. Program the code whose prediction lies nearest 8.5 V. The same code is
+   kept at every temperature and supply.
+
+``amacc/trim.py`` holds steps 3 and 4, and ``amacc/bench.py`` runs the whole
+procedure in every bench that trims. The codes are 4 at tt, 3 at ss_cold and
+4 at ff_hot (run A). At the crossings of process and passives the model also
+picks code 1 at ss with passives low, 27 C and 5 V, where the untrimmed level
+is 9.377 V and the trimmed level 8.613 V.
+
+Trimmed level over temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run S applies the model at each point of its grid, at the production code
+that the corner's own untrimmed level gives, and adds the model's change from
+code 4 at 27 C and 5 V to the measured untrimmed level.
+
+.. list-table:: Trimmed trip level in V from the model (run S), at 4.5 / 5.0 / 5.5 V
+   :header-rows: 1
+
+   * - Temperature (C)
+     - tt, code 4
+     - ss_cold, code 3
+     - ff_hot, code 4
+   * - -40
+     - 8.704 / 8.699 / 8.688
+     - 8.642 / 8.637 / 8.627
+     - 8.601 / 8.595 / 8.583
+   * - 0
+     - 8.610 / 8.603 / 8.590
+     - 8.542 / 8.535 / 8.524
+     - 8.512 / 8.505 / 8.490
+   * - 27
+     - 8.514 / 8.506 / 8.491
+     - 8.444 / 8.437 / 8.424
+     - 8.419 / 8.410 / 8.394
+   * - 50
+     - 8.413 / 8.404 / 8.388
+     - 8.343 / 8.335 / 8.321
+     - 8.319 / 8.309 / 8.291
+   * - 85
+     - 8.225 / 8.214 / 8.195
+     - 8.157 / 8.148 / 8.131
+     - 8.130 / 8.119 / 8.099
+
+The level falls by about 0.5 V from -40 to 85 C at every process corner and
+moves by at most 31 mV over the supply range.
+Transistor-level trip ramps of the trimmed part at -40, 0, 27, 50 and 85 C
+(run P) are plotted beside the model below.
+
+.. figure:: figures/amacc_trip_temperature.png
+
+   Trimmed trip level against temperature at each corner's supply. Dots are
+   the whole circuit (trim testbench, run P) and dashed lines the model
+   (run S) at the production code.
+
+The model's own levels lie about 30 mV above the transistors, as at 27 C.
+Anchored to the measured untrimmed level, as in the table above, the model
+agrees with these transistor points within 9 mV at tt and ss_cold and 17 mV
+at ff_hot.
+
+
+The trim yield of run S takes the 30 untrimmed mismatch samples recorded at
+each corner (27 C, 5 V), trims each as in production, and judges its
+trimmed level over the whole grid, assuming that mismatch shifts every code
+and every point alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed samples (V)
+     - Within 8.25 to 8.75 V at 27 C, 5 V
+     - Within 7.5 to 9.5 V over the grid
+     - Within 7.8 to 9.2 V over the grid
+   * - tt
+     - 8.481 to 8.540
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+   * - ss_cold
+     - 8.639 to 8.697
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+   * - ff_hot
+     - 8.384 to 8.445
+     - 30 of 30
+     - 30 of 30
+     - 30 of 30
+
+Mismatch at 27 C spans about 60 mV, a quarter of one trim step, so the
+process corner, not mismatch, sets the production code.
+
+Typical waveforms
+-----------------
+
+.. figure:: figures/amacc_surge10.png
+
+   A 10 V, 1.2/50 us surge at tt (run P). The right panel widens the first
+   2 us, where the pass gate falls after the pad crosses the trip level and
+   cc is cut off.
+
+.. figure:: figures/amacc_cycle.png
+
+   The whole circuit with its reset timer at tt (run P): a trip, the release
+   200 clock periods later once the pad is below the trip level, and a second
+   surge that trips again.
+
+
+
+Reset timer
+-----------
+
+The timer synchronizes trip_n through two flip-flops, counts count[7:0]
+periods of clk from the synchronized trip (0 counts 256), then raises
+released until the synchronized trip_n returns high. rst_n clears it
+asynchronously and holds released low, so the latch stays armed. In the
+whole-circuit benches it runs in Icarus through ngspice's d_cosim, fed through
+kit cells at transistor level.
+
+Its own testbench (``rtl/tb/reset_timer_tb.sv``) compares released with a
+reference model cycle by cycle, over directed cases (counts 0, 1, 2, 200 and
+255, a trip shorter than a clock period, trip_n returning high before and
+after the release, a reset in the middle of a count, no trip at all) and 300
+cases from a fixed seed. A reset test (``rtl/tb/reset_timer_reset_tb.sv``)
+starts every input unknown and counts unknown outputs after rst_n falls. Both
+run on the RTL and on the routed netlist with the kit's cell models.
+
+The kit's stock OpenROAD flow (``flow/``) places and routes the timer on
+sky130_fd_sc_hd at a 1000 ns clock, repairing the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) corners together with a 5% derate. trip_n and
+rst_n are asynchronous, bounded to 10 ns of wire and excluded from hold
+checks. The slacks are OpenSTA's on the final design with one corner loaded at
+a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Testbench cases, RTL and routed netlist
+     - 634 (18564 checks)
+     -
+   * - Failed checks
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Setup slack, slow / fast
+     - 9.371 / 9.721 ns
+     - at least 0
+   * - Hold slack, slow / fast
+     - 0.617 / 0.165 ns
+     - at least 0
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Cells, cell area
+     - 95, 794.5 um2
+     -
+   * - Die
+     - 60 um by 60 um
+     -
+
+Figures from run A. The setup slack is set by the 10 ns bound on the
+asynchronous inputs, not by the clock period.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - amacc_trigger
+     - 3068.4
+     - drawn, signoff's area_um2 (run A)
+   * - amacc_latch
+     - 1257.9
+     - drawn, signoff's area_um2 (run A)
+   * - amacc_driver
+     - 794.8
+     - drawn, signoff's area_um2 (run A)
+   * - amacc_pass
+     - about 1020
+     - not drawn, the bounding box of the kit's generator for the device alone
+   * - amacc_ls_up, amacc_ls_down
+     - about 150
+     - not drawn, estimated from the device sizes
+   * - reset_timer
+     - 3600
+     - routed die of the stock flow (run A)
+
+The drawn blocks take 5121.1 um2. With the estimates for the pass switch and
+the level shifters the analog core is about 6300 um2 before the routes
+between blocks, which are not drawn, and about 9900 um2 with the timer's die.
+
+.. figure:: figures/amacc_trigger.png
+
+   Trigger path: R_lim and the ladder as one array of equal units with
+   dummies, the four diodes in their own wells, and the tap tree.
+
+.. figure:: figures/amacc_latch.png
+
+   Latch: R_b, Mpr and Mp0 in one well, and Mn0 between dummies.
+
+.. figure:: figures/amacc_driver.png
+
+   Driver: the monitor's load and diode stacks, the hold capacitor, the gate
+   inverter and the ladder pull-down.

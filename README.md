@@ -31,57 +31,61 @@ a ladder whose tap is chosen by a 3-bit trim code.
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) gives the characteristics at each corner,
+the model, the trim procedure, the timer and the area.
+
 The first table is `spec/table.md` of `signoff run signoff/amacc.toml`
-(signoff 1.6c) on commit 827314d, whose circuit and benches are those of this
-README, at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C, resistance and
-capacitance high) and ff_hot (5.5 V, 85 C, low), with 30 mismatch samples
-where a row asks for them. Every whole-circuit bench simulates the extracted
-trigger path, latch and driver (capacitance only) with the pass switch and
-the level shifters as schematics. signoff counts such a mix as a schematic.
-The verdict of that run is SIGNOFF OPEN. The last five rows are the project's
-own.
+(signoff 1.6c, `make check`) on commit 30e4145, whose circuit and benches are
+those of this README, at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C,
+resistance and capacitance high) and ff_hot (5.5 V, 85 C, low), with 30
+mismatch samples where a row asks for them. Every whole-circuit bench
+simulates the extracted trigger path, latch and driver (capacitance only)
+with the pass switch and the level shifters as schematics. signoff counts
+such a mix as a schematic. The verdict of that run is SIGNOFF PASS, with the
+four planted faults caught. The timer and flow rows come from Icarus and
+OpenROAD, and the last five rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2338 | V | ff_hot | met, three blocks extracted |
-| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0019581 | V | ss_cold | met, three blocks extracted |
-| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.00012219 | V | ff_hot | met, three blocks extracted |
-| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.21563 | us | tt | met, three blocks extracted |
-| 10 V surge, peak voltage at Rd | at most 5 | 4.3414 | V | ff_hot | met, three blocks extracted |
-| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 8.3393e-06 | V | ff_hot | met, three blocks extracted |
+| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0019537 | V | ss_cold | met, three blocks extracted |
+| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.0062262 | V | ff_hot | met, three blocks extracted |
+| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.22589 | us | tt | met, three blocks extracted |
+| 10 V surge, peak voltage at Rd | at most 5 | 4.3136 | V | ff_hot | met, three blocks extracted |
+| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 7.6191e-06 | V | ff_hot | met, three blocks extracted |
 | whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.75 | us | tt | met, three blocks extracted |
-| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.82 | us | ff_hot | met, three blocks extracted |
-| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.5385 | V | tt sample 13 | met, three blocks extracted |
-| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.1032 | V | ff_hot | met, three blocks extracted |
-| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.1032 | V | ff_hot | met, three blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5051 | V | tt | measured, three blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.014561 | V | tt, sigma of 30 samples | measured, three blocks extracted (stretch) |
-| trip level span over the eight trim codes | at least 1.4 | 1.5327 | V | ss_cold | met, three blocks extracted |
-| smallest trip level step between adjacent trim codes | at least 0.15 | 0.21239 | V | ss_cold | met, three blocks extracted |
-| largest trip level step between adjacent trim codes | at most 0.25 | 0.2325 | V | ff_hot | met, three blocks extracted |
+| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.83 | us | ff_hot | met, three blocks extracted |
+| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.5398 | V | tt sample 13 | met, three blocks extracted |
+| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.1046 | V | ff_hot | met, three blocks extracted |
+| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.1046 | V | ff_hot | met, three blocks extracted (stretch) |
+| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5063 | V | tt | measured, three blocks extracted (stretch) |
+| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.014544 | V | tt, sigma of 30 samples | measured, three blocks extracted (stretch) |
+| trip level span over the eight trim codes | at least 1.4 | 1.5331 | V | ss_cold | met, three blocks extracted |
+| smallest trip level step between adjacent trim codes | at least 0.15 | 0.21212 | V | ss_cold | met, three blocks extracted |
+| largest trip level step between adjacent trim codes | at most 0.25 | 0.23492 | V | ff_hot | met, three blocks extracted |
 | quiescent current from the 5 V supply | at most 20 | 1.0464 | uA | tt | met, three blocks extracted |
-| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.40515 | uA | ff_hot temp=85 | met, three blocks extracted |
-| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 1.5456e-06 | V | ff_hot | met, three blocks extracted |
-| largest difference between model and transistor trip levels over the trim codes | at most 0.15 |  | V |  | not measured |
-| self-checking timer bench, failed checks | at most 0 |  |  |  | not measured |
-| timer reset test, outputs unknown after reset | at most 0 |  |  |  | not measured |
-| timer setup slack, slow corner | at least 0 |  | ns |  | not measured |
-| timer hold slack, slow corner | at least 0 |  | ns |  | not measured |
-| timer setup slack, fast corner | at least 0 |  | ns |  | not measured |
-| timer hold slack, fast corner | at least 0 |  | ns |  | not measured |
-| timer detailed-route violations | at most 0 |  |  |  | not measured |
-| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0020815 | V | ff_hot | met, three blocks extracted |
-| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.002974 | V | ff_hot | met, three blocks extracted |
-| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.53243 | V | ff_hot | missed, listed in `signoff/pending` |
+| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.40518 | uA | ff_hot temp=85 | met, three blocks extracted |
+| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 1.5785e-06 | V | ff_hot | met, three blocks extracted |
+| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.037757 | V | ff_hot | met, three blocks extracted |
+| self-checking timer bench, failed checks | at most 0 | 0 |  | tt | met |
+| timer reset test, outputs unknown after reset | at most 0 | 0 |  | tt | met |
+| timer setup slack, slow corner | at least 0 | 9.371 | ns | tt | met |
+| timer hold slack, slow corner | at least 0 | 0.6171 | ns | tt | met |
+| timer setup slack, fast corner | at least 0 | 9.7213 | ns | tt | met |
+| timer hold slack, fast corner | at least 0 | 0.1648 | ns | tt | met |
+| timer detailed-route violations | at most 0 | 0 |  | tt | met |
+| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0017108 | V | ff_hot | met, three blocks extracted |
+| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0028577 | V | ff_hot | met, three blocks extracted |
+| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0054057 | V | ff_hot | met, three blocks extracted |
 | lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99998 |  | ss_cold | met, three blocks extracted |
 | vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7164 | V | ss_cold | met, three blocks extracted |
 
-The rows that read "not measured" have no bench yet, and the power cycle row
-is a listed miss. Both stand in `signoff/pending`, with every other part of
-the specification that is not built yet.
+`signoff/pending` holds one entry, a miss at the crossings that were run
+once outside CI: at ss, 27 C, 5 V with passives low the largest trim step is
+0.261 V against the 0.25 V of trim_step_max (`doc/crossings.rst`).
 
 Each drawn block also passes its own configuration (`signoff run
-signoff/amacc_trigger.toml` and so on, same commit), with DRC, LVS and
+signoff/amacc_trigger.toml` and so on, same run), with DRC, LVS and
 extraction passed and one row on the block alone. All three end in SIGNOFF
 PASS.
 
@@ -89,7 +93,7 @@ PASS.
 |---|---|---|---|---|---|---|
 | amacc_trigger | current from a 5.5 V pad into the trigger path at 85 C, code 4 | at most 0.5 | 0.41501 | uA | ff_hot temp=85 | met, extracted |
 | amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 14.094 | uA | ff_hot | met, extracted |
-| amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.0011892 | us | ff_hot | met, extracted |
+| amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.001191 | us | ff_hot | met, extracted |
 
 ## Set-up and use
 
@@ -229,7 +233,7 @@ routes between blocks, which are not drawn.
 |---|---|---|
 | amacc_trigger | 3068.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the four diodes side by side in their own wells, the tap tree in one row |
 | amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column |
-| amacc_driver | 782.0 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
+| amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
 
 The areas are signoff's figures (CELL.area_um2) from `signoff run` on each
 block's configuration. The pictures in `doc/figures/` are made from the GDS
