@@ -175,7 +175,8 @@ def read_trim_sweep(runs, corner, temperatures=TEMPERATURES):
 
 # model sweep
 
-def read_levels(path):
+def read_table(path, expected):
+    """Numbered rows of one of the sweep's csv tables, with stripped fields."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -186,13 +187,16 @@ def read_levels(path):
 
     reader = csv.DictReader(text.splitlines())
     columns = [name.strip() for name in reader.fieldnames or []]
-    absent = [name for name in LEVEL_COLUMNS if name not in columns]
+    absent = [name for name in expected if name not in columns]
     if absent:
-        raise PlotError(f"{shown(path)}: header lacks {', '.join(absent)}; expected {','.join(LEVEL_COLUMNS)}")
+        raise PlotError(f"{shown(path)}: header lacks {', '.join(absent)}; expected {','.join(expected)}")
+    return [(number, {key.strip(): (value or "").strip() for key, value in row.items() if key is not None})
+            for number, row in enumerate(reader, start=2)]
 
+
+def read_levels(path):
     rows = []
-    for number, row in enumerate(reader, start=2):
-        row = {key.strip(): (value or "").strip() for key, value in row.items() if key is not None}
+    for number, row in read_table(path, LEVEL_COLUMNS):
         try:
             entry = {
                 "corner": row["corner"],
@@ -231,23 +235,8 @@ def model_codes(rows, corner, temp, vdd):
 
 def read_production_codes(path):
     """{corner: production code} from the sweep's codes table."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PlotError(f"{shown(path)} is missing; run make sweep, or pass --without-model to leave out the model's figure") from None
-    except OSError as error:
-        raise PlotError(f"{shown(path)}: cannot read ({error.strerror or error})") from None
-
-    reader = csv.DictReader(text.splitlines())
-    columns = [name.strip() for name in reader.fieldnames or []]
-    absent = [name for name in CODE_COLUMNS if name not in columns]
-    if absent:
-        raise PlotError(f"{shown(path)}: header lacks {', '.join(absent)}; expected {','.join(CODE_COLUMNS)}")
-
     codes = {}
-    for number, row in enumerate(reader, start=2):
-        row = {key.strip(): (value or "").strip() for key, value in row.items() if key is not None}
+    for number, row in read_table(path, CODE_COLUMNS):
         try:
             code = int(row["trim_code"])
         except ValueError:
