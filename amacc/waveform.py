@@ -50,7 +50,7 @@ def read_wrdata(path, names, scale="time"):
     backward = np.nonzero(np.diff(data[:, 0]) < 0)[0]
     if backward.size:
         number = lines[backward[0] + 2][0]
-        raise MeasureError(f"{path}:{number}: time goes backward")
+        raise MeasureError(f"{path}:{number}: {scale} goes backward")
 
     record = {scale: data[:, 0]}
     for column, name in enumerate(names, start=1):

@@ -117,6 +117,17 @@ module reset_timer_tb;
         wait_periods(4);
     endtask
 
+    // a short pulse across one rising edge is one sample
+    task automatic short_trip_across_edge(input logic [7:0] periods);
+        start_case($sformatf("short trip across an edge, count %0d", periods), periods);
+        @(posedge clk);
+        #(PERIOD / 2 + PERIOD / 4);
+        trip_n = 1'b0;
+        #(PERIOD / 2);
+        trip_n = 1'b1;
+        wait_periods(5);
+    endtask
+
     task automatic directed();
         start_case("no trip", 8'd1);
         wait_periods(300);
@@ -134,22 +145,8 @@ module reset_timer_tb;
         trip_n = 1'b1;
         wait_periods(5);
 
-        // a short pulse across one rising edge is one sample
-        start_case("short trip across an edge, count 1", 8'd1);
-        @(posedge clk);
-        #(PERIOD / 2 + PERIOD / 4);
-        trip_n = 1'b0;
-        #(PERIOD / 2);
-        trip_n = 1'b1;
-        wait_periods(5);
-
-        start_case("short trip across an edge, count 2", 8'd2);
-        @(posedge clk);
-        #(PERIOD / 2 + PERIOD / 4);
-        trip_n = 1'b0;
-        #(PERIOD / 2);
-        trip_n = 1'b1;
-        wait_periods(5);
+        short_trip_across_edge(8'd1);
+        short_trip_across_edge(8'd2);
 
         start_case("trip ends one period before release", 8'd10);
         trip_for(9);
