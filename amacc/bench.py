@@ -1,113 +1,9 @@
-import math
 import sys
 from pathlib import Path
 
-from amacc import model, trim, waveform
-from amacc.spice import KIT_CELLS, ROOT, SimulationError, run, setting
-
-SURGE_START = 30e-6
-RAMP_START_V = 6.0
-RAMP_STOP_V = 10.5
-RAMP_SLEW = 10e3  # V/s, 10 mV/us
-PRODUCTION_TEMP = 27
-PRODUCTION_VDD = 5.0
-
-# the latch sets at a fold, so a trip ramp needs a fine step to be converged
-TRIP_STEP = "0.05u"
-
-
-def corner_vdd():
-    return float(setting("VDD"))
-
-
-# 1.2/50 us open-circuit wave of IEC 61000-4-5
-SURGE_GAIN = 1.037
-SURGE_TAIL = 68.22e-6
-SURGE_FRONT = 0.4074e-6
-
-
-def surge_value(time, peak, start=SURGE_START):
-    if time < start:
-        return 0.0
-    return peak * SURGE_GAIN * (math.exp(-(time - start) / SURGE_TAIL) - math.exp(-(time - start) / SURGE_FRONT))
-
-
-def surge_expression(peak, start=SURGE_START):
-    return (f"(time < {start} ? 0 : {peak * SURGE_GAIN}*(exp(-(time-{start})/{SURGE_TAIL})"
-            f"-exp(-(time-{start})/{SURGE_FRONT})))")
-
-
-def surge_source(*starts, peak):
-    return "bsource source 0 v = " + " + ".join(surge_expression(peak, start) for start in starts)
-
-
-def ramp_source():
-    stop = SURGE_START + 20e-6 + (RAMP_STOP_V - RAMP_START_V) / RAMP_SLEW
-    return f"vsource source 0 pwl(0 0 {SURGE_START} 0 {SURGE_START + 20e-6} {RAMP_START_V} {stop} {RAMP_STOP_V})", stop
-
-
-def deck(code, source, analysis, production=False, vlogic=True, timer=None):
-    """Header, circuit and bench fixtures around one amacc instance."""
-    bits = [(code >> bit) & 1 for bit in range(3)]
-    lines = [f'.include "{setting("HEADER")}"']
-
-    # production conditions override the corner's temperature and supply
-    if production:
-        lines += [f".temp {PRODUCTION_TEMP}", f".param vdd={PRODUCTION_VDD}"]
-    if not vlogic:
-        lines += [".param vlogic=0"]
-
-    lines += [
-        f'.include "{setting("NETLIST")}"',
-        f'.include "{ROOT / "ip/amacc.spice"}"',
-        f'.include "{KIT_CELLS}"',
-        f'.include "{ROOT / "benches/fixture.spice"}"',
-        "",
-        "* supplies",
-        "vsupply vdd5 0 pwl(0 0 10u {vdd})",
-        "vlogic vlogic 0 pwl(0 0 10u {vlogic})",
-        "",
-        "* pad drive, bond pad, cc load and flag load",
-        source,
-        "rsource source pad 42",
-        "xfixture pad cc trip_n_lv vlogic 0 amacc_fixture",
-        "",
-        "* trim pins",
-        *(f"rtrim{bit} trim{bit} {'vdd5' if bits[bit] else '0'} 1k" for bit in range(3)),
-        "",
-    ]
-    if timer is None:
-        lines += [
-            "* release held low by a kit inverter",
-            "xrelease vlogic 0 0 vlogic vlogic release_lv sky130_fd_sc_hd__inv_1",
-        ]
-    else:
-        lines += [f'.include "{ROOT / "benches/timer.spice"}"', f"xtimer trip_n_lv release_lv vlogic 0 amacc_timer_bench count={timer}"]
-    lines += [
-        "",
-        "xdut pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic 0 amacc",
-        analysis,
-    ]
-    return "\n".join(lines)
-
-
-def trip_ramp(name, code, production=False):
-    source, stop = ramp_source()
-    wave = run(name, deck(code, source, f".tran 0.1u {stop} 0 {TRIP_STEP}", production), ["v(pad)", "v(xdut.gate)"])
-    vdd = PRODUCTION_VDD if production else corner_vdd()
-    try:
-        return waveform.trip_level(wave["time"], wave["v(pad)"], wave["v(xdut.gate)"], vdd)
-    except waveform.MeasureError as error:
-        raise SimulationError(f"{name}: {error}") from None
-
-
-def production_trim():
-    untrimmed = trip_ramp("untrimmed", trim.UNTRIMMED_CODE, production=True)
-    parameters, _ = model.fit("production", temp=PRODUCTION_TEMP, vdd=PRODUCTION_VDD)
-    code = trim.production_code(untrimmed, parameters.levels())
-    print(f"trip_untrimmed_v = {untrimmed:.6g}")
-    print(f"trim_code = {code}")
-    return untrimmed, code
+from amacc import model, waveform
+from amacc.circuit import SURGE_START, deck, production_trim, surge_source, trip_ramp
+from amacc.spice import ROOT, SimulationError, corner_vdd, run, setting
 
 
 def bench_trim():
@@ -135,6 +31,10 @@ def bench_surge10():
     print(f"rd_peak_v = {waveform.peak(time, wave['v(cc)'], SURGE_START, time[-1]):.6g}")
 
 
+# a 10.5 V pulse trips every code, then the pad sits at 0 V
+LATCHED_PULSE = f"vsource source 0 pwl(0 0 {SURGE_START} 0 {SURGE_START + 2e-6} 10.5 {SURGE_START + 12e-6} 10.5 {SURGE_START + 14e-6} 0)"
+
+
 def bench_hold():
     _, code = production_trim()
     wave = run("hold", deck(code, surge_source(SURGE_START, peak=10.0), ".tran 0.1u 200u 0 0.2u", vlogic=False),
@@ -146,6 +46,22 @@ def bench_hold():
     print(f"gate_max_v = {waveform.peak(time, gate, tripped + 1e-6, tripped + 100e-6):.6g}")
     current = -waveform.average(time, wave["i(vsupply)"], tripped + 80e-6, tripped + 100e-6)
     print(f"tripped_current_ua = {current * 1e6:.6g}")
+
+    # the pad returns to 0 V with release still low, at both end codes and the production code
+    supply, pad = [], []
+    for latched in sorted({0, 7, code}):
+        wave = run(f"latched{latched}", deck(latched, LATCHED_PULSE, ".options abstol=1e-15\n.tran 0.2u 100u 0 0.2u"),
+                   ["v(xdut.gate)", "i(vsupply)", "i(vsource)"])
+        time = wave["time"]
+        gate = waveform.peak(time, wave["v(xdut.gate)"], 60e-6, 100e-6)
+        if gate > corner_vdd() / 2:
+            raise SimulationError(f"code {latched}: the pad pulse did not leave the guard tripped (gate {gate:.3g} V)")
+        supply.append(-waveform.average(time, wave["i(vsupply)"], 80e-6, 100e-6) * 1e6)
+        pad.append(waveform.average(time, wave["i(vsource)"], 80e-6, 100e-6) * 1e6)
+        print(f"latched_supply{latched}_ua = {supply[-1]:.6g}")
+        print(f"latched_pad{latched}_ua = {pad[-1]:.6g}")
+    print(f"latched_supply_ua = {waveform.worst(supply):.6g}")
+    print(f"latched_pad_ua = {waveform.worst(pad, key='magnitude'):.6g}")
 
 
 def bench_leak():
@@ -193,6 +109,44 @@ def bench_cycle():
         print(f"release_us = {(released - tripped) * 1e6:.6g}")
     else:
         print("release_us is withheld: release came before the surge, or the second surge did not trip", file=sys.stderr)
+
+
+def bench_model():
+    parameters, details = model.fit("model")
+    model.print_parameters(parameters, details)
+
+    model_levels = parameters.levels()
+    circuit_levels = []
+    for code in model.CODES:
+        circuit_levels.append(trip_ramp(f"trip{code}", code))
+        print(f"circuit_trip{code}_v = {circuit_levels[-1]:.6g}")
+    for code in model.CODES:
+        print(f"model_trip{code}_v = {model_levels[code]:.6g}")
+
+    trip_error, step_error = model.errors(model_levels, circuit_levels)
+    print(f"trip_error_v = {trip_error:.6g}")
+    print(f"step_error_v = {step_error:.6g}")
+
+
+def bench_sweep():
+    corner, process = setting("CORNER"), setting("PROCESS")
+    untrimmed, code = production_trim()
+
+    rows = []
+    for temp in model.SWEEP_TEMPS:
+        for vdd in model.SWEEP_VDDS:
+            parameters, _ = model.fit(f"sweep_{temp}c_{vdd}v", temp, vdd)
+            rows += [{"corner": corner, "process": process, "temp": temp, "vdd": vdd, "code": tap, "trip_v": f"{level:.6g}"}
+                     for tap, level in enumerate(parameters.levels())]
+
+    folder = Path(setting("DIR"))
+    model.write_csv(folder / "levels.csv", model.LEVEL_COLUMNS, rows)
+    model.write_csv(folder / "codes.csv", model.CODE_COLUMNS,
+              [{"corner": corner, "process": process, "untrimmed_v": f"{untrimmed:.6g}", "trim_code": code}])
+
+    trimmed = model.trimmed_levels(untrimmed, model.levels_by_point(rows))
+    print(f"trimmed_min_v = {min(trimmed.values()):.6g}")
+    print(f"trimmed_max_v = {max(trimmed.values()):.6g}")
 
 
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}

@@ -21,8 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
-from amacc import bench, trim, waveform
-from amacc.spice import SimulationError, run, setting
+from amacc import trim, waveform
+from amacc.spice import SimulationError, corner_vdd, run, setting
 from amacc.waveform import MeasureError
 
 DIODES = 4
@@ -263,7 +263,7 @@ def trigger_parameters(sweep, set_v):
 
 def fit(name, temp=None, vdd=None):
     """Parameters from block simulations; temp and vdd default to the corner's own."""
-    supply = bench.corner_vdd() if vdd is None else vdd
+    supply = corner_vdd() if vdd is None else vdd
     sweep = run_sweep(f"{name}_trigger", trigger_deck(temp, vdd), trigger_vectors())
     resistance = source_resistance(sweep)
 
@@ -293,51 +293,11 @@ def print_parameters(parameters, details):
     print(f"sg_v = {parameters.sg(current):.6g}")
 
 
-# commands
-
-def bench_model():
-    parameters, details = fit("model")
-    print_parameters(parameters, details)
-
-    model_levels = parameters.levels()
-    circuit_levels = []
-    for code in CODES:
-        circuit_levels.append(bench.trip_ramp(f"trip{code}", code))
-        print(f"circuit_trip{code}_v = {circuit_levels[-1]:.6g}")
-    for code in CODES:
-        print(f"model_trip{code}_v = {model_levels[code]:.6g}")
-
-    trip_error, step_error = errors(model_levels, circuit_levels)
-    print(f"trip_error_v = {trip_error:.6g}")
-    print(f"step_error_v = {step_error:.6g}")
-
-
 def write_csv(path, columns, rows):
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         writer.writerows(rows)
-
-
-def bench_sweep():
-    corner, process = setting("CORNER"), setting("PROCESS")
-    untrimmed, code = bench.production_trim()
-
-    rows = []
-    for temp in SWEEP_TEMPS:
-        for vdd in SWEEP_VDDS:
-            parameters, _ = fit(f"sweep_{temp}c_{vdd}v", temp, vdd)
-            rows += [{"corner": corner, "process": process, "temp": temp, "vdd": vdd, "code": tap, "trip_v": f"{level:.6g}"}
-                     for tap, level in enumerate(parameters.levels())]
-
-    folder = Path(setting("DIR"))
-    write_csv(folder / "levels.csv", LEVEL_COLUMNS, rows)
-    write_csv(folder / "codes.csv", CODE_COLUMNS,
-              [{"corner": corner, "process": process, "untrimmed_v": f"{untrimmed:.6g}", "trim_code": code}])
-
-    trimmed = trimmed_levels(untrimmed, levels_by_point(rows))
-    print(f"trimmed_min_v = {min(trimmed.values()):.6g}")
-    print(f"trimmed_max_v = {max(trimmed.values()):.6g}")
 
 
 # report over the sweep and mismatch runs
@@ -359,7 +319,7 @@ def levels_by_point(rows):
 
 
 def production_levels(points):
-    key = (float(bench.PRODUCTION_TEMP), float(bench.PRODUCTION_VDD))
+    key = (float(trim.PRODUCTION_TEMP), float(trim.PRODUCTION_VDD))
     if key not in points:
         raise MeasureError(f"the levels have no point at {key[0]:g} C and {key[1]:g} V, where trim is set")
     return points[key]
@@ -384,7 +344,7 @@ def trim_yield(samples, points):
     """Shares of untrimmed samples whose trimmed levels meet the 27 C, range and stretch limits."""
     if not samples:
         raise MeasureError("no untrimmed samples to judge")
-    key = (float(bench.PRODUCTION_TEMP), float(bench.PRODUCTION_VDD))
+    key = (float(trim.PRODUCTION_TEMP), float(trim.PRODUCTION_VDD))
     passed = {"27c": 0, "range": 0, "stretch": 0}
     for untrimmed in samples:
         trimmed = trimmed_levels(untrimmed, points)
@@ -462,14 +422,14 @@ def report(sweep_folder, trim_folders):
         "",
         f"Levels are the model's, fitted at {', '.join(f'{temp} C' for temp in SWEEP_TEMPS)} and "
         f"{', '.join(f'{vdd} V' for vdd in SWEEP_VDDS)}. A trimmed level is the untrimmed level measured at "
-        f"{bench.PRODUCTION_TEMP} C and {bench.PRODUCTION_VDD} V plus the model's change from code "
+        f"{trim.PRODUCTION_TEMP} C and {trim.PRODUCTION_VDD} V plus the model's change from code "
         f"{trim.UNTRIMMED_CODE} at those conditions to the production code at each point.",
         "",
         "| Corner | Process | Untrimmed (V) | Code | Trimmed at 27 C, 5 V (V) | Trimmed min (V) | Trimmed max (V) |",
         "|---|---|---|---|---|---|---|",
     ]
     yields = []
-    key = (float(bench.PRODUCTION_TEMP), float(bench.PRODUCTION_VDD))
+    key = (float(trim.PRODUCTION_TEMP), float(trim.PRODUCTION_VDD))
     for code_row in code_rows:
         corner = code_row["corner"]
         points = levels_by_point([row for row in level_rows if row["corner"] == corner])
@@ -511,19 +471,12 @@ def report(sweep_folder, trim_folders):
     print(text, end="")
 
 
-COMMANDS = {"bench": bench_model, "sweep": bench_sweep}
-
-
 def main(argv):
-    reporting = argv[:1] == ["report"] and len(argv) >= 2
-    if not reporting and (len(argv) != 1 or argv[0] not in COMMANDS):
-        print("usage: python3 -m amacc.model {bench,sweep} | report SWEEP_FOLDER [TRIM_FOLDER...]", file=sys.stderr)
+    if len(argv) < 2 or argv[0] != "report":
+        print("usage: python3 -m amacc.model report SWEEP_FOLDER [TRIM_FOLDER...]", file=sys.stderr)
         return 2
     try:
-        if reporting:
-            report(argv[1], argv[2:])
-        else:
-            COMMANDS[argv[0]]()
+        report(argv[1], argv[2:])
     except (SimulationError, MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,10 @@ def setting(name):
     return value
 
 
+def corner_vdd():
+    return float(setting("VDD"))
+
+
 def run(name, body, vectors, folder=None, minutes=20, scale="time"):
     """Run one deck in the run folder and return its waveforms."""
     folder = Path(folder or setting("DIR"))

@@ -16,6 +16,10 @@ TAP_UNITS = (191, 176, 163, 152, 142, 133, 125, 118)
 UNTRIMMED_CODE = 4
 TARGET_V = 8.5
 
+# production conditions
+PRODUCTION_TEMP = 27
+PRODUCTION_VDD = 5.0
+
 
 def predicted(untrimmed, levels):
     """Trip level at every code from the untrimmed level and the model's levels."""

@@ -180,9 +180,12 @@ def steps(levels):
 
 
 def worst(values, key="max"):
-    if key not in ("max", "min"):
-        raise MeasureError(f"key is '{key}', expected 'max' or 'min'")
+    """Largest, smallest or farthest from zero (key "magnitude", sign kept)."""
+    if key not in ("max", "min", "magnitude"):
+        raise MeasureError(f"key is '{key}', expected 'max', 'min' or 'magnitude'")
     values = _finite(values, "values")
     if not values.size:
         raise MeasureError("no values to pick from")
+    if key == "magnitude":
+        return float(values[np.abs(values).argmax()])
     return float(values.max() if key == "max" else values.min())

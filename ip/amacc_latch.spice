@@ -35,10 +35,17 @@ xrb31 pull30 pull31 vss sky130_fd_pr__res_high_po_0p35 l=25
 xrb32 pull31 trip_n vss sky130_fd_pr__res_high_po_0p35 l=25
 
 * set device, long so that it sets near its zero-tc current of 1 to 1.5 uA
-xmn0 trip_n sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn0 trip_n set vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feedback into sense, cut by the reset device
-xmp0 sense trip_n hold vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* feedback into the set node, cut by the reset device
+xmp0 set trip_n hold vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpr hold reset_hv vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* joins from sense to the set node
+* while tripped both are off, so the feedback never drives the ladder and the diode wells stay reverse biased.
+* armed: on while trip_n is high. sense stays below 1.5 V there, so an nmos passes it.
+xjoin_armed set trip_n sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* release: on while reset_hv is high, so a pad still above the trip level keeps mn0 on through the release
+xjoin_reset set reset_hv sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends amacc_latch

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from amacc import bench
+from amacc import circuit
 from amacc.spice import SimulationError, run
 
 ROOT = Path(__file__).parent.parent
@@ -15,7 +15,7 @@ ROOT = Path(__file__).parent.parent
 
 def surge(peak, step=1e-9, stop=200e-6):
     time = np.arange(0.0, stop, step)
-    return time, np.array([bench.surge_value(moment, peak, start=0.0) for moment in time])
+    return time, np.array([circuit.surge_value(moment, peak, start=0.0) for moment in time])
 
 
 # surge wave
@@ -38,12 +38,12 @@ def test_surge_front_and_half_value_times():
 
 
 def test_surge_is_zero_before_its_start():
-    assert bench.surge_value(10e-6, 10.0, start=30e-6) == 0.0
-    assert bench.surge_value(31e-6, 10.0, start=30e-6) > 0.0
+    assert circuit.surge_value(10e-6, 10.0, start=30e-6) == 0.0
+    assert circuit.surge_value(31e-6, 10.0, start=30e-6) > 0.0
 
 
 def test_surge_expression_sums_every_start():
-    text = bench.surge_source(30e-6, 320e-6, peak=10.0)
+    text = circuit.surge_source(30e-6, 320e-6, peak=10.0)
     assert text.startswith("bsource source 0 v = ")
     assert text.count("time < ") == 2
     assert "10.37*" in text

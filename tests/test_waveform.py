@@ -255,9 +255,17 @@ def test_worst():
     assert worst([-2.0, -5.0]) == -2.0
 
 
+def test_worst_magnitude_keeps_the_sign():
+    assert worst([0.5, -2.0], key="magnitude") == -2.0
+    assert worst([-2.0, 0.5], key="magnitude") == -2.0
+    assert worst([-0.5, 2.0], key="magnitude") == 2.0
+    assert worst([2.0, -0.5], key="magnitude") == 2.0
+
+
 @pytest.mark.parametrize(
     "values, key",
-    [([], "max"), ([], "min"), ([1.0, math.nan], "max"), ([math.inf, 1.0], "min"), ([1.0, 3.0], "median")],
+    [([], "max"), ([], "min"), ([], "magnitude"), ([1.0, math.nan], "max"), ([math.inf, 1.0], "min"),
+     ([math.nan, 1.0], "magnitude"), ([1.0, 3.0], "median")],
 )
 def test_worst_rejects(values, key):
     with pytest.raises(MeasureError):
