@@ -109,7 +109,7 @@ Operating conditions
      - 85
      - C
    * - Pad voltage, steady
-     - 0
+     - -0.3
      - 10.5
      - V
    * - Pad surge, 1.2/50 us open circuit
@@ -124,6 +124,14 @@ Operating conditions
      -
      - 1
      - MHz
+   * - Trim pins, input low (VIL)
+     -
+     - 1.0
+     - V
+   * - Trim pins, input high (VIH)
+     - vdd5 - 1.0
+     -
+     - V
 
 The signed-off corners are tt (typical devices and passives, 5 V, 27 C,
 vlogic 1.8 V), ss_cold (slow devices, high resistance and capacitance, 4.5 V,
@@ -132,6 +140,30 @@ capacitance, 5.5 V, 85 C, vlogic 1.98 V). Every bench drives the pad through
 42 ohm with 2 pF of bond pad, ramps both supplies from 0 V in 10 us and loads
 cc with 5.1 kohm. The drain rating of the 5 V devices is 10.5 V, so code 7
 must trip below it at every corner.
+
+The trim pins drive an inverter of 5 V devices and the gates of the tap
+selector, both in the vdd5 domain. A pin between VIL and VIH turns on both
+branches of its selector stage and shorts two taps, so the pins must be tied
+to vdd5 or vss, for example by fuses or a register in the vdd5 domain. A
+1.8 V logic high is not a valid high. The inverter's unity-gain points lie at
+1.11 to 1.42 V and 2.05 to 2.54 V over tt, ss at -40 C and ff at 85 C at 4.5
+and 5.5 V, and sf and fs at 27 C (DC sweeps of the trigger path alone, run
+once outside CI on the circuit of commit bff7a9a).
+
+The timer's clock must run whenever vdd5 is up. The timer holds release high
+from the end of its count until trip_n_lv returns high, and a clock that
+stops while release is high leaves the reset device off, so the latch no
+longer holds and the guard works as a comparator.
+
+The pad is not protected against surges of negative polarity. Below vss the
+only clamp is the drain junction of the pass switch, and a -10 V 1.2/50 us
+surge through 42 ohm takes the pad to about -3.7 V and puts up to 9.1 V
+across the switch's gate oxide (design review row 28). Keep the pad at or
+above -0.3 V.
+
+The n-well junctions of the four diodes are simulated with the kit's
+ps2nw model at its typical area and perimeter multipliers at every corner,
+so the wells' capacitance and leakage do not follow the process corner.
 
 Sources of the figures
 ----------------------
