@@ -675,7 +675,8 @@ between blocks, which are not drawn, and about 9900 um2 with the timer's die.
 
 .. figure:: figures/amacc_latch.png
 
-   Latch: R_b, Mpr and Mp0 in one well, and Mn0 between dummies.
+   Latch: R_b, Mpr and Mp0 in one well, Mn0 between dummies, and the two
+   joins from sense to the set node.
 
 .. figure:: figures/amacc_driver.png
 

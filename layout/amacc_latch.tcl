@@ -86,6 +86,23 @@ foreach y [list [expr {$y0 + 2.93}] [expr {$y0 - 2.93}]] {
 }
 rect locali [expr {$xn + 4.15}] [expr {$y0 - 0.25}] [expr {$xn + 4.8}] [expr {$y0 + 0.25}]
 
+# joins: reset above armed, in a column left of the pmos row
+set xj -10.96
+set reset_y [expr {$y0 + 1.175}]
+set armed_y [expr {$y0 - 1.175}]
+set join {w 0.42 l 1 nf 1 guard 1}
+place join_reset sky130_fd_pr__nfet_g5v0d10v5 $xj $reset_y $join
+place join_armed sky130_fd_pr__nfet_g5v0d10v5 $xj $armed_y $join
+rect locali -14.45 [expr {$y0 - 0.3}] [expr {$xj - 1.23}] [expr {$y0 + 0.3}]
+
+# sense on the left contacts, set on the right ones
+foreach y [list $reset_y $armed_y] {
+    rect metal1 [expr {$xj - 1.1}] [expr {$y - 0.21}] [expr {$xj - 0.53}] [expr {$y + 0.21}]
+    rect metal1 [expr {$xj + 0.53}] [expr {$y - 0.21}] [expr {$xj + 1.105}] [expr {$y + 0.21}]
+}
+rect metal1 [expr {$xj - 1.1}] [expr {$armed_y - 0.21}] [expr {$xj - 0.85}] [expr {$reset_y + 0.21}]
+rect metal1 [expr {$xj + 0.845}] [expr {$armed_y - 0.21}] [expr {$xj + 1.105}] [expr {$reset_y + 0.21}]
+
 # vss: rail under the nmos column, strapped up both sides to the resistor ring
 set bottom [expr {$y0 - 2.93 - 1.4}]
 rect locali 4.7 -27.4 14.53 $bottom
@@ -106,10 +123,15 @@ rect viali -7.3 -19.14 -6.2 -18.76
 # hold: mp0 source to mpr drain
 rect metal1 [expr {$xp - 2.1}] [expr {$y0 - 0.2}] [expr {$xp - 0.53}] [expr {$y0 + 0.2}]
 
-# sense: mp0 drain straight into the mn0 gate
+# set: mp0 drain into the mn0 gate, and over the pmos row in metal2 to the joins
+set y [expr {$y0 + 0.775}]
 rect metal1 [expr {$xp + 0.53}] [expr {$y0 + 0.66}] [expr {$xn - 3.9}] [expr {$y0 + 0.89}]
+rect metal1 2.17 [expr {$y - 0.16}] 2.43 [expr {$y + 0.16}]
+rect via1 2.17 [expr {$y - 0.13}] 2.43 [expr {$y + 0.13}]
+rect via1 [expr {$xj + 0.845}] [expr {$y - 0.13}] [expr {$xj + 1.105}] [expr {$y + 0.13}]
+rect metal2 [expr {$xj + 0.845}] [expr {$y - 0.16}] 2.43 [expr {$y + 0.16}]
 
-# trip_n: mn0 drain to the mp0 gate, then up to the last unit over the sense wire
+# trip_n: mn0 drain to the mp0 gate, then up to the last unit over the set wire
 rect metal1 [expr {$xp + 1.1}] [expr {$y0 - 0.5}] [expr {$xn - 4.03}] [expr {$y0 - 0.27}]
 rect metal1 [expr {$xp + 1.1}] [expr {$y0 - 1.435}] [expr {$xp + 1.4}] [expr {$y0 - 0.27}]
 rect metal1 [expr {$xp - 0.3}] [expr {$y0 - 1.435}] [expr {$xp + 1.4}] [expr {$y0 - 1.205}]
@@ -121,12 +143,19 @@ set x [unit_x 32]
 rect metal1 3.7 -17.0 [expr {$x + 0.125}] -16.6
 rect metal1 [expr {$x - 0.125}] -17.0 [expr {$x + 0.125}] -13.0
 
-# reset_hv: mpr gate
+# trip_n: under the pmos row to the armed gate
+rect metal1 [expr {$xp - 0.15}] [expr {$y0 - 2.3}] [expr {$xp + 0.15}] [expr {$y0 - 1.205}]
+rect metal1 [expr {$xj - 0.15}] [expr {$y0 - 2.3}] [expr {$xp + 0.15}] [expr {$y0 - 2.0}]
+rect metal1 [expr {$xj - 0.15}] [expr {$y0 - 2.3}] [expr {$xj + 0.15}] [expr {$armed_y - 0.37}]
+
+# reset_hv: mpr gate, and under the vdd5 strap to the reset join
 set x [expr {$xp - 2.63}]
 rect metal1 [expr {$x - 0.15}] [expr {$y0 + 1.3}] [expr {$x + 0.15}] -18.0
+rect metal1 [expr {$xj - 0.15}] -19.9 [expr {$x + 0.15}] -19.6
+rect metal1 [expr {$xj - 0.15}] [expr {$reset_y + 0.37}] [expr {$xj + 0.15}] -19.6
 
 # ports
-pin sense metal1 2.6 [expr {$y0 + 0.66}] 3.2 [expr {$y0 + 0.89}] 1
+pin sense metal1 [expr {$xj - 1.1}] [expr {$y0 - 0.3}] [expr {$xj - 0.85}] [expr {$y0 + 0.3}] 1
 pin trip_n metal1 8.0 -17.0 8.6 -16.6 2
 pin reset_hv metal1 [expr {$x - 0.15}] -18.5 [expr {$x + 0.15}] -18.0 3
 pin vdd5 metal1 -11.0 -19.2 -10.0 -18.7 4

@@ -232,7 +232,7 @@ routes between blocks, which are not drawn.
 | Block | Area (um2) | Drawing |
 |---|---|---|
 | amacc_trigger | 3068.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the four diodes side by side in their own wells, the tap tree in one row |
-| amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column |
+| amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own |
 | amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
 
 The areas are signoff's figures (CELL.area_um2) from `signoff run` on each
