@@ -25,7 +25,7 @@ from amacc import trim, waveform
 from amacc.spice import SimulationError, corner_vdd, run, setting
 from amacc.waveform import MeasureError
 
-DIODES = 4
+DIODES = 3
 CODES = range(len(trim.TAP_UNITS))
 
 # trigger sweep, pad held by dc
@@ -142,14 +142,14 @@ def trigger_deck(temp=None, vdd=None):
     lines = conditions(temp, vdd) + ["* supply and pad", "vsupply vdd5 0 {vdd}", "vpad pad 0 0"]
     for code in CODES:
         bits = [(code >> bit) & 1 for bit in range(3)]
-        stack = " ".join(f"stack{node}_{code}" for node in range(4))
+        stack = " ".join(f"stack{node}_{code}" for node in range(DIODES))
         lines += [
             "",
             f"* code {code}",
             f"vcurrent{code} pad pad{code} 0",
             *(f"rtrim{bit}_{code} trim{bit}_{code} {'vdd5' if bits[bit] else '0'} 1k" for bit in range(3)),
-            *(f"dwell{node + 1}_{code} 0 stack{node}_{code} sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1"
-              for node in range(4)),
+            *(f"dwell{node + 1}_{code} 0 stack{node}_{code} sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1"
+              for node in range(DIODES)),
             f"xtrigger{code} pad{code} sense{code} trim0_{code} trim1_{code} trim2_{code} {stack} ladder{code} vdd5 0 amacc_trigger",
         ]
     lines += ["", f".dc vpad {PAD_START_V} {PAD_STOP_V} {PAD_STEP_V}"]

@@ -12,7 +12,7 @@ and the code whose prediction lies nearest 8.5 V is programmed.
 import math
 
 # units of the ladder below each tap, codes 0 to 7, as drawn in amacc_trigger
-TAP_UNITS = (191, 176, 163, 152, 142, 133, 125, 118)
+TAP_UNITS = (190, 177, 166, 156, 147, 139, 132, 125)
 UNTRIMMED_CODE = 4
 TARGET_V = 8.5
 

@@ -14,17 +14,16 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 vdd5 1k
 
-* n-well junctions of the drawn diode wells, 9.08 um by 3.97 um each
-dwell1 0 stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
-dwell2 0 stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
-dwell3 0 stack2 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
-dwell4 0 stack3 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
+* n-well junctions of the diode wells, estimated at 22.58 um by 3.97 um each
+dwell1 0 stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
+dwell2 0 stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
+dwell3 0 stack2 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
 
 * latch as the sense load, reset held low
 rreset reset_hv 0 1k
 xlatch sense trip_n reset_hv vdd5 0 amacc_latch
 
-xdut pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 ladder vdd5 0 amacc_trigger
+xdut pad sense trim0 trim1 trim2 stack0 stack1 stack2 ladder vdd5 0 amacc_trigger
 
 .tran 0.1u 60u 0 0.2u
 .meas tran pad_current_ua avg par('-i(vsource)*1e6') from=50u to=60u

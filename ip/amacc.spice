@@ -1,6 +1,6 @@
 .subckt amacc pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss
 
-xtrigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 ladder vdd5 vss amacc_trigger
+xtrigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 ladder vdd5 vss amacc_trigger
 xlatch sense trip_n reset_hv vdd5 vss amacc_latch
 xdriver trip_n trip gate ladder vdd5 vss amacc_driver
 xpass pad cc gate vss amacc_pass
@@ -18,9 +18,8 @@ cwire_ladder ladder vss 10f
 
 * n-well junctions of the trigger's diodes
 * a drawn well extracts as no device, so the junctions sit here and not in the trigger.
-dwell1 vss stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
-dwell2 vss stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
-dwell3 vss stack2 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
-dwell4 vss stack3 sky130_fd_pr__model__parasitic__diode_ps2nw area=36.05 pj=26.1
+dwell1 vss stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
+dwell2 vss stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
+dwell3 vss stack2 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
 
 .ends amacc

@@ -1,4 +1,4 @@
-.subckt amacc_trigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 tap1 vdd5 vss
+.subckt amacc_trigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 tap1 vdd5 vss
 
 * current limit at the pad, 15 units
 xrlim1 pad lim1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -18,16 +18,19 @@ xrlim14 lim13 lim14 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xrlim15 lim14 stack0 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 
 * diode stack
-* w/l 0.15 has its zero-tc current near the 1.3 uA trip current. each diode has its own n-well on its source, so none sees body effect. the wells are ports, because their junctions to the substrate are in the top.
-xd1 stack1 stack1 stack0 stack0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2 stack2 stack2 stack1 stack1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3 stack3 stack3 stack2 stack2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4 tap0 tap0 stack3 stack3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=6.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* three diodes of w/l 0.05 run at about 1.5 V of overdrive, far above their zero-tc current, so v_sg rises with
+* temperature and cancels the fall of the set level and of the trip current. l of 20 um balances the drift at -40
+* and 85 C. a fourth diode at this overdrive would not fit under the trip level.
+* each body sits on its own source in its own n-well, whose junction to the substrate is in the top.
+xd1 stack1 stack1 stack0 stack0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2 stack2 stack2 stack1 stack1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3 tap0 tap0 stack2 stack2 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ladder of 5.8 um units, 6.75 kohm at tt
-* the taps are spaced for equal trim steps of about 0.225 V, not equal ratios, because the resistive share of the trip level grows with the code.
-* codes 0 to 7 have 191, 176, 163, 152, 142, 133, 125 and 118 units below their tap.
-* tap 0 to tap 1, 15 units
+* the taps are spaced for equal trim steps of about 0.22 V over the corners, not equal ratios, because the resistive
+* share of the trip level grows with the code.
+* codes 0 to 7 have 190, 177, 166, 156, 147, 139, 132 and 125 units below their tap.
+* tap 0 to tap 1, 13 units
 xr0_1 tap0 lad0_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr0_2 lad0_1 lad0_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr0_3 lad0_2 lad0_3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -40,10 +43,8 @@ xr0_9 lad0_8 lad0_9 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr0_10 lad0_9 lad0_10 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr0_11 lad0_10 lad0_11 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr0_12 lad0_11 lad0_12 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr0_13 lad0_12 lad0_13 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr0_14 lad0_13 lad0_14 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr0_15 lad0_14 tap1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-* tap 1 to tap 2, 13 units
+xr0_13 lad0_12 tap1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+* tap 1 to tap 2, 11 units
 xr1_1 tap1 lad1_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr1_2 lad1_1 lad1_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr1_3 lad1_2 lad1_3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -54,10 +55,8 @@ xr1_7 lad1_6 lad1_7 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr1_8 lad1_7 lad1_8 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr1_9 lad1_8 lad1_9 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr1_10 lad1_9 lad1_10 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr1_11 lad1_10 lad1_11 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr1_12 lad1_11 lad1_12 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr1_13 lad1_12 tap2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-* tap 2 to tap 3, 11 units
+xr1_11 lad1_10 tap2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+* tap 2 to tap 3, 10 units
 xr2_1 tap2 lad2_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr2_2 lad2_1 lad2_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr2_3 lad2_2 lad2_3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -67,9 +66,8 @@ xr2_6 lad2_5 lad2_6 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr2_7 lad2_6 lad2_7 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr2_8 lad2_7 lad2_8 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr2_9 lad2_8 lad2_9 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr2_10 lad2_9 lad2_10 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr2_11 lad2_10 tap3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-* tap 3 to tap 4, 10 units
+xr2_10 lad2_9 tap3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+* tap 3 to tap 4, 9 units
 xr3_1 tap3 lad3_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr3_2 lad3_1 lad3_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr3_3 lad3_2 lad3_3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -78,9 +76,8 @@ xr3_5 lad3_4 lad3_5 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr3_6 lad3_5 lad3_6 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr3_7 lad3_6 lad3_7 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr3_8 lad3_7 lad3_8 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr3_9 lad3_8 lad3_9 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr3_10 lad3_9 tap4 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-* tap 4 to tap 5, 9 units
+xr3_9 lad3_8 tap4 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+* tap 4 to tap 5, 8 units
 xr4_1 tap4 lad4_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr4_2 lad4_1 lad4_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr4_3 lad4_2 lad4_3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -88,17 +85,15 @@ xr4_4 lad4_3 lad4_4 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr4_5 lad4_4 lad4_5 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr4_6 lad4_5 lad4_6 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr4_7 lad4_6 lad4_7 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr4_8 lad4_7 lad4_8 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr4_9 lad4_8 tap5 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-* tap 5 to tap 6, 8 units
+xr4_8 lad4_7 tap5 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+* tap 5 to tap 6, 7 units
 xr5_1 tap5 lad5_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr5_2 lad5_1 lad5_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr5_3 lad5_2 lad5_3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr5_4 lad5_3 lad5_4 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr5_5 lad5_4 lad5_5 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr5_6 lad5_5 lad5_6 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr5_7 lad5_6 lad5_7 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr5_8 lad5_7 tap6 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr5_7 lad5_6 tap6 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 * tap 6 to tap 7, 7 units
 xr6_1 tap6 lad6_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr6_2 lad6_1 lad6_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -107,7 +102,7 @@ xr6_4 lad6_3 lad6_4 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr6_5 lad6_4 lad6_5 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr6_6 lad6_5 lad6_6 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr6_7 lad6_6 tap7 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-* tap 7 to ground, 118 units
+* tap 7 to ground, 125 units
 xr7_1 tap7 lad7_1 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_2 lad7_1 lad7_2 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_3 lad7_2 lad7_3 vss sky130_fd_pr__res_high_po_0p35 l=5.8
@@ -225,7 +220,14 @@ xr7_114 lad7_113 lad7_114 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_115 lad7_114 lad7_115 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_116 lad7_115 lad7_116 vss sky130_fd_pr__res_high_po_0p35 l=5.8
 xr7_117 lad7_116 lad7_117 vss sky130_fd_pr__res_high_po_0p35 l=5.8
-xr7_118 lad7_117 vss vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_118 lad7_117 lad7_118 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_119 lad7_118 lad7_119 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_120 lad7_119 lad7_120 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_121 lad7_120 lad7_121 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_122 lad7_121 lad7_122 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_123 lad7_122 lad7_123 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_124 lad7_123 lad7_124 vss sky130_fd_pr__res_high_po_0p35 l=5.8
+xr7_125 lad7_124 vss vss sky130_fd_pr__res_high_po_0p35 l=5.8
 * trim bit complements, minimum 5 V devices for static pins
 xinvp0 trim0_b trim0 vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -30,14 +30,14 @@ def sweep(name="trigger.txt"):
 # the equation
 
 def test_trip_level_known_answer():
-    # code 4: I_t = 1.2 / 852k, V_SG between 1.2 uA (1.6 V) and 1.6 uA (1.7 V) in ln I
-    current = 1.2 / (142 * UNIT)
+    # code 4: I_t = 1.2 / 882k, V_SG between 1.2 uA (1.6 V) and 1.6 uA (1.7 V) in ln I
+    current = 1.2 / (147 * UNIT)
     sg = 1.6 + 0.1 * math.log(current / 1.2e-6) / math.log(1.6 / 1.2)
-    expected = 1.2 * (15 + 191) / 142 + 4 * sg
-    assert model.DIODES == 4
-    assert parameters().trip_current(4) == pytest.approx(1.40845e-6, rel=1e-5)
+    expected = 1.2 * (15 + 190) / 147 + 3 * sg
+    assert model.DIODES == 3
+    assert parameters().trip_current(4) == pytest.approx(1.36054e-6, rel=1e-5)
     assert parameters().trip_level(4) == pytest.approx(expected, abs=1e-9)
-    assert parameters().trip_level(4) == pytest.approx(8.36355, abs=1e-4)
+    assert parameters().trip_level(4) == pytest.approx(6.60441, abs=1e-4)
 
 
 def test_trip_level_terms_add():
@@ -50,7 +50,7 @@ def test_trip_level_terms_add():
 
     # every diode adds its V_SG
     raised = parameters(sg_v=tuple(value + 0.1 for value in base.sg_v))
-    assert raised.trip_level(7) - base.trip_level(7) == pytest.approx(4 * 0.1, rel=1e-9)
+    assert raised.trip_level(7) - base.trip_level(7) == pytest.approx(model.DIODES * 0.1, rel=1e-9)
 
 
 def test_levels_rise_with_code():
@@ -60,7 +60,7 @@ def test_levels_rise_with_code():
 
 
 def test_ladder_is_the_code_0_tap():
-    assert parameters().r_ladder == 191 * UNIT
+    assert parameters().r_ladder == trim.TAP_UNITS[0] * UNIT
 
 
 def test_sg_interpolates_in_ln_current():
@@ -123,11 +123,11 @@ def test_errors_need_every_code():
 # fits on simulation output
 
 def test_trigger_fit_known_answer():
-    # ideal parts: 6 kohm units, R_lim of 15 units and a diode table of 1.5 to 1.9 V
+    # ideal parts: 6 kohm units, R_lim of 15 units, the taps of the four-diode ladder and a diode table of 1.5 to 1.9 V
     fitted = model.trigger_parameters(sweep(), 1.2)
     assert fitted.set_v == 1.2
     assert fitted.r_lim == pytest.approx(90e3, rel=1e-9)
-    assert fitted.r_tap == pytest.approx([units * UNIT for units in trim.TAP_UNITS], rel=1e-9)
+    assert fitted.r_tap == pytest.approx([units * UNIT for units in (191, 176, 163, 152, 142, 133, 125, 118)], rel=1e-9)
     assert fitted.sg_current == pytest.approx((0.8e-6, 1.2e-6, 1.6e-6, 2.0e-6, 2.4e-6), rel=1e-9)
     assert fitted.sg_v == pytest.approx((1.5, 1.6, 1.7, 1.8, 1.9), abs=1e-9)
 
@@ -179,7 +179,7 @@ def test_trigger_deck_ties_the_trim_pins(monkeypatch):
     assert "rtrim1_6 trim1_6 vdd5 1k" in text
     assert "rtrim2_6 trim2_6 vdd5 1k" in text
     assert text.count("amacc_trigger") == 8
-    assert text.count("sky130_fd_pr__model__parasitic__diode_ps2nw") == 32
+    assert text.count("sky130_fd_pr__model__parasitic__diode_ps2nw") == 8 * model.DIODES
 
 
 # report

@@ -123,7 +123,7 @@ design is worked on.
 | Block | Ports | Content |
 |---|---|---|
 | amacc_pass | pad cc gate vss | nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um |
-| amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 stack3 tap1 vdd5 vss | R_lim of 15 units, four pfet diodes of W 1 um and L 6.5 um in their own n-wells, a ladder of 191 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack3 are the wells, whose junctions to the substrate sit in the top, and tap1 is the ladder's second tap |
+| amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 tap1 vdd5 vss | R_lim of 15 units, three pfet diodes of W 1 um and L 20 um in their own n-wells, a ladder of 190 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack2 are the wells, whose junctions to the substrate sit in the top, and tap1 is the ladder's second tap |
 | amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm) |
 | amacc_driver | trip_n trip gate ladder vdd5 vss | two inverters of 5 V devices, the second sized for the pass gate, the power-up hold, and a pull-down on the pass gate driven from the ladder |
 | amacc_ls_up | release_lv reset_hv vlogic vdd5 vss | 1.8 V input inverter, cross-coupled 5 V pair that powers up with reset_hv low |
