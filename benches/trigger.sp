@@ -14,7 +14,7 @@ rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 vdd5 1k
 
-* n-well junctions of the diode wells, estimated at 22.58 um by 3.97 um each
+* n-well junctions of the diode wells, each drawn 22.58 um by 3.97 um
 dwell1 0 stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
 dwell2 0 stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
 dwell3 0 stack2 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1

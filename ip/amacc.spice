@@ -16,7 +16,7 @@ cwire_reset reset_hv vss 10f
 cwire_flag trip_n_lv vss 20f
 cwire_ladder ladder vss 10f
 
-* n-well junctions of the trigger's diodes
+* n-well junctions of the trigger's diodes, each well drawn 22.58 um by 3.97 um
 * a drawn well extracts as no device, so the junctions sit here and not in the trigger.
 dwell1 vss stack0 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1
 dwell2 vss stack1 sky130_fd_pr__model__parasitic__diode_ps2nw area=89.64 pj=53.1

@@ -13,20 +13,20 @@ set pitch 0.83
 set columns 55
 set row_pitch 11.09
 set array_x 1.2
-set array_y 25.95
-set diode_x 6.6
-set diode_pitch 11.1
-set diode_y 16.4
+set diode_pitch 6.0
+set diode_y 20.39
+set array_y [expr {$diode_y + 18.86}]
 set switch_x0 2.2
 set switch_pitch 2.2
 set pmos_pitch 2.13
 set switch_y 5.1
 set pmos_x 41.7
-set link_y [expr {$array_y - 6.4}]
+set link_y [expr {$diode_y + 11.91}]
+set pad_y [expr {$diode_y + 12.61}]
 
 proc column_x {k} { return [expr {$::array_x + $::pitch * $k}] }
 proc row_y {r} { return [expr {$::array_y + $::row_pitch * $r}] }
-proc track_y {t} { return [expr {$::diode_y - 2.585 - 0.5 * $t}] }
+proc track_y {t} { return [expr {13.815 - 0.5 * $t}] }
 proc bus_y {j} { return [expr {$::switch_y - 2.2 - 0.5 * $j}] }
 proc switch_x {d} { return [expr {$::switch_x0 + $::switch_pitch * $d}] }
 
@@ -43,12 +43,12 @@ set ytop [expr {[row_y 3] + 5.52}]
 vline metal1 $xleft $ybottom $ytop 0.23
 vline metal1 $xright $ybottom $ytop 0.23
 
-# serpentine of 53 units a row, each row entered at the bottom
+# serpentine of 53 units a row from the right, each row entered at the bottom
 proc unit_column {u} {
     set r [expr {($u - 1) / 53}]
     set j [expr {($u - 1) % 53}]
-    if {$r % 2 == 0} { return [expr {$j + 1}] }
-    return [expr {53 - $j}]
+    if {$r % 2 == 0} { return [expr {53 - $j}] }
+    return [expr {$j + 1}]
 }
 proc unit_row {u} { return [expr {($u - 1) / 53}] }
 # 1 where unit u ends at the top of its row, -1 at the bottom
@@ -67,8 +67,8 @@ proc pad_bar {k1 k2 y side} {
     }
 }
 
-# units 1 to 15 limit the pad current, 16 to 206 form the ladder from tap0 down
-for {set u 1} {$u < 206} {incr u} {
+# units 1 to 15 limit the pad current, 16 to 205 form the ladder from tap0 down
+for {set u 1} {$u < 205} {incr u} {
     if {$u == 15} continue
     set k [unit_column $u]
     set r [unit_row $u]
@@ -88,56 +88,78 @@ for {set r 0} {$r < 4} {incr r} {
         hline metal1 $y [expr {[column_x 54] - 0.125}] [expr {$xright + 0.115}]
     }
 }
-pad_bar 0 7 [row_y 3] 1
-pad_bar 0 6 [row_y 3] -1
+pad_bar [unit_column 205] 54 [row_y 3] [unit_end 205]
+pad_bar [expr {[unit_column 205] + 1}] 54 [row_y 3] [expr {-[unit_end 205]}]
 
 # ladder taps, brought down in metal2
 proc tap_via {u} {
     set r [unit_row $u]
     set x [expr {([column_x [unit_column $u]] + [column_x [unit_column [expr {$u + 1}]]]) / 2.0}]
+    # tap3 sits over its own unit, clear of the riser of tap1
+    if {$u == 49} { set x [column_x [unit_column $u]] }
     set y [expr {[row_y $r] + [unit_end $u] * 4.79}]
     via $x $y
     return [list $x $y]
 }
 set taps {}
-foreach u {30 43 54 64 73 81 88} {
+foreach u {28 39 49 58 66 73 80} {
     lappend taps [tap_via $u]
 }
-set tap0 [list [column_x 16] [expr {[row_y 0] + 4.79}]]
-set stack0 [list [column_x 15] [expr {[row_y 0] + 4.79}]]
+set tap0 [list [column_x [unit_column 16]] [expr {[row_y 0] + 4.79}]]
+set stack0 [list [column_x [unit_column 15]] [expr {[row_y 0] + 4.79}]]
 via {*}$tap0
 via {*}$stack0
-set taps [linsert $taps 0 $tap0]
 
 # diode stack
-# each well is tied to its source on the left, the drain is joined to the gate on the right.
-# wells sit 2 um apart for the spacing of high-voltage n-wells.
-for {set i 0} {$i < 4} {incr i} {
+# the diodes stand upright under stack0, source at the bottom and tied to the well ring, drain joined to the gate
+# at the top. wells sit 2 um apart for the spacing of high-voltage n-wells, and each link runs down the gap.
+proc place_upright {device name cx cy args} {
+    place $device $name $cx $cy {*}$args
+    select cell $name
+    rotate 90
+    select clear
+    select cell $name
+    set bbox [box values]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    move to [format %.3fum [expr {$cx - $width / 2.0}]] [format %.3fum [expr {$cy - $height / 2.0}]]
+    select clear
+}
+set diode_x [lindex $stack0 0]
+for {set i 0} {$i < 3} {incr i} {
     set c [expr {$diode_x + $diode_pitch * $i}]
-    place pfet_g5v0d10v5 diode$i $c $diode_y w 1 l 6.5 guard 1
-    rect locali [expr {$c - 4.15}] [expr {$diode_y - 0.1}] [expr {$c - 3.31}] [expr {$diode_y + 0.1}]
-    rect metal1 [expr {$c + 3.0}] [expr {$diode_y + 0.44}] [expr {$c + 3.51}] [expr {$diode_y + 0.935}]
-    if {$i < 3} {
-        hline metal1 $diode_y [expr {$c + 3.28}] [expr {$c + $diode_pitch - 3.28}] 0.3
-        pin stack[expr {$i + 1}] metal1 [expr {$c + $diode_pitch / 2.0}] $diode_y
+    place_upright pfet_g5v0d10v5 diode$i $c $diode_y w 1 l 20 guard 1
+    rect locali [expr {$c - 0.1}] [expr {$diode_y - 10.9}] [expr {$c + 0.1}] [expr {$diode_y - 10.06}]
+    rect metal1 [expr {$c - 0.935}] [expr {$diode_y + 9.75}] [expr {$c + 0.935}] [expr {$diode_y + 10.26}]
+    vline metal1 $c [expr {$diode_y - 10.85}] [expr {$diode_y - 10.03}] 0.3
+    vline metal1 $c [expr {$diode_y + 10.03}] [expr {$diode_y + 10.85}] 0.3
+    if {$i < 2} {
+        set gap [expr {$c + $diode_pitch / 2.0}]
+        hline metal1 [expr {$diode_y + 10.7}] $c [expr {$gap + 0.15}]
+        vline metal1 $gap [expr {$diode_y - 10.85}] [expr {$diode_y + 10.85}] 0.3
+        hline metal1 [expr {$diode_y - 10.7}] [expr {$gap - 0.15}] [expr {$c + $diode_pitch}]
+        pin stack[expr {$i + 1}] metal1 $gap $diode_y
     }
 }
-rect metal1 [expr {$diode_x - 3.9}] [expr {$diode_y - 0.5}] [expr {$diode_x - 3.28}] [expr {$diode_y + 0.5}]
-vline metal1 [expr {$diode_x - 3.75}] $diode_y [expr {$link_y + 0.16}] 0.3
-hline metal1 $link_y [expr {$diode_x - 3.9}] [expr {[lindex $stack0 0] + 0.13}]
-via [lindex $stack0 0] $link_y
-vline metal2 [lindex $stack0 0] $link_y [lindex $stack0 1]
-pin stack0 metal1 [expr {$diode_x - 3.75}] $link_y
+via $diode_x [expr {$diode_y - 10.6}]
+vline metal2 $diode_x [expr {$diode_y - 10.6}] [lindex $stack0 1]
+pin stack0 metal1 $diode_x [expr {$diode_y - 10.6}]
 
-set last_diode [expr {$diode_x + 3 * $diode_pitch}]
-vline metal1 [expr {$last_diode + 3.43}] [expr {$diode_y + 0.44}] [expr {$link_y + 0.16}] 0.3
-hline metal1 $link_y [expr {[lindex $tap0 0] - 0.13}] [expr {$last_diode + 3.58}]
+# tap0 joins the last drain and drops to its track left of the wells
+set last_diode [expr {$diode_x + 2 * $diode_pitch}]
+set tap0_drop [expr {$diode_x - $diode_pitch / 2.0}]
+vline metal1 $last_diode [expr {$diode_y + 10.85}] [expr {$link_y + 0.16}] 0.3
+hline metal1 $link_y [expr {$tap0_drop - 0.13}] [expr {$last_diode + 0.15}]
+vline metal2 [lindex $tap0 0] $link_y [lindex $tap0 1]
 via [lindex $tap0 0] $link_y
+via $tap0_drop $link_y
+set taps [linsert $taps 0 [list $tap0_drop $link_y]]
 
 # pad
-vline metal1 [column_x 1] [expr {[row_y 0] - 4.95}] [expr {$link_y - 0.16}] 0.25
-hline metal1 $link_y 0.1 [expr {[column_x 1] + 0.125}]
-pin pad metal1 0.3 $link_y
+set pad_x [column_x [unit_column 1]]
+vline metal1 $pad_x [expr {[row_y 0] - 4.95}] [expr {$pad_y - 0.16}] 0.25
+hline metal1 $pad_y [expr {$pad_x - 0.125}] 47.5
+pin pad metal1 47.3 $pad_y
 
 # selector and trim inverters, one row of nmos on shared guard rings
 set switches {
