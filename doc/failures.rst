@@ -168,3 +168,82 @@ In the startup bench at ff_hot cc then stays below 5 mV on the power cycle
 pull-up, because tap1 is under 1.5 V below the trip level. The trigger gained
 the port tap1 and the driver the port ladder, both drawn, and the top wires
 them together. The row startup_power_cycle stays in the startup bench.
+
+Held latch drove the ladder backwards
+-------------------------------------
+
+With Mp0 feeding sense directly, a held trip pulled sense to vdd5, and the
+tap selector passed about vdd5 minus a threshold down to the selected tap. The
+ladder then lifted tap0, the drain of the last diode, and forward-biased the
+diodes' drain junctions into their wells for the whole hold. With the pad
+back at 0 V and release low, the hold bench read 0.25 and 0.13 uA out of the
+pad at codes 0 and 7 at tt and 4.56 and 1.25 uA at ff_hot, with vdd5 drawing
+up to 16.3 uA (commit 499dac7, trigger path, latch and driver extracted).
+Mn0's gate now sits on its own node, set, which Mp0 drives. Two nfets join set
+to sense, one gated by trip_n (on while armed) and one by reset_hv (on during
+a release). While the latch holds, both are off. The pad current fell to
+16 to 65 pA at the three corners and the held vdd5 current to 5.8 to 8.4 uA
+(hold bench, latch extracted, commit 0e1907d).
+
+The joins add capacitance to sense and to trip_n. On the schematic the 10 V
+surge's trip delay at tt rose from 0.154 to 0.161 us with joins of W 0.42 um,
+L 1 um. Joins of W 1 um, L 0.5 um gave 0.165 us, and W 0.42 um, L 0.5 um gave
+0.159 us. The first size was kept, because the difference is 2 ns against a
+limit of 1 us and the latch was already drawn with it.
+
+Trimmed level drifted with temperature
+--------------------------------------
+
+With four diodes of W 1 um, L 6.5 um, the level trimmed at 27 C and 5 V read
+8.678, 8.494 and 8.210 V at -40, 27 and 85 C at tt, code 4 (-2.7 mV/K below
+27 C and -4.9 mV/K above it). From 27 to 85 C, V_set fell from 1.230 to
+1.169 V, so the trip current fell by 0.13 %/K, the resistive term by about
+1.5 mV/K and each diode by about 0.9 mV/K. At a fixed current the diode
+drifts only -0.26 mV/K, so most of its drift is the falling current acting on
+its slope of 0.40 V per unit of ln I. Figures come from model fits of the
+trigger path and latch alone (scratch runs on commit 499dac7) and the trim
+bench on the schematic. Five changes were tried.
+
+Four longer diodes. At L 10 um, with the taps scaled so that I_t is 0.96 uA,
+code 4 read 8.811, 8.665 and 8.403 V at tt (-2.2 and -4.5 mV/K). Four
+diodes and a resistive share of about 1.5 V must fit under 8.5 V, which caps
+the overdrive near 0.9 V, where a diode still drifts about -0.6 mV/K once the
+falling current is counted.
+
+A res_generic_po segment between the last diode and tap0. On three diodes of
+L 20 um, 115 kohm and 345 kohm of res_generic_po made the drift above 27 C
+worse, -1.68 and -1.82 mV/K against -1.61 mV/K without it. The segment
+carries the trip current, which falls faster (-1.33e-3/K) than the segment's
+coefficient rises (+0.89e-3/K), so its voltage falls too. Replacing
+res_high_po that carries I_t gains only 0.4 mV/K for each volt moved, and at
+48 ohm/sq a volt needs about 16,700 squares.
+
+Three diodes of L 16, 18 and 20 um. At about 1.5 V of overdrive a diode's
+V_SG rises with temperature by enough to cancel V_set and the resistive term.
+Code 4 at tt drifted +0.9 / -1.8 mV/K at L 16 um, +1.1 / -1.7 mV/K at L 18 um
+and +1.5 / -1.4 mV/K at L 20 um (below / above 27 C). L 20 um balances the two
+ends, and the remaining sag of about 0.09 V at each end is the curvature of
+V_set, which no linear term removes.
+
+Taps for equal steps, first set. With
+189, 177, 166, 156, 147, 139, 132 and 125 units below the taps, the trimmed
+level held within 8.36 to 8.55 V at -40, 27 and 85 C at the three corners,
+but the largest step at ff_hot was 0.241 V and the span at ff, 27 C, 5 V with
+passives high fell to 1.390 V, under the 1.4 V of trim_range.
+
+Taps for equal steps, second set. With 190, 178, 167, 157, 148, 140, 133 and
+126 units every step lay within 0.20 to 0.24 V at the three corners, but the
+span at ff, 27 C, 5 V with passives high fell to 1.377 V.
+
+The kept taps are 190, 177, 166, 156, 147, 139, 132 and 125 units. The trimmed
+level holds within 8.365 to 8.561 V from -40 to 85 C at tt, ss_cold and
+ff_hot, the steps lie within 0.206 to 0.245 V, and code 4 at tt drifts
++1.4 mV/K below 27 C and -1.5 mV/K above it (schematic, latch of the old
+circuit, commit 8ab2b6f of the trigger path). The diode term, three times
+dV_SG / d ln I, now carries most of a step and grows with the overdrive, which
+is highest with slow devices and low resistance and lowest with fast devices
+and high resistance. At ss, 27 C, 5 V with passives low the largest step is
+therefore 0.275 V, and at ff, 85 C, 5.5 V with passives high the trimmed level
+is 8.167 V, both listed as misses. A span of 1.4 V at ff with passives high
+needs a mean step of at least 0.20 V there, which puts the mean step at ss
+with passives low at 0.26 V, so no spacing of this stack meets both.
