@@ -48,18 +48,23 @@ def bench_hold():
     print(f"tripped_current_ua = {current * 1e6:.6g}")
 
     # the pad returns to 0 V with release still low, at both end codes and the production code
-    supply, pad = [], []
+    supply, pad, released = [], [], []
     for latched in sorted({0, 7, code}):
         wave = run(f"latched{latched}", deck(latched, LATCHED_PULSE, ".options abstol=1e-15\n.tran 0.2u 100u 0 0.2u"),
                    ["v(xdut.gate)", "i(vsupply)", "i(vsource)"])
         time = wave["time"]
-        gate = waveform.peak(time, wave["v(xdut.gate)"], 60e-6, 100e-6)
-        if gate > corner_vdd() / 2:
-            raise SimulationError(f"code {latched}: the pad pulse did not leave the guard tripped (gate {gate:.3g} V)")
+        if waveform.peak(time, wave["v(xdut.gate)"], 60e-6, 100e-6) > corner_vdd() / 2:
+            released.append(latched)
+            continue
         supply.append(-waveform.average(time, wave["i(vsupply)"], 80e-6, 100e-6) * 1e6)
         pad.append(waveform.average(time, wave["i(vsource)"], 80e-6, 100e-6) * 1e6)
         print(f"latched_supply{latched}_ua = {supply[-1]:.6g}")
         print(f"latched_pad{latched}_ua = {pad[-1]:.6g}")
+
+    # a guard that let go has no latched current, so the rows get no value and fail
+    if released:
+        print(f"latched currents are withheld: the guard did not hold the trip at codes {released}", file=sys.stderr)
+        return
     print(f"latched_supply_ua = {waveform.worst(supply):.6g}")
     print(f"latched_pad_ua = {waveform.worst(pad, key='magnitude'):.6g}")
 

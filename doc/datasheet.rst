@@ -5,7 +5,7 @@ AMACC is a latched over-voltage guard for the CC pin of a USB Type-C
 power-delivery controller in SKY130. A wide nfet_g5v0d10v5 pass switch joins
 the CC bond pad to the controller's CC node. When the pad rises through a
 trimmed trip level of 8.5 V, a trigger path of a current-limiting resistor,
-four diode-connected pfet_g5v0d10v5 devices and a tapped res_high_po ladder
+three diode-connected pfet_g5v0d10v5 devices and a tapped res_high_po ladder
 sets a resistor-coupled cross-coupled latch, and a two-inverter gate driver
 pulls the pass gate low within 1 us. The switch stays off through a 1.2/50 us
 surge until a reset timer on sky130_fd_sc_hd releases the latch a programmed
@@ -161,7 +161,7 @@ surge through 42 ohm takes the pad to about -3.7 V and puts up to 9.1 V
 across the switch's gate oxide (design review row 28). Keep the pad at or
 above -0.3 V.
 
-The n-well junctions of the four diodes are simulated with the kit's
+The n-well junctions of the three diodes are simulated with the kit's
 ps2nw model at its typical area and perimeter multipliers at every corner,
 so the wells' capacitance and leakage do not follow the process corner.
 
@@ -376,13 +376,13 @@ Trip level and trim
 
 The latch sets when its sense input, the selected tap of the ladder, reaches
 V_set. The trip current I_t = V_set / R_tap(code) then flows through the
-current limit, the four diodes and the whole ladder, so the trip level is
+current limit, the three diodes and the whole ladder, so the trip level is
 
-    V_trip(code) = V_set (R_lim + R_ladder) / R_tap(code) + 4 V_SG(I_t)
+    V_trip(code) = V_set (R_lim + R_ladder) / R_tap(code) + 3 V_SG(I_t)
 
 where R_tap(code) is the ladder below the selected tap and R_ladder = R_tap(0).
 Code 4 is the untrimmed code, code 0 gives the lowest level and code 7 the
-highest. The taps lie 191, 176, 163, 152, 142, 133, 125 and 118 units of one
+highest. The taps lie 190, 177, 166, 156, 147, 139, 132 and 125 units of one
 5.8 um res_high_po_0p35 resistor above vss for codes 0 to 7.
 
 The model (``amacc/model.py``) takes every term from block simulations at one
@@ -390,7 +390,7 @@ corner: V_set from the latch alone on a slow ramp through the tap's source
 resistance, R_lim and R_tap(code) from the trigger path alone with its pad
 held by a DC sweep, and V_SG(I) from its first diode, interpolated in ln I.
 The trigger path and the latch enter from their extraction. The number of
-diodes is the drawn four and is not fitted. The model bench compares the
+diodes is the drawn three and is not fitted. The model bench compares the
 model with the whole circuit's converged trip ramps at every code (run A).
 
 .. list-table::
@@ -470,7 +470,7 @@ Trim is done once per part, at 27 C and vdd5 = 5 V:
 4. Program the code whose prediction lies nearest 8.5 V. The same code is
    kept at every temperature and supply.
 
-``amacc/trim.py`` holds steps 3 and 4, and ``amacc/bench.py`` runs the whole
+``amacc/trim.py`` holds steps 3 and 4, and ``amacc/circuit.py`` runs the whole
 procedure in every bench that trims. The codes are 4 at tt, 3 at ss_cold and
 4 at ff_hot (run A). At the crossings of process and passives the model also
 picks code 1 at ss with passives low, 27 C and 5 V, where the untrimmed level

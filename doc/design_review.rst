@@ -14,7 +14,9 @@ crossings. Rows 20 to 22 came from a review of the power-up hold as first
 planned, a monitor that pulled trip_n low, made with three short power-up runs.
 Rows 23 to 26 came from one more reviewer, who had only the specification, the
 plan and the netlists, and simulated the power-up hold as first built, a
-monitor in the driver without the capacitor on hold.
+monitor in the driver without the capacitor on hold. Rows 27 to 31 came from a
+reading of the signed-off guard, netlist by netlist, with runs at the three
+corners of cases that the benches did not visit.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +216,52 @@ monitor in the driver without the capacitor on hold.
        5 to 16 uA. Hysteresis was tried first and latched the monitor at
        power-up.
      - a scratch run with vdd5 ramped over 1 ms, run once
+   * - 27
+     - While the latch held a trip, Mp0 drove sense to vdd5, the tap selector
+       passed it to the ladder, and tap0 rose to 3.4 V at tt and 3.8 V at
+       ff_hot at code 0 with the pad back at 0 V. The diodes' drain
+       junctions were forward biased for the whole hold, with 1.2 to 4.5 uA
+       out of the pad at ff_hot and up to 16 uA from vdd5.
+     - moderate
+     - Mn0's gate has its own node, driven by Mp0 and joined to sense by an
+       nfet gated by trip_n and one gated by reset_hv, so the held latch
+       leaves the ladder alone.
+     - the rows latched_supply_current and latched_pad_current (hold bench,
+       pad back at 0 V, codes 0 and 7 and the production code) at every
+       corner in CI, and the fault joined_set
+   * - 28
+     - A surge of the other polarity is clamped only by the pass switch's
+       drain junction. A -10 V surge takes the pad to about -3.7 V and puts
+       8.2 to 9.1 V across the switch's gate oxide.
+     - serious, outside the specification's rows
+     - Not fixed yet. A clamp from the pad to vss and a path that takes the
+       pass gate toward the pad are planned with the drawn pass switch. The
+       datasheet states that negative surges are not covered.
+     - no bench yet; the datasheet's operating conditions
+   * - 29
+     - The trimmed level drifted -3.7 mV/K on average, from 8.69 V at -40 C
+       to 8.22 V at 85 C at tt, so temperature undid the 27 C trim.
+     - margin
+     - Three diodes of W 1 um, L 20 um at about 1.5 V of overdrive, where V_SG
+       rises with temperature and cancels the fall of V_set and of the
+       resistive term, and taps re-spaced for equal steps. A res_generic_po
+       segment made the drift worse and was not kept.
+     - the row trip_trimmed_temperature (8.25 to 8.75 V at -40 and 85 C) at
+       every corner in CI; the crossings of process and passives, run once
+       outside CI
+   * - 30
+     - The datasheet left unstated the trim pins' input levels, that the
+       timer's clock must run whenever vdd5 is up, and the pad's negative
+       limit.
+     - minor
+     - VIL and VIH of the trim pins against vdd5, the clock requirement and
+       the pad's limit of -0.3 V are in the datasheet's operating
+       conditions.
+     - the datasheet; the trim pins' levels come from DC sweeps of the trim
+       inverter at seven corners, run once outside CI
+   * - 31
+     - The ps2nw well junctions keep their corner multipliers at one, so the
+       wells' capacitance and leakage do not follow the corner.
+     - minor
+     - Stated in the datasheet. The multipliers stay at the typical value.
+     - the datasheet

@@ -3,7 +3,7 @@
 AMACC is a latched over-voltage guard for the CC pin of a USB Type-C
 power-delivery controller, built in SKY130. A wide nfet_g5v0d10v5 pass switch
 joins the CC pad to the internal CC node and passes normal signalling. When
-the pad rises through a trimmed trip level of 8.5 V, a trigger path of four
+the pad rises through a trimmed trip level of 8.5 V, a trigger path of three
 diode-connected pfet_g5v0d10v5 devices and a tapped res_high_po ladder sets a
 cross-coupled latch, and a gate driver holds the switch off through a
 1.2/50 us surge. A reset timer in SystemVerilog releases the latch a
@@ -18,7 +18,7 @@ already high at power-up never finds the switch half on.
        │                driver (two inverters, power-up hold)
        │                      │ trip_n
  trigger path ── sense ──> latch (Mn0, Mp0, Mpr, R_b) <── reset_hv ── ls_up <── release_lv ──┐
- R_lim, 4 pfet diodes,        │                                                             │
+ R_lim, 3 pfet diodes,        │                                                             │
  ladder, tap selector <── trim[2:0]                                                    reset timer
                        trip (driver first stage) ── ls_down ── trip_n_lv ─────────────────> (1.8 V)
 ```
@@ -164,7 +164,7 @@ The trip current is I_t = V_set / R_tap(code), where V_set is the sense
 voltage at which Mn0 sets the latch and R_tap is the ladder below the chosen
 tap. The trip level is
 
-    V_trip = I_t (R_lim + R_ladder) + 4 V_SG(I_t)
+    V_trip = I_t (R_lim + R_ladder) + 3 V_SG(I_t)
 
 Code 4 is the untrimmed code, code 0 gives the lowest level and code 7 the
 highest, in steps near 0.225 V. `amacc/model.py` holds this equation as a
@@ -175,9 +175,13 @@ drawn blocks enter from their extraction. Production trim measures the
 untrimmed level once at code 4, 27 C and 5 V, fits the model at the same
 process corner, 27 C and 5 V without mismatch, and programs the code whose
 predicted level (the measurement plus the model's change from code 4) is
-nearest 8.5 V (`amacc/trim.py`). That code is then kept at every temperature
-and supply. The datasheet (`doc/datasheet.rst`) gives the trimmed level over
-temperature and supply from the model.
+nearest 8.5 V (`amacc/trim.py`, run by `amacc/circuit.py`, which also holds
+the whole circuit's trip ramp for the benches and the model). That code is then
+kept at every temperature and supply. The diodes run at about 1.5 V of
+overdrive, well above their zero-temperature-coefficient current, so their
+V_SG rises with temperature and cancels the fall of V_set and of the
+resistive term. The datasheet (`doc/datasheet.rst`) gives the trimmed level over
+temperature and supply.
 
 ## Benches
 
@@ -192,7 +196,7 @@ which trims first and then measures at the production code.
 | sine | deck | rd_peak_v, follow_error_v |
 | surge7 | command | gate_droop_v |
 | surge10 | command | trip_delay_us, rd_peak_v |
-| hold | command | gate_max_v, tripped_current_ua (vlogic held at 0 V) |
+| hold | command | gate_max_v, tripped_current_ua (vlogic held at 0 V); latched_supply_ua and latched_pad_ua, the vdd5 current and the current out of the trigger path into the pad after a 10.5 V pulse has tripped the guard and the pad is back at 0 V with release low, at codes 0 and 7 and the production code |
 | cycle | command | release_us, printed only when release stays low for 225 clock periods before the surge and a second surge trips again |
 | trim | command | trip_untrimmed_v, trim_code, trip_trimmed_v |
 | model | command | trip_error_v (largest model minus transistor trip level over the eight codes), step_error_v (the same relative to code 4), the fitted parameters and both levels at each code |
