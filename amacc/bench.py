@@ -34,6 +34,9 @@ def bench_surge10():
 # a 10.5 V pulse trips every code, then the pad sits at 0 V
 LATCHED_PULSE = f"vsource source 0 pwl(0 0 {SURGE_START} 0 {SURGE_START + 2e-6} 10.5 {SURGE_START + 12e-6} 10.5 {SURGE_START + 14e-6} 0)"
 
+# the pulse trips by the top of its edge, so this window holds the 100 us after the trip
+LATCHED_WINDOW = (SURGE_START + 3e-6, SURGE_START + 103e-6)
+
 
 def bench_hold():
     _, code = production_trim()
@@ -43,27 +46,28 @@ def bench_hold():
 
     # the surge10 row gives the gate 1 us to fall, so the hold window opens there
     tripped = waveform.crossing(time, gate, corner_vdd() / 2, "fall", SURGE_START)
-    print(f"gate_max_v = {waveform.peak(time, gate, tripped + 1e-6, tripped + 100e-6):.6g}")
+    gate_max = [waveform.peak(time, gate, tripped + 1e-6, tripped + 100e-6)]
     current = -waveform.average(time, wave["i(vsupply)"], tripped + 80e-6, tripped + 100e-6)
+    print(f"surge_gate_max_v = {gate_max[0]:.6g}")
     print(f"tripped_current_ua = {current * 1e6:.6g}")
 
-    # the pad returns to 0 V with release still low, at both end codes and the production code
-    supply, pad, released = [], [], []
+    # the pad returns to 0 V with vlogic up and release still low, at both end codes and the production code
+    supply, pad = [], []
     for latched in sorted({0, 7, code}):
-        wave = run(f"latched{latched}", deck(latched, LATCHED_PULSE, ".options abstol=1e-15\n.tran 0.2u 100u 0 0.2u"),
+        wave = run(f"latched{latched}", deck(latched, LATCHED_PULSE, ".options abstol=1e-15\n.tran 0.2u 140u 0 0.2u"),
                    ["v(xdut.gate)", "i(vsupply)", "i(vsource)"])
         time = wave["time"]
-        if waveform.peak(time, wave["v(xdut.gate)"], 60e-6, 100e-6) > corner_vdd() / 2:
-            released.append(latched)
-            continue
-        supply.append(-waveform.average(time, wave["i(vsupply)"], 80e-6, 100e-6) * 1e6)
-        pad.append(waveform.average(time, wave["i(vsource)"], 80e-6, 100e-6) * 1e6)
+        gate_max.append(waveform.peak(time, wave["v(xdut.gate)"], *LATCHED_WINDOW))
+        print(f"latched_gate_max{latched}_v = {gate_max[-1]:.6g}")
+        supply.append(-waveform.average(time, wave["i(vsupply)"], 120e-6, 140e-6) * 1e6)
+        pad.append(waveform.average(time, wave["i(vsource)"], 120e-6, 140e-6) * 1e6)
         print(f"latched_supply{latched}_ua = {supply[-1]:.6g}")
         print(f"latched_pad{latched}_ua = {pad[-1]:.6g}")
+    print(f"gate_max_v = {waveform.worst(gate_max):.6g}")
 
-    # a guard that let go has no latched current, so the rows get no value and fail
-    if released:
-        print(f"latched currents are withheld: the guard did not hold the trip at codes {released}", file=sys.stderr)
+    # a guard that let go has no latched current, so those rows get no value and fail
+    if max(gate_max) > corner_vdd() / 2:
+        print("latched currents are withheld: the guard did not hold every trip", file=sys.stderr)
         return
     print(f"latched_supply_ua = {waveform.worst(supply):.6g}")
     print(f"latched_pad_ua = {waveform.worst(pad, key='magnitude'):.6g}")

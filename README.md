@@ -196,7 +196,7 @@ which trims first and then measures at the production code.
 | sine | deck | rd_peak_v, follow_error_v |
 | surge7 | command | gate_droop_v |
 | surge10 | command | trip_delay_us, rd_peak_v |
-| hold | command | gate_max_v, tripped_current_ua (vlogic held at 0 V); latched_supply_ua and latched_pad_ua, the vdd5 current and the current out of the trigger path into the pad after a 10.5 V pulse has tripped the guard and the pad is back at 0 V with release low, at codes 0 and 7 and the production code |
+| hold | command | a 10 V surge with vlogic held at 0 V, and a 10.5 V pulse with vlogic up and release low at codes 0 and 7 and the production code: gate_max_v, the highest pass gate in the 100 us after each trip; tripped_current_ua, during the surge; latched_supply_ua and latched_pad_ua, the vdd5 current and the current out of the trigger path into the pad once the pulse has passed and the pad is back at 0 V, printed only when every trip held |
 | cycle | command | release_us, printed only when release stays low for 225 clock periods before the surge and a second surge trips again |
 | trim | command | trip_untrimmed_v, trim_code, trip_trimmed_v |
 | model | command | trip_error_v (largest model minus transistor trip level over the eight codes), step_error_v (the same relative to code 4), the fitted parameters and both levels at each code |
