@@ -358,3 +358,151 @@ ss_cold_low the code is also 1, and the level at -40 C and 4.5 V is 8.744 V.
 The trimmed levels at the four production crossings are 8.405 to 8.613 V.
 The largest trim step at ss, 27 C, 5 V with passives low was not run again,
 because neither change touches the ladder or the latch, and stays listed.
+
+After the three-diode trigger path and the latch's set node
+-----------------------------------------------------------
+
+The trigger path then moved to three diodes of L 20 um at about 1.5 V of
+overdrive with new taps, and the latch gained its set node and the two joins.
+Trim (at the crossing's own temperature and at -40 and 85 C), codes, hold,
+startup, surge10 and leak ran once more at the seven crossings on the circuit
+of commit b5aa684, with the trigger path, latch and driver extracted and no
+mismatch (run X of the datasheet). sine, surge7, cycle, iq and the block
+testbenches were not run again at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Untrimmed at 27 C, 5 V (V)
+     - Code
+     - Trimmed at the crossing (V)
+     - Trimmed at -40 / 85 C (V)
+     - Span (V)
+     - Steps (V)
+     - Code 7 (V)
+   * - ss_cold_low
+     - 9.598
+     - 0
+     - 8.396
+     - 8.396 / 8.531
+     - 1.724
+     - 0.235 to 0.259
+     - 10.120
+   * - ff_hot_low_supply
+     - 8.544
+     - 4
+     - 8.478
+     - 8.454 / 8.478
+     - 1.648
+     - 0.223 to 0.245
+     - 9.177
+   * - ff_hot_high
+     - 7.752
+     - 7
+     - 8.173
+     - 8.313 / **8.173**
+     - 1.426
+     - 0.193 to 0.212
+     - 8.173
+   * - ss_27_high
+     - 8.669
+     - 3
+     - 8.440
+     - 8.360 / 8.353
+     - 1.598
+     - 0.217 to 0.238
+     - 9.349
+   * - ss_27_low
+     - 9.598
+     - 0
+     - 8.543
+     - 8.384 / 8.516
+     - 1.839
+     - 0.250 to **0.275**
+     - 10.383
+   * - ff_27_high
+     - 7.752
+     - 7
+     - 8.350
+     - 8.333 / 8.200
+     - 1.409
+     - 0.191 to 0.209
+     - 8.350
+   * - ff_27_low
+     - 8.544
+     - 4
+     - 8.544
+     - 8.438 / 8.460
+     - 1.605
+     - 0.217 to 0.239
+     - 9.226
+
+The untrimmed level now spreads from 7.752 to 9.598 V over the crossings
+(7.800 to 9.376 V before), because the diode term, which follows the trip
+current, carries more of the level, and the trip current follows the sheet
+resistance. The production codes use the whole reach, 0 at ss with passives
+low and 7 at ff with passives high. Code 7 stays below the 10.5 V drain
+rating.
+
+Three figures miss, and each is listed in ``signoff/pending``:
+
+- The largest step at ss, 27 C, 5 V with passives low is 0.275 V, against
+  the 0.25 V of trim_step_max (0.261 V before). The diodes' term of a step,
+  three times dV_SG / d ln I, grows with their overdrive, which is highest
+  with slow devices and low resistance. The span at ff with passives high,
+  1.409 V, leaves no spacing that brings this step under 0.25 V.
+- At ff, 85 C, 5.5 V with passives high the trimmed level is 8.173 V, and at
+  ff, 85 C, 5 V with passives high 8.200 V, against the project's 8.25 V
+  (8.043 V at 85 C before). Fast devices with high resistance give the
+  lowest overdrive and so the least rise with temperature, and code 7 cannot
+  go higher.
+- At ss, 27 C, 5 V with passives low the startup bench's power cycle reads
+  cc at 3.66 V. That bench runs at code 4, whose trip level there is 9.598 V,
+  above the bench's 9.5 V pad, so the switch rightly passes the pad once
+  vdd5 returns. A scratch copy of the bench with the pad-high cases at the
+  production code 0 reads 3.2 mV at ss_27_low and 3.7 mV at ss_cold_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst over the crossings
+     - Where
+   * - surge10 trip_delay_us
+     - at most 1 us
+     - 0.337 us
+     - ff_hot_high
+   * - surge10 rd_peak_v
+     - at most 5 V
+     - 4.316 V
+     - ff_hot_high
+   * - hold gate_max_v
+     - at most 0.3 V
+     - 4.6 uV
+     - ss_cold_low
+   * - hold latched_supply_ua
+     - at most 20 uA
+     - 7.98 uA
+     - ss_27_low
+   * - hold latched_pad_ua
+     - at most 10 nA
+     - 28 pA
+     - ff_hot_low_supply
+   * - leak pad_current_ua, at 85 C
+     - at most 1 uA
+     - 0.434 uA
+     - ff_hot_low_supply
+   * - startup cc_max_v and cc_fast_max_v
+     - at most 0.5 V
+     - 3.9 mV
+     - ff_hot_low_supply
+   * - startup cc_cycle_max_v, power cycle
+     - at most 0.5 V
+     - **3.66 V** (at most 9.6 mV elsewhere)
+     - ss_27_low
+   * - startup hold_release_v
+     - 2.2 to 4.1 V
+     - 2.762 to 3.709 V
+     - ff_hot_low_supply, ss_cold_low

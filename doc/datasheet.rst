@@ -177,14 +177,20 @@ Every figure below names its source and its run.
      - Command
      - What it simulates
    * - A
-     - ``signoff run signoff/amacc.toml`` (``make check``) on the circuit and benches of commit 30e4145
-     - the whole circuit at tt, ss_cold and ff_hot, with the trigger path, latch and driver extracted from their layout (capacitance only) and the pass switch and level shifters as schematics, 30 mismatch samples at tt where a row asks for them
+     - ``signoff run`` on ``signoff/amacc.toml`` and on the three block configurations, on the circuit and benches of commit b5aa684
+     - the whole circuit at tt, ss_cold and ff_hot, with the trigger path, latch and driver extracted from their layout (capacitance only) and the pass switch and level shifters as schematics, 30 mismatch samples at tt where a row asks for them, and each drawn block alone
    * - S
-     - ``make sweep`` on the circuit and benches of the same commit
+     - ``make sweep`` on commit b5f63d6, whose circuit is that of run A
      - the trip-level model fitted from block simulations (trigger path and latch extracted) at -40, 0, 27, 50 and 85 C and 4.5, 5.0 and 5.5 V at each corner's process, and 30 mismatch samples of production trim at each corner
    * - P
-     - ``make plots`` on the circuit and benches of the same commit
+     - ``make plots`` on the same commit as run S
      - the whole circuit as in run A, for the plots and the trimmed level at five temperatures
+   * - O
+     - ``signoff sim signoff/amacc.toml trim --at temp=-40,27,85`` on the circuit of commit 499dac7, before the three-diode trigger path and the latch's set node
+     - the previous circuit, extracted as in run A, for the trimmed level before and after
+   * - X
+     - ``signoff sim`` of trim, codes, hold, startup, surge10 and leak on a scratch configuration with the crossings as corners, and of trim at 27 C at ss_cold and ff_hot, on the circuit of commit b5aa684
+     - the crossings of process, passives, supply and temperature (``doc/crossings.rst``), and the 27 C level of the two extreme corners, extracted as in run A
 
 Electrical characteristics
 --------------------------
@@ -205,14 +211,14 @@ and driver).
      - Limit
    * - Untrimmed trip level
      - code 4, 27 C, 5 V
-     - 8.506
-     - 8.664
-     - 8.410
+     - 8.565
+     - 8.669
+     - 8.544
      - V
      -
    * - Untrimmed trip level, mismatch
      - code 4, 27 C, 5 V, one sigma of 30 samples
-     - 14.5
+     - 19.3
      -
      -
      - mV
@@ -226,65 +232,65 @@ and driver).
      -
    * - Trimmed trip level
      - 27 C, 5 V, 30 mismatch samples
-     - 8.481 to 8.540
+     - 8.534 to 8.609
      -
      -
      - V
      - 8.25 to 8.75
    * - Trimmed trip level
      - corner's supply and temperature
-     - 8.506
-     - 8.641
-     - 8.105
+     - 8.565
+     - 8.372
+     - 8.432
      - V
      - 7.5 to 9.5 (7.8 to 9.2 stretch)
-   * - Trimmed trip level, transistors
-     - -40 to 85 C at the corner's supply (run P)
-     - 8.222 to 8.690
-     - 8.166 to 8.641
-     - 8.105 to 8.566
+   * - Trimmed trip level
+     - -40 C / 85 C at the corner's supply
+     - 8.471 / 8.477
+     - 8.372 / 8.367
+     - 8.418 / 8.432
      - V
-     - 7.5 to 9.5
+     - 8.25 to 8.75 (project)
    * - Trimmed trip level, model
      - -40 to 85 C, 4.5 to 5.5 V (run S)
-     - 8.20 to 8.70
-     - 8.13 to 8.64
-     - 8.10 to 8.60
+     - 8.449 to 8.574
+     - 8.329 to 8.449
+     - 8.428 to 8.554
      - V
-     - 7.5 to 9.5
+     - 8.25 to 8.75 (project)
    * - Trip level span
      - code 0 to code 7
-     - 1.576
-     - 1.533
-     - 1.598
+     - 1.590
+     - 1.514
+     - 1.635
      - V
      - at least 1.4
    * - Trim step
      - adjacent codes, smallest to largest
-     - 0.218 to 0.230
-     - 0.212 to 0.222
-     - 0.222 to 0.235
+     - 0.215 to 0.237
+     - 0.206 to 0.227
+     - 0.221 to 0.244
      - V
      - 0.15 to 0.25
    * - Trip level at code 7
      - highest code
-     - 9.183
-     - 9.521
-     - 8.789
+     - 9.241
+     - 9.235
+     - 9.124
      - V
      - below 10.5
    * - Surge response
      - 10 V surge, pad at the trip level to pass gate below 0.3 V
-     - 0.226
-     - 0.214
-     - 0.219
+     - 0.281
+     - 0.254
+     - 0.283
      - us
      - at most 1
    * - Rd peak, 10 V surge
      - 5.1 kohm on cc
-     - 3.741
-     - 3.159
-     - 4.314
+     - 3.743
+     - 3.158
+     - 4.320
      - V
      - at most 5
    * - Rd peak, 5 V sine
@@ -297,38 +303,52 @@ and driver).
    * - Follow error, 5 V sine
      - pad minus Rd while the pad is at most 2.5 V
      - 1.6
-     - 2.0
+     - 1.9
      - 1.5
      - mV
      - at most 200
    * - Pass gate droop, 7 V surge
      - below vdd5
-     - 0.76
-     - 0.07
-     - 6.2
+     - 1.25
+     - 0.16
+     - 3.77
      - mV
      - at most 200
    * - Pass gate, held
      - no reset, highest in the 100 us after a trip
-     - 3.5
-     - 2.4
-     - 7.6
+     - 1.6
+     - 3.0
+     - 2.9
      - uV
      - at most 300 mV
    * - Release time
      - timer at 200 periods of 1 MHz, trip to release
-     - 201.75
-     - 201.72
-     - 201.83
+     - 201.53
+     - 201.60
+     - 201.56
      - us
      - 180 to 220
    * - Supply current, tripped
-     - vdd5, latch holding a trip
-     - 10.5
-     - 8.4
-     - 12.9
+     - vdd5, latch holding a trip during a 10 V surge
+     - 6.92
+     - 5.79
+     - 8.42
      - uA
      -
+   * - Supply current, held
+     - vdd5, pad back at 0 V, release low, codes 0 and 7 and the production code
+     - 6.92
+     - 5.79
+     - 8.42
+     - uA
+     - at most 20 (project)
+   * - Pad current, held
+     - out of the trigger path into the pad at 0 V, same cases
+     - 26
+     - 19
+     - 28
+     - pA
+     - at most 10 nA (project)
    * - Quiescent current
      - vdd5, armed, pad low
      - 1.05
@@ -338,9 +358,9 @@ and driver).
      - at most 20
    * - Pad current
      - 5.5 V pad, 85 C, Rd's current excluded
-     - 0.339
-     - 0.287
-     - 0.405
+     - 0.381
+     - 0.340
+     - 0.432
      - uA
      - at most 1
    * - Power-up hold threshold
@@ -352,24 +372,28 @@ and driver).
      - 2.2 to 4.1
    * - cc during power-up, pad at 9.5 V
      - vdd5 ramp of 100 us / 1 us
-     - 1.1 / 2.2
-     - 1.5 / 2.5
-     - 1.7 / 2.9
+     - 2.7 / 3.4
+     - 3.3 / 3.7
+     - 3.0 / 3.9
      - mV
      - at most 500
    * - cc during a power cycle, pad at 9.5 V
      - vdd5 falls over 100 us, 20 us off, 10 us rise
-     - 1.6
-     - 1.9
-     - 5.4
+     - 3.1
+     - 3.6
+     - 8.6
      - mV
      - at most 500
 
-The limits of the two power-up rows and of the hold threshold are the
-project's own, and the others are the specification's. The quiescent current
-is held at tt alone, and the 30 mismatch samples of the trimmed level at 27 C
-are run at tt. The model row gives the lowest and highest trimmed level over
-the sweep's grid at the corner's process.
+The limits marked project and those of the power-up rows and of the hold
+threshold are the project's own, and the others are the specification's. The
+quiescent current is held at tt alone, and the 30 mismatch samples of the
+trimmed level at 27 C are run at tt. The model row gives the lowest and
+highest trimmed level over the sweep's grid at the corner's process. The
+surge response is slower than before (0.214 to 0.226 us in the previous
+circuit). On the schematic the tt figure rose from 0.154 to 0.184 us with
+the long diodes and the latch's joins, and the drawn routes of the larger
+trigger path add the rest.
 
 Trip level and trim
 -------------------
@@ -402,9 +426,9 @@ model with the whole circuit's converged trip ramps at every code (run A).
      - ff_hot
      - Unit
    * - V_set
-     - 1.230
-     - 1.309
-     - 1.140
+     - 1.229
+     - 1.308
+     - 1.138
      - V
    * - R_lim
      - 101.0
@@ -412,38 +436,38 @@ model with the whole circuit's converged trip ramps at every code (run A).
      - 91.9
      - kohm
    * - R_ladder
-     - 1286
-     - 1380
-     - 1170
+     - 1279
+     - 1373
+     - 1164
      - kohm
    * - R_tap(4)
-     - 956.2
-     - 1026
-     - 870.0
+     - 989.9
+     - 1062
+     - 900.7
      - kohm
    * - I_t at code 4
-     - 1.287
-     - 1.276
-     - 1.310
+     - 1.242
+     - 1.232
+     - 1.263
      - uA
    * - V_SG at that current
-     - 1.688
-     - 1.746
-     - 1.621
+     - 2.296
+     - 2.265
+     - 2.296
      - V
    * - Largest model error over the codes (trip_error_v)
-     - 29
-     - 28
-     - 38
+     - 39
+     - 34
+     - 49
      - mV
    * - Largest error relative to code 4 (step_error_v)
-     - 2.3
-     - 5.2
-     - 4.8
+     - 1.6
+     - 4.6
+     - 4.9
      - mV
 
 The model error limit is 0.15 V, and the project's goal for the error
-relative to code 4 is 0.08 V at tt. The model reads about 30 mV high at every
+relative to code 4 is 0.08 V at tt. The model reads 34 to 49 mV high at every
 code, because the pad dips through its 42 ohm source as the pass gate
 discharges, so the whole circuit's level is read slightly below the pad
 voltage at which the latch set. The offset is common to every code and
@@ -472,12 +496,57 @@ Trim is done once per part, at 27 C and vdd5 = 5 V:
 
 ``amacc/trim.py`` holds steps 3 and 4, and ``amacc/circuit.py`` runs the whole
 procedure in every bench that trims. The codes are 4 at tt, 3 at ss_cold and
-4 at ff_hot (run A). At the crossings of process and passives the model also
-picks code 1 at ss with passives low, 27 C and 5 V, where the untrimmed level
-is 9.377 V and the trimmed level 8.613 V.
+4 at ff_hot (run A). At the crossings of process and passives the model picks
+code 0 at ss with passives low (untrimmed 9.598 V, trimmed 8.543 V) and
+code 7 at ff with passives high (untrimmed 7.752 V, trimmed 8.350 V), both at
+27 C and 5 V (run X), so the codes' reach is used at both ends.
 
 Trimmed level over temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three diodes run at about 1.5 V of overdrive, well above their
+zero-temperature-coefficient current, so their V_SG rises with temperature by
+about as much as V_set and the resistive term fall. The trimmed level then
+peaks near 27 C and sags by about 0.09 V at each end of the range, the
+curvature of V_set. Code 4 at tt drifts +1.39 mV/K from -40 to 27 C and
+-1.50 mV/K from 27 to 85 C, against -2.75 and -4.90 mV/K in the previous
+circuit of four diodes at 0.8 V of overdrive (runs A and O).
+
+.. list-table:: Trimmed trip level in V on the whole circuit at the corner's supply, before (run O) and after (run A)
+   :header-rows: 1
+
+   * - Temperature (C)
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - -40
+     - 8.690
+     - 8.471
+     - 8.641
+     - 8.372
+     - 8.566
+     - 8.418
+   * - 27
+     - 8.506
+     - 8.565
+     - 8.448
+     - 8.454
+     - 8.390
+     - 8.520
+   * - 85
+     - 8.222
+     - 8.477
+     - 8.166
+     - 8.367
+     - 8.105
+     - 8.432
+
+Run A measures ss_cold and ff_hot at their own temperature and at -40 and
+85 C, so their 27 C levels after the change come from run X. The project's
+row holds the level within 8.25 to 8.75 V at -40 and 85 C at every corner.
 
 Run S applies the model at each point of its grid, at the production code
 that the corner's own untrimmed level gives, and adds the model's change from
@@ -491,30 +560,32 @@ code 4 at 27 C and 5 V to the measured untrimmed level.
      - ss_cold, code 3
      - ff_hot, code 4
    * - -40
-     - 8.704 / 8.699 / 8.688
-     - 8.642 / 8.637 / 8.627
-     - 8.601 / 8.595 / 8.583
+     - 8.486 / 8.479 / 8.467
+     - 8.372 / 8.367 / 8.356
+     - 8.454 / 8.447 / 8.434
    * - 0
-     - 8.610 / 8.603 / 8.590
-     - 8.542 / 8.535 / 8.524
-     - 8.512 / 8.505 / 8.490
+     - 8.563 / 8.555 / 8.540
+     - 8.442 / 8.435 / 8.421
+     - 8.540 / 8.532 / 8.515
    * - 27
-     - 8.514 / 8.506 / 8.491
-     - 8.444 / 8.437 / 8.424
-     - 8.419 / 8.410 / 8.394
+     - 8.574 / 8.565 / 8.548
+     - 8.449 / 8.441 / 8.426
+     - 8.554 / 8.544 / 8.526
    * - 50
-     - 8.413 / 8.404 / 8.388
-     - 8.343 / 8.335 / 8.321
-     - 8.319 / 8.309 / 8.291
+     - 8.556 / 8.546 / 8.527
+     - 8.430 / 8.421 / 8.405
+     - 8.538 / 8.527 / 8.507
    * - 85
-     - 8.225 / 8.214 / 8.195
-     - 8.157 / 8.148 / 8.131
-     - 8.130 / 8.119 / 8.099
+     - 8.483 / 8.471 / 8.449
+     - 8.359 / 8.349 / 8.329
+     - 8.465 / 8.452 / 8.428
 
-The level falls by about 0.5 V from -40 to 85 C at every process corner and
-moves by at most 31 mV over the supply range.
-Transistor-level trip ramps of the trimmed part at -40, 0, 27, 50 and 85 C
-(run P) are plotted beside the model below.
+The level moves by at most 0.13 V from 27 C to either end of the range at
+every process corner and by at most 26 mV over the supply range. In the
+previous circuit the same table ran from 8.704 V at -40 C to 8.195 V at 85 C
+at tt, and from 8.642 to 8.099 V over the three corners. Transistor-level trip
+ramps of the trimmed part at -40, 0, 27, 50 and 85 C (run P) are plotted
+beside the model below.
 
 .. figure:: figures/amacc_trip_temperature.png
 
@@ -522,11 +593,11 @@ Transistor-level trip ramps of the trimmed part at -40, 0, 27, 50 and 85 C
    the whole circuit (trim testbench, run P) and dashed lines the model
    (run S) at the production code.
 
-The model's own levels lie about 30 mV above the transistors, as at 27 C.
-Anchored to the measured untrimmed level, as in the table above, the model
-agrees with these transistor points within 9 mV at tt and ss_cold and 17 mV
-at ff_hot.
-
+At the crossings of process and passives the trimmed level stays within 8.25
+to 8.75 V at -40 and 85 C except at ff, 85 C with passives high, where it is
+8.173 V at 5.5 V and 8.200 V at 5 V (run X). There the diodes' overdrive, and
+with it their rise with temperature, is lowest, and code 7 is the top of the
+codes' reach. This miss is listed in ``signoff/pending``.
 
 The trim yield of run S takes the 30 untrimmed mismatch samples recorded at
 each corner (27 C, 5 V), trims each as in production, and judges its
@@ -542,22 +613,22 @@ and every point alike.
      - Within 7.5 to 9.5 V over the grid
      - Within 7.8 to 9.2 V over the grid
    * - tt
-     - 8.481 to 8.540
+     - 8.534 to 8.609
      - 30 of 30
      - 30 of 30
      - 30 of 30
    * - ss_cold
-     - 8.639 to 8.697
+     - 8.639 to 8.712
      - 30 of 30
      - 30 of 30
      - 30 of 30
    * - ff_hot
-     - 8.384 to 8.445
+     - 8.512 to 8.591
      - 30 of 30
      - 30 of 30
      - 30 of 30
 
-Mismatch at 27 C spans about 60 mV, a quarter of one trim step, so the
+Mismatch at 27 C spans about 75 mV, a third of one trim step, so the
 process corner, not mismatch, sets the production code.
 
 Typical waveforms
@@ -646,7 +717,7 @@ Area
      - Area (um2)
      - Source
    * - amacc_trigger
-     - 3068.4
+     - 3691.4
      - drawn, signoff's area_um2 (run A)
    * - amacc_latch
      - 1257.9
@@ -664,14 +735,15 @@ Area
      - 3600
      - routed die of the stock flow (run A)
 
-The drawn blocks take 5121.1 um2. With the estimates for the pass switch and
-the level shifters the analog core is about 6300 um2 before the routes
-between blocks, which are not drawn, and about 9900 um2 with the timer's die.
+The drawn blocks take 5744.1 um2, against 5121.1 um2 with the previous
+trigger path of four short diodes. With the estimates for the pass switch and
+the level shifters the analog core is about 6900 um2 before the routes
+between blocks, which are not drawn, and about 10500 um2 with the timer's die.
 
 .. figure:: figures/amacc_trigger.png
 
    Trigger path: R_lim and the ladder as one array of equal units with
-   dummies, the four diodes in their own wells, and the tap tree.
+   dummies, the three upright diodes in their own wells beside the tap tree.
 
 .. figure:: figures/amacc_latch.png
 

@@ -35,38 +35,38 @@ The datasheet (`doc/datasheet.rst`) gives the characteristics at each corner,
 the model, the trim procedure, the timer and the area.
 
 The first table is `spec/table.md` of `signoff run signoff/amacc.toml`
-(signoff 1.6c, `make check`) on commit 30e4145, whose circuit and benches are
-those of this README, at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C,
-resistance and capacitance high) and ff_hot (5.5 V, 85 C, low), with 30
-mismatch samples where a row asks for them. Every whole-circuit bench
-simulates the extracted trigger path, latch and driver (capacitance only)
-with the pass switch and the level shifters as schematics. signoff counts
-such a mix as a schematic. The verdict of that run is SIGNOFF PASS, with the
-four planted faults caught. The timer and flow rows come from Icarus and
-OpenROAD, and the last five rows are the project's own.
+(signoff 1.6c) on commit b5aa684, whose circuit and benches are those of this
+README, at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C, resistance and
+capacitance high) and ff_hot (5.5 V, 85 C, low), with 30 mismatch samples
+where a row asks for them. Every whole-circuit bench simulates the extracted
+trigger path, latch and driver (capacitance only) with the pass switch and
+the level shifters as schematics. signoff counts such a mix as a schematic.
+The verdict of that run is SIGNOFF PASS, with the four planted faults of this
+configuration caught. The timer and flow rows come from Icarus and OpenROAD,
+and the last eight rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
 | 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2338 | V | ff_hot | met, three blocks extracted |
-| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0019537 | V | ss_cold | met, three blocks extracted |
-| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.0062262 | V | ff_hot | met, three blocks extracted |
-| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.22589 | us | tt | met, three blocks extracted |
-| 10 V surge, peak voltage at Rd | at most 5 | 4.3136 | V | ff_hot | met, three blocks extracted |
-| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 7.6191e-06 | V | ff_hot | met, three blocks extracted |
-| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.75 | us | tt | met, three blocks extracted |
-| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.83 | us | ff_hot | met, three blocks extracted |
-| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.5398 | V | tt sample 13 | met, three blocks extracted |
-| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.1046 | V | ff_hot | met, three blocks extracted |
-| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.1046 | V | ff_hot | met, three blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5063 | V | tt | measured, three blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.014544 | V | tt, sigma of 30 samples | measured, three blocks extracted (stretch) |
-| trip level span over the eight trim codes | at least 1.4 | 1.5331 | V | ss_cold | met, three blocks extracted |
-| smallest trip level step between adjacent trim codes | at least 0.15 | 0.21212 | V | ss_cold | met, three blocks extracted |
-| largest trip level step between adjacent trim codes | at most 0.25 | 0.23492 | V | ff_hot | met, three blocks extracted |
+| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.001945 | V | ss_cold | met, three blocks extracted |
+| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.0037683 | V | ff_hot | met, three blocks extracted |
+| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.2828 | us | ff_hot | met, three blocks extracted |
+| 10 V surge, peak voltage at Rd | at most 5 | 4.3202 | V | ff_hot | met, three blocks extracted |
+| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 3.045e-06 | V | ss_cold | met, three blocks extracted |
+| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.53 | us | tt | met, three blocks extracted |
+| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.6 | us | ss_cold | met, three blocks extracted |
+| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.609 | V | tt sample 30 | met, three blocks extracted |
+| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.3716 | V | ss_cold | met, three blocks extracted |
+| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.3716 | V | ss_cold | met, three blocks extracted (stretch) |
+| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5646 | V | tt | measured, three blocks extracted (stretch) |
+| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.019296 | V | tt, sigma of 30 samples | measured, three blocks extracted (stretch) |
+| trip level span over the eight trim codes | at least 1.4 | 1.514 | V | ss_cold | met, three blocks extracted |
+| smallest trip level step between adjacent trim codes | at least 0.15 | 0.20603 | V | ss_cold | met, three blocks extracted |
+| largest trip level step between adjacent trim codes | at most 0.25 | 0.24401 | V | ff_hot | met, three blocks extracted |
 | quiescent current from the 5 V supply | at most 20 | 1.0464 | uA | tt | met, three blocks extracted |
-| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.40518 | uA | ff_hot temp=85 | met, three blocks extracted |
+| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.43204 | uA | ff_hot temp=85 | met, three blocks extracted |
 | pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 1.5785e-06 | V | ff_hot | met, three blocks extracted |
-| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.037757 | V | ff_hot | met, three blocks extracted |
+| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.04905 | V | ff_hot | met, three blocks extracted |
 | self-checking timer bench, failed checks | at most 0 | 0 |  | tt | met |
 | timer reset test, outputs unknown after reset | at most 0 | 0 |  | tt | met |
 | timer setup slack, slow corner | at least 0 | 9.371 | ns | tt | met |
@@ -74,15 +74,22 @@ OpenROAD, and the last five rows are the project's own.
 | timer setup slack, fast corner | at least 0 | 9.7213 | ns | tt | met |
 | timer hold slack, fast corner | at least 0 | 0.1648 | ns | tt | met |
 | timer detailed-route violations | at most 0 | 0 |  | tt | met |
-| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0017108 | V | ff_hot | met, three blocks extracted |
-| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0028577 | V | ff_hot | met, three blocks extracted |
-| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0054057 | V | ff_hot | met, three blocks extracted |
+| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.003342 | V | ss_cold | met, three blocks extracted |
+| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0039218 | V | ff_hot | met, three blocks extracted |
+| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0086417 | V | ff_hot | met, three blocks extracted |
 | lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99998 |  | ss_cold | met, three blocks extracted |
-| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7164 | V | ss_cold | met, three blocks extracted |
+| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7165 | V | ss_cold | met, three blocks extracted |
+| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3674 | V | ss_cold temp=85 | met, three blocks extracted |
+| vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 8.4207 | uA | ff_hot | met, three blocks extracted |
+| current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 2.8451e-05 | uA | ff_hot | met, three blocks extracted |
 
-`signoff/pending` holds one entry, a miss at the crossings that were run
-once outside CI: at ss, 27 C, 5 V with passives low the largest trim step is
-0.261 V against the 0.25 V of trim_step_max (`doc/crossings.rst`).
+`signoff/pending` holds the misses at the crossings that were run once
+outside CI (`doc/crossings.rst`). At ss, 27 C, 5 V with passives low the
+largest trim step is 0.275 V against the 0.25 V of trim_step_max. At ff,
+85 C, 5.5 V with passives high the trimmed level is 8.173 V against the
+project's 8.25 V. At ss, 27 C, 5 V with passives low the untrimmed code-4 level
+(9.60 V) lies above the startup bench's 9.5 V pad, so its power-cycle case
+reads the switch passing that pad.
 
 Each drawn block also passes its own configuration (`signoff run
 signoff/amacc_trigger.toml` and so on, same run), with DRC, LVS and
@@ -91,8 +98,8 @@ PASS.
 
 | Block | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| amacc_trigger | current from a 5.5 V pad into the trigger path at 85 C, code 4 | at most 0.5 | 0.41501 | uA | ff_hot temp=85 | met, extracted |
-| amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 14.094 | uA | ff_hot | met, extracted |
+| amacc_trigger | current from a 5.5 V pad into the trigger path at 85 C, code 4 | at most 0.5 | 0.43997 | uA | ff_hot temp=85 | met, extracted |
+| amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 8.4184 | uA | ff_hot | met, extracted |
 | amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.001191 | us | ff_hot | met, extracted |
 
 ## Set-up and use
@@ -235,7 +242,7 @@ routes between blocks, which are not drawn.
 
 | Block | Area (um2) | Drawing |
 |---|---|---|
-| amacc_trigger | 3068.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the four diodes side by side in their own wells, the tap tree in one row |
+| amacc_trigger | 3691.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the three diodes upright and side by side in their own wells beside the tap tree, the tap tree in one row |
 | amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own |
 | amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
 
