@@ -118,12 +118,7 @@ proc place_upright {device name cx cy args} {
     select cell $name
     rotate 90
     select clear
-    select cell $name
-    set bbox [box values]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    move to [format %.3fum [expr {$cx - $width / 2.0}]] [format %.3fum [expr {$cy - $height / 2.0}]]
-    select clear
+    centre $name $cx $cy
 }
 set diode_x [lindex $stack0 0]
 for {set i 0} {$i < 3} {incr i} {

@@ -20,14 +20,19 @@ proc hline {layer y x1 x2 {width 0.32}} {
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
-# places a kit device centred on cx cy
-proc place {device name cx cy args} {
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+# moves a placed cell so that its bounding box is centred on cx cy
+proc centre {name cx cy} {
     select cell $name
     set bbox [box values]
     set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
     set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
     move to [format %.3fum [expr {$cx - $width / 2.0}]] [format %.3fum [expr {$cy - $height / 2.0}]]
     select clear
+}
+
+# places a kit device centred on cx cy
+proc place {device name cx cy args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    centre $name $cx $cy
 }
