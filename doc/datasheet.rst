@@ -593,6 +593,11 @@ beside the model below.
    the whole circuit (trim testbench, run P) and dashed lines the model
    (run S) at the production code.
 
+The model's own levels lie 34 to 49 mV above the transistors, as at 27 C.
+Anchored to the measured untrimmed level, as in the table above, the model
+agrees with these transistor points within 8 mV at tt and ss_cold and 16 mV
+at ff_hot.
+
 At the crossings of process and passives the trimmed level stays within 8.25
 to 8.75 V at -40 and 85 C except at ff, 85 C with passives high, where it is
 8.173 V at 5.5 V and 8.200 V at 5 V (run X). There the diodes' overdrive, and
