@@ -63,10 +63,11 @@ def bench_hold():
         pad.append(waveform.average(time, wave["i(vsource)"], 120e-6, 140e-6) * 1e6)
         print(f"latched_supply{latched}_ua = {supply[-1]:.6g}")
         print(f"latched_pad{latched}_ua = {pad[-1]:.6g}")
-    print(f"gate_max_v = {waveform.worst(gate_max):.6g}")
+    worst_gate = waveform.worst(gate_max)
+    print(f"gate_max_v = {worst_gate:.6g}")
 
     # a guard that let go has no latched current, so those rows get no value and fail
-    if max(gate_max) > corner_vdd() / 2:
+    if worst_gate > corner_vdd() / 2:
         print("latched currents are withheld: the guard did not hold every trip", file=sys.stderr)
         return
     print(f"latched_supply_ua = {waveform.worst(supply):.6g}")
@@ -151,7 +152,7 @@ def bench_sweep():
     folder = Path(setting("DIR"))
     model.write_csv(folder / "levels.csv", model.LEVEL_COLUMNS, rows)
     model.write_csv(folder / "codes.csv", model.CODE_COLUMNS,
-              [{"corner": corner, "process": process, "untrimmed_v": f"{untrimmed:.6g}", "trim_code": code}])
+                    [{"corner": corner, "process": process, "untrimmed_v": f"{untrimmed:.6g}", "trim_code": code}])
 
     trimmed = model.trimmed_levels(untrimmed, model.levels_by_point(rows))
     print(f"trimmed_min_v = {min(trimmed.values()):.6g}")

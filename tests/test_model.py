@@ -50,7 +50,7 @@ def test_trip_level_terms_add():
 
     # every diode adds its V_SG
     raised = parameters(sg_v=tuple(value + 0.1 for value in base.sg_v))
-    assert raised.trip_level(7) - base.trip_level(7) == pytest.approx(model.DIODES * 0.1, rel=1e-9)
+    assert raised.trip_level(7) - base.trip_level(7) == pytest.approx(3 * 0.1, rel=1e-9)
 
 
 def test_levels_rise_with_code():
@@ -60,7 +60,7 @@ def test_levels_rise_with_code():
 
 
 def test_ladder_is_the_code_0_tap():
-    assert parameters().r_ladder == trim.TAP_UNITS[0] * UNIT
+    assert parameters().r_ladder == 190 * UNIT
 
 
 def test_sg_interpolates_in_ln_current():
@@ -179,7 +179,7 @@ def test_trigger_deck_ties_the_trim_pins(monkeypatch):
     assert "rtrim1_6 trim1_6 vdd5 1k" in text
     assert "rtrim2_6 trim2_6 vdd5 1k" in text
     assert text.count("amacc_trigger") == 8
-    assert text.count("sky130_fd_pr__model__parasitic__diode_ps2nw") == 8 * model.DIODES
+    assert text.count("sky130_fd_pr__model__parasitic__diode_ps2nw") == 24
 
 
 # report
