@@ -247,3 +247,34 @@ therefore 0.275 V, and at ff, 85 C, 5.5 V with passives high the trimmed level
 is 8.167 V, both listed as misses. A span of 1.4 V at ff with passives high
 needs a mean step of at least 0.20 V there, which puts the mean step at ss
 with passives low at 0.26 V, so no spacing of this stack meets both.
+
+Negative surge at cc
+--------------------
+
+With the clamp diodes and the gate tracker in amacc_pass, a -10 V surge holds
+the pass oxide at 4.78 V at tt, but cc dips below the pad for a few
+nanoseconds as the tracker empties the gate, because the channel's charge
+goes partly into cc, which only Rd and a junction load. Three attempts at tt
+on the schematic (neg_surge bench, reltol 1e-4, window to 40 us): the tracker
+and replica at W 80 um with a 20 kohm gate resistor gave -0.592 V, the tracker
+at W 160 um gave -0.572 V, and a replica of W 20 um (four times the tracker's
+bias density) with a 40 kohm resistor gave -0.564 V. None meets -0.5 V. A
+faster tracker acts earlier but moves more charge, so the lever left is the
+tracker's threshold against the pad, not its width. The kept design is the
+first, and the row stays in the pending list.
+
+Solver stall at the trigger's well junctions
+--------------------------------------------
+
+A negative pad forward-biases the n-wells of the trigger's diodes through
+R_lim, and the ps2nw junction model stalls ngspice ('timestep too small' at
+the internal node of the second well's diode). At reltol 1e-6 it stops on
+the surge's edge at every corner. At 1e-4 it stops on the edge at ss_cold
+and, at tt, 277 us into the run as the pad comes back through -0.27 V. trtol
+1, gear integration, gmin 1e-10, rshunt 1e10, abstol 1e-9, chgtol 1e-13, a
+maximum step of 0.01 us and a wave cut to zero after 200 us all stalled the
+same way. The run passes when the three well diodes are taken out, which
+shows where it sticks. The bench now runs at reltol 1e-3, which passes the
+edge at all three corners (cc at tt reads -0.575 V against -0.592 V at
+1e-4), and ends at 250 us, before the pad returns, so the gate's recovery is
+not yet measured.
