@@ -41,7 +41,7 @@ $(FLOW_RESULTS)/6_final.odb: flow/config.mk flow/constraint.sdc rtl/reset_timer.
 
 # layout
 
-LAYOUT_CELLS := amacc_pass amacc_trigger amacc_latch amacc_driver amacc_ls_up amacc_ls_down
+LAYOUT_CELLS := amacc_trigger amacc_latch amacc_driver amacc_ls_up amacc_ls_down
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

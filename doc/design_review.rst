@@ -234,14 +234,10 @@ corners of cases that the benches did not visit.
        drain junction. A -10 V surge takes the pad to about -3.7 V and puts
        8.2 to 9.1 V across the switch's gate oxide.
      - serious, outside the specification's rows
-     - Partly fixed. amacc_pass has four n+ to p-well diodes of 625 um2 from
-       the pad to vss, a 20 kohm gate resistor from the driver, and a gate
-       tracker biased just under threshold that takes the pass gate to the
-       pad while the pad is below about -0.3 V. The pad now reaches -0.70 to
-       -0.78 V and the oxide 4.3 to 5.2 V. cc still dips to -0.575 V at tt,
-       and the gate's return is not yet simulated, both listed as pending.
-     - neg_surge bench, rows neg_surge_oxide, neg_surge_cc, neg_surge_no_trip
-       and neg_surge_recovery
+     - Not fixed yet. A clamp from the pad to vss and a path that takes the
+       pass gate toward the pad are planned with the drawn pass switch. The
+       datasheet states that negative surges are not covered.
+     - no bench yet; the datasheet's operating conditions
    * - 29
      - The trimmed level drifted -3.7 mV/K on average, from 8.69 V at -40 C
        to 8.22 V at 85 C at tt, so temperature undid the 27 C trim.

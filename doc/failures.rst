@@ -260,8 +260,12 @@ and replica at W 80 um with a 20 kohm gate resistor gave -0.592 V, the tracker
 at W 160 um gave -0.572 V, and a replica of W 20 um (four times the tracker's
 bias density) with a 40 kohm resistor gave -0.564 V. None meets -0.5 V. A
 faster tracker acts earlier but moves more charge, so the lever left is the
-tracker's threshold against the pad, not its width. The kept design is the
-first, and the row stays in the pending list.
+tracker's threshold against the pad, not its width. The whole circuit with
+this switch (signoff run of commit c3bde0f, five leaves extracted) also
+missed two locked rows at ff_hot: surge7_gate and the startup droop read
+0.304 V against 0.2 V, because the tracker's hot subthreshold current drops
+across the 20 kohm gate resistor. The guard therefore keeps its old switch
+until the tracker's bias and the resistor are reworked.
 
 Solver stall at the trigger's well junctions
 --------------------------------------------

@@ -2,8 +2,8 @@
 
 xtrigger pad sense trim0 trim1 trim2 stack0 stack1 stack2 ladder vdd5 vss amacc_trigger
 xlatch sense trip_n reset_hv vdd5 vss amacc_latch
-xdriver trip_n trip drive ladder vdd5 vss amacc_driver
-xpass pad cc gate drive vdd5 vss amacc_pass
+xdriver trip_n trip gate ladder vdd5 vss amacc_driver
+xpass pad cc gate vss amacc_pass
 xls_up release_lv reset_hv vlogic vdd5 vss amacc_ls_up
 xls_down trip trip_n_lv vlogic vss amacc_ls_down
 
@@ -11,8 +11,7 @@ xls_down trip trip_n_lv vlogic vss amacc_ls_down
 cwire_sense sense vss 5f
 cwire_trip_n trip_n vss 5f
 cwire_trip trip vss 10f
-cwire_drive drive vss 30f
-cwire_gate gate vss 30f
+cwire_gate gate vss 60f
 cwire_reset reset_hv vss 10f
 cwire_flag trip_n_lv vss 20f
 cwire_ladder ladder vss 10f

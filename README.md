@@ -102,20 +102,6 @@ PASS.
 | amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 8.4184 | uA | ff_hot | met, extracted |
 | amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.001191 | us | ff_hot | met, extracted |
 
-## Negative surges
-
-A -10 V 1.2/50 us surge through 42 ohm pulls the pad below vss. The clamp
-diodes in amacc_pass hold it near -0.74 V, and the gate tracker, a wide nfet
-from the pass gate to the pad whose gate sits just under threshold on a
-replica, takes the pass gate down with the pad, so the switch stays off and its
-oxide sees at most the supply. The gate resistor lets the tracker win against
-the driver. The neg_surge bench (schematic run of the commit that added it)
-reads the largest oxide voltage of the switch at 4.78, 4.33 and 5.20 V at tt,
-ss_cold and ff_hot, and no false trip. cc still dips to -0.575 V at tt
-against the project's -0.5 V, and the gate's return after the tail is not
-simulated yet, because the trigger's well junctions stall ngspice as the pad
-comes back (`doc/failures.rst`). Both are in `signoff/pending`.
-
 ## Set-up and use
 
 The project needs the `signoff` command that is installed on this machine.
@@ -129,7 +115,7 @@ install.
 | Command | What it does |
 |---|---|
 | `make main` | builds the timer and the layouts and runs the whole-circuit bench (cycle) at tt |
-| `make layout` | draws the six leaf blocks into `build/layout/` |
+| `make layout` | draws the trigger path, latch, driver and both level shifters into `build/layout/` |
 | `make flow` | runs the kit's stock OpenROAD flow on the timer into `build/flow/` |
 | `make pictures` | redraws the layout pictures in `doc/figures/` from the GDS |
 | `make sweep` | outside CI: the model's trip levels over temperature and supply at each corner, 30 mismatch samples of trim at each, and the trim yield, in `build/sweep/summary.md` (about 25 minutes) |
@@ -143,7 +129,7 @@ design is worked on.
 
 | Block | Ports | Content |
 |---|---|---|
-| amacc_pass | pad cc gate drive vdd5 vss | nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um, inside a p+ ring and an n-well ring; a pad clamp of four n+ to p-well diodes of 625 um2; a 20 kohm gate resistor from the driver (drive) and a gate tracker biased just under threshold, which takes the gate to the pad while the pad is below about -0.3 V |
+| amacc_pass | pad cc gate vss | nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um |
 | amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 tap1 vdd5 vss | R_lim of 15 units, three pfet diodes of W 1 um and L 20 um in their own n-wells, a ladder of 190 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack2 are the wells, whose junctions to the substrate sit in the top, and tap1 is the ladder's second tap |
 | amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm) |
 | amacc_driver | trip_n trip gate ladder vdd5 vss | two inverters of 5 V devices, the second sized for the pass gate, the power-up hold, and a pull-down on the pass gate driven from the ladder |
@@ -243,7 +229,7 @@ coarser step moves the trip level by tens of millivolts
 
 ## Layout
 
-Every leaf block is drawn by a Magic Tcl script in
+Every leaf block but the pass switch is drawn by a Magic Tcl script in
 `layout/`, which place the kit's device generators and wire them by explicit
 rectangles on metal1 and metal2. `make layout` writes their GDS under
 `build/layout/`. Each drawn block has its own configuration of kind analog,
@@ -259,7 +245,6 @@ routes between blocks, which are not drawn.
 | amacc_trigger | 3691.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the three diodes upright and side by side in their own wells beside the tap tree, the tap tree in one row |
 | amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own |
 | amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
-| amacc_pass | 7209.9 | the switch as one array of 100 fingers in its double ring, the four clamp diodes in a row above it on wide pad and vss plates, the tracker pair side by side at its left under the bias capacitor |
 | amacc_ls_up | 348.6 | an nmos row and a pmos row in five columns, the 1.8 V inverter in its own n-well on vlogic |
 | amacc_ls_down | 47.7 | one inverter, the pfet's n-well on vlogic |
 
