@@ -41,11 +41,11 @@ $(FLOW_RESULTS)/6_final.odb: flow/config.mk flow/constraint.sdc rtl/reset_timer.
 
 # layout
 
-LAYOUT_CELLS := amacc_trigger amacc_latch amacc_driver amacc_ls_up amacc_ls_down
+LAYOUT_CELLS := amacc_pass amacc_trigger amacc_latch amacc_driver amacc_ls_up amacc_ls_down
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) build/layout/amacc.gds build/layout/amacc.lef build/lvs/amacc.spice
 
 # each script draws its cell in the current folder and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
@@ -53,11 +53,23 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
 	test -s $@ || { echo "$@ was not written; see $(@D)/$*.log"; exit 1; }
 
+# the macro reads the leaves' GDS and writes its LEF beside its own
+build/layout/amacc.gds: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/amacc.lef: build/layout/amacc.gds
+	test -s $@
+
+# the macro's LVS netlist: the top without its wire loads and well junctions, and the leaves
+build/lvs/amacc.spice: ip/amacc.spice $(LAYOUT_CELLS:%=ip/%.spice)
+	mkdir -p $(@D)
+	sed '/^\* not drawn/,/^\.ends/{/^\.ends/!d}' ip/amacc.spice > $@
+	for cell in $(LAYOUT_CELLS); do echo; cat ip/$$cell.spice; done >> $@
+
 # layout pictures for the datasheet, committed under doc/figures
 PYTHON_EXE ?= python3
 
 pictures: layout
-	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/figures/$$cell.png || exit 1; done
+	for cell in $(LAYOUT_CELLS) amacc; do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/figures/$$cell.png || exit 1; done
 
 # trip level over temperature and supply from the model, outside CI
 SWEEP_CORNERS := tt ss_cold ff_hot

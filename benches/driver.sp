@@ -11,12 +11,12 @@ vtrip source 0 pwl(0 0 10u {vdd} 30u {vdd} 30.001u 0)
 rtrip source trip_n 10k
 
 * the ladder tap sits at 0 V with the pad at 5 V, below the diodes' threshold
-xdut trip_n trip gate 0 vdd5 0 amacc_driver
+xdut trip_n trip drive 0 vdd5 0 amacc_driver
 
 * pass switch as the load, pad at 5 V
 vpad pad_source 0 5
 rpad pad_source pad 42
-xpass pad cc gate 0 amacc_pass
+xpass pad cc gate drive vdd5 0 amacc_pass
 rd cc 0 5.1k
 
 * second driver on a slow supply, for the monitor threshold

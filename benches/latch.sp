@@ -18,10 +18,10 @@ rreset reset reset_hv 10k
 xdut sense trip_n reset_hv vdd5 0 amacc_latch
 
 * driver and pass switch, pad at 0 V
-xdriver trip_n trip gate 0 vdd5 0 amacc_driver
+xdriver trip_n trip drive 0 vdd5 0 amacc_driver
 vpad pad_source 0 0
 rpad pad_source pad 42
-xpass pad cc gate 0 amacc_pass
+xpass pad cc gate drive vdd5 0 amacc_pass
 rd cc 0 5.1k
 
 .tran 0.1u 265u 0 0.2u
