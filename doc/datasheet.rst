@@ -113,7 +113,7 @@ Operating conditions
      - 10.5
      - V
    * - Pad surge, 1.2/50 us open circuit
-     -
+     - -10
      - 10
      - V
    * - Load on cc (Rd)
@@ -155,11 +155,13 @@ from the end of its count until trip_n_lv returns high, and a clock that
 stops while release is high leaves the reset device off, so the latch no
 longer holds and the guard works as a comparator.
 
-The pad is not protected against surges of negative polarity. Below vss the
-only clamp is the drain junction of the pass switch, and a -10 V 1.2/50 us
-surge through 42 ohm takes the pad to about -3.7 V and puts up to 9.1 V
-across the switch's gate oxide (design review row 28). Keep the pad at or
-above -0.3 V.
+Below vss the pad is clamped by four n+ to p-well diodes in the pass
+switch, and a gate tracker takes the pass gate down toward the pad, so a
+-10 V 1.2/50 us surge through 42 ohm keeps the switch's oxide within its
+5.5 V rating at every corner (Negative surge, below). cc dips a little past
+-0.5 V for a few nanoseconds on the surge's edge. The pad may stay at -0.3 V
+indefinitely, and the clamp diodes start to carry current below about
+-0.5 V.
 
 The n-well junctions of the three diodes are simulated with the kit's
 ps2nw model at its typical area and perimeter multipliers at every corner,

@@ -16,7 +16,8 @@ Rows 23 to 26 came from one more reviewer, who had only the specification, the
 plan and the netlists, and simulated the power-up hold as first built, a
 monitor in the driver without the capacitor on hold. Rows 27 to 31 came from a
 reading of the signed-off guard, netlist by netlist, with runs at the three
-corners of cases that the benches did not visit.
+corners of cases that the benches did not visit. Row 28 was fixed when the
+pass switch was drawn, and its bench was added then.
 
 .. list-table::
    :header-rows: 1
@@ -234,10 +235,15 @@ corners of cases that the benches did not visit.
        drain junction. A -10 V surge takes the pad to about -3.7 V and puts
        8.2 to 9.1 V across the switch's gate oxide.
      - serious, outside the specification's rows
-     - Not fixed yet. A clamp from the pad to vss and a path that takes the
-       pass gate toward the pad are planned with the drawn pass switch. The
-       datasheet states that negative surges are not covered.
-     - no bench yet; the datasheet's operating conditions
+     - Four n+ to p-well diodes of 25 um square clamp the pad at about
+       -0.75 V, and a gate tracker, biased by a replica just under its
+       threshold, takes the pass gate down to the pad through a 40 kohm gate
+       resistor while the pad is below vss. The oxide stays within 5.5 V at
+       every corner. cc still dips to -0.52 to -0.63 V for a few nanoseconds,
+       against the project's -0.5 V, and that row is on the pending list.
+     - the rows neg_surge_oxide, neg_surge_cc, neg_surge_no_trip and
+       neg_surge_recovery (neg_surge bench, pass switch extracted) at every
+       corner in CI, and the fault untracked_gate
    * - 29
      - The trimmed level drifted -3.7 mV/K on average, from 8.69 V at -40 C
        to 8.22 V at 85 C at tt, so temperature undid the 27 C trim.

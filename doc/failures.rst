@@ -248,11 +248,29 @@ is 8.167 V, both listed as misses. A span of 1.4 V at ff with passives high
 needs a mean step of at least 0.20 V there, which puts the mean step at ss
 with passives low at 0.26 V, so no spacing of this stack meets both.
 
+Gate droop from the tracker's rest current
+------------------------------------------
+
+The first gate tracker (W 80 um, L 0.5 um, replica of the same size fed by
+two long pfets, 20 kohm gate resistor) rested at about 10 uA at tt and
+14 uA at ff_hot with the pad at 0 V, because its 5 V drain raises its current
+well above the replica's. Across the gate resistor that left the gate
+0.21 V under vdd5 at tt and 0.29 V at ff_hot (scratch bench of the switch
+alone), and the whole circuit of commit c3bde0f read 0.304 V on surge7_gate
+and the startup droop against 0.2 V. A smaller resistor alone cuts the droop
+but not the current, which adds to the quiescent current. The tracker now
+has L 1 um, which cuts the drain's effect, and twice the replica's width;
+four long pfets feed the replica about 1 uA, and the gate resistor is
+40 kohm. The tracker rests at about 2 uA and the gate about 0.1 V under
+vdd5 at every corner. The rest of the droop is useful, because at ff_hot the
+gate at a full 5.5 V would put the oxide over its rating as soon as the pad
+moved below vss.
+
 Negative surge at cc
 --------------------
 
 With the clamp diodes and the gate tracker in amacc_pass, a -10 V surge holds
-the pass oxide at 4.78 V at tt, but cc dips below the pad for a few
+the pass oxide within its rating, but cc dips below the pad for a few
 nanoseconds as the tracker empties the gate, because the channel's charge
 goes partly into cc, which only Rd and a junction load. Three attempts at tt
 on the schematic (neg_surge bench, reltol 1e-4, window to 40 us): the tracker
@@ -260,12 +278,15 @@ and replica at W 80 um with a 20 kohm gate resistor gave -0.592 V, the tracker
 at W 160 um gave -0.572 V, and a replica of W 20 um (four times the tracker's
 bias density) with a 40 kohm resistor gave -0.564 V. None meets -0.5 V. A
 faster tracker acts earlier but moves more charge, so the lever left is the
-tracker's threshold against the pad, not its width. The whole circuit with
-this switch (signoff run of commit c3bde0f, five leaves extracted) also
-missed two locked rows at ff_hot: surge7_gate and the startup droop read
-0.304 V against 0.2 V, because the tracker's hot subthreshold current drops
-across the 20 kohm gate resistor. The guard therefore keeps its old switch
-until the tracker's bias and the resistor are reworked.
+tracker's threshold against the pad, not its width. A fourth attempt, in a
+scratch bench of the switch alone, added an nfet from vss to cc with its gate
+on the tracker's bias, so that cc itself is caught at about -0.3 V. At W 40 um
+it held cc at -0.51 V at tt and -0.43 V at ss_cold but not at ff_hot
+(-0.52 V), where the tracker acts late, and at a 5.5 V cc it drew 0.7 to
+0.9 uA, which the pad current's 1 uA cannot carry beside the trigger path.
+The tracker that keeps the droop within its rows acts later still, so cc
+reads -0.61 V at tt, -0.63 V at ss_cold and -0.52 V at ff_hot, and the row
+stays on the pending list.
 
 Solver stall at the trigger's well junctions
 --------------------------------------------
@@ -277,8 +298,13 @@ the surge's edge at every corner. At 1e-4 it stops on the edge at ss_cold
 and, at tt, 277 us into the run as the pad comes back through -0.27 V. trtol
 1, gear integration, gmin 1e-10, rshunt 1e10, abstol 1e-9, chgtol 1e-13, a
 maximum step of 0.01 us and a wave cut to zero after 200 us all stalled the
-same way. The run passes when the three well diodes are taken out, which
-shows where it sticks. The bench now runs at reltol 1e-3, which passes the
-edge at all three corners (cc at tt reads -0.575 V against -0.592 V at
-1e-4), and ends at 250 us, before the pad returns, so the gate's recovery is
-not yet measured.
+same way. The run passes when the first well's diode is taken out, which
+shows where it sticks. At reltol 1e-3 with a maximum step of 0.05 us the
+edge passes at every corner, but the run crawls from about 270 us. With a
+maximum step of 0.5 us and trapezoidal steps it passed outside signoff's
+set-up but stalled in it, and with 5 us it rang to a false 6 V across the
+oxide. The bench therefore runs the surge twice at reltol 1e-3 with gear
+steps: at 0.05 us to 60 us for the edge, and at 1 us to 610 us for the tail
+and the recovery. With the first tracker, cc at tt read -0.575 V at 1e-3
+against -0.592 V at 1e-4, so the looser tolerance reads the dip about 3 %
+shallow.

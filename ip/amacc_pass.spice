@@ -9,6 +9,10 @@ xswitch pad gate cc vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 
 * the oxide below its rating
 xgate_r1 drive gate_r vss sky130_fd_pr__res_high_po_0p35 l=18
 xgate_r2 gate_r gate vss sky130_fd_pr__res_high_po_0p35 l=18
+* fast fall
+* takes the gate down past the resistor when the driver trips, and is off while the tracker holds the
+* gate below drive
+xfall drive drive gate vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * gate tracker
 * takes the gate down to the pad while the pad is below vss, so the switch turns off and its oxide sees

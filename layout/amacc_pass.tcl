@@ -15,6 +15,9 @@ set bias_w 0.42
 set bias_l 20
 set bias_count 4
 set gate_r_l 18
+set fall_w 10
+set fall_l 0.5
+set fall_nf 4
 set cap_w 20
 set cap_l 20
 set clamp_w 25
@@ -34,6 +37,7 @@ set gate_r_end [expr {$gate_r_l / 2.0}]
 set gate_r_bar 0.415
 set gate_r_ring 1.155
 set cap_edge [expr {$cap_w / 2.0}]
+set fall_pitch [expr {$fall_l + 0.29}]
 
 proc strip_x {cx nf pitch i} {
     return [expr {$cx + ($i - $nf / 2.0) * $pitch}]
@@ -118,6 +122,9 @@ set yc [expr {$ys - 6.38}]
 set xm 13.3
 # the mim sits 1.5 um under the pad plate, for the 1.2 um bottom plate and 1.34 um capm spacings
 set ym [expr {$ys - 1.2 - $cap_l / 2.0 - 0.2}]
+# the fall pfet lies over the gate resistor, its own n-well 2 um under the bias chain's
+set xf 15.2
+set yf 9.375
 proc clamp_x {k} { return [expr {$::xd0 + $::clamp_pitch * $k}] }
 set xright [expr {[clamp_x 3] + $clamp_ring + 0.33}]
 set ytop [expr {$yd + $clamp_ring + 4.7}]
@@ -149,6 +156,13 @@ select clear
 centre gate_r $xb $yr
 
 place cap_mim_m3_1 bias_c $xm $ym w $cap_w l $cap_l
+
+# fall pfet lying down, gate contacts on the left
+place pfet_g5v0d10v5 fall $xf $yf w $fall_w l $fall_l nf $fall_nf topc 0
+select cell fall
+rotate 90
+select clear
+centre fall $xf $yf
 
 # switch rings
 # the kit's p+ ring tied to vss, then an n-well ring with n+ tap on vdd5
@@ -300,6 +314,40 @@ rect metal1 [expr {$xb + $gate_r_end + 0.3}] [expr {$ygate_end - 0.16}] [expr {$
 via $xg $ygate_end
 set xdrive [expr {$xb + $gate_r_end + 1.0}]
 vline metal1 $xdrive [expr {$yr - $gate_r_bar}] $ybottom 0.4
+
+# fall pfet
+# the generator's geometry is measured from the centre of the n-well. gate pads lie 5.025 to 5.255 um left,
+# strips run from 4.82 um left to 5.18 um right, and the ring's centre lines are 5.835 and 2.25 um out
+proc fall_y {i} { return [expr {$::yf + ($i - $::fall_nf / 2.0) * $::fall_pitch}] }
+set fall_ring_y [expr {$yf + 2.25}]
+
+# drive: gate pads and both drains on one bar, down to the drive end of the resistor in metal2
+rect metal1 [expr {$xf - 5.31}] [expr {[fall_y 0] + 0.165}] [expr {$xf - 5.025}] [expr {[fall_y $fall_nf] - 0.165}]
+foreach i {1 3} {
+    rect metal1 [expr {$xf - 5.025}] [expr {[fall_y $i] - 0.115}] [expr {$xf - 4.8}] [expr {[fall_y $i] + 0.115}]
+}
+set xfall_drive [expr {$xf - 5.17}]
+set yfall_drive [expr {$yf - 2.25}]
+via $xfall_drive [expr {[fall_y 0] + 0.33}]
+vline metal2 $xfall_drive $yfall_drive [expr {[fall_y 0] + 0.33}]
+hline metal2 $yfall_drive $xfall_drive $xdrive 0.26
+vline metal2 $xdrive 2.0 $yfall_drive
+via $xdrive 2.0
+
+# gate: sources strapped at the right end, the middle one out to the gate track
+set xfall_source [expr {$xf + 4.7}]
+foreach i {0 2 4} {
+    via $xfall_source [fall_y $i]
+}
+vline metal2 $xfall_source [fall_y 0] [fall_y 4]
+hline metal1 [fall_y 2] [expr {$xf + 5.0}] [expr {$xg + 0.13}] 0.3
+via $xg [fall_y 2]
+
+# vdd5: top of the well ring up to the vdd5 track
+rect locali [expr {$xf - 5.835}] [expr {$fall_ring_y - 0.145}] [expr {$xf + 5.835}] [expr {$fall_ring_y + 0.145}]
+rect viali [expr {$xf - 5.6}] [expr {$fall_ring_y - 0.085}] [expr {$xf + 5.6}] [expr {$fall_ring_y + 0.085}]
+hline metal1 $fall_ring_y [expr {$xf - 5.7}] [expr {$xf + 5.7}] 0.29
+vline metal1 $xf $fall_ring_y $yvdd 0.4
 
 # clamp rings tied to vss in first and second metal, joined between the clamps
 for {set k 0} {$k < 4} {incr k} {

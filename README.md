@@ -115,7 +115,7 @@ install.
 | Command | What it does |
 |---|---|
 | `make main` | builds the timer and the layouts and runs the whole-circuit bench (cycle) at tt |
-| `make layout` | draws the trigger path, latch, driver and both level shifters into `build/layout/` |
+| `make layout` | draws the six leaf blocks and the macro `amacc` with its LEF into `build/layout/`, and writes the macro's LVS netlist into `build/lvs/` |
 | `make flow` | runs the kit's stock OpenROAD flow on the timer into `build/flow/` |
 | `make pictures` | redraws the layout pictures in `doc/figures/` from the GDS |
 | `make sweep` | outside CI: the model's trip levels over temperature and supply at each corner, 30 mismatch samples of trim at each, and the trim yield, in `build/sweep/summary.md` (about 25 minutes) |
@@ -129,13 +129,13 @@ design is worked on.
 
 | Block | Ports | Content |
 |---|---|---|
-| amacc_pass | pad cc gate vss | nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um |
+| amacc_pass | pad cc gate drive vdd5 vss | the switch (nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um), four pad clamp diodes of 25 um square, a gate resistor of about 40 kohm from drive to gate with a pfet across it for the trip, and the gate tracker with its replica and bias |
 | amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 tap1 vdd5 vss | R_lim of 15 units, three pfet diodes of W 1 um and L 20 um in their own n-wells, a ladder of 190 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack2 are the wells, whose junctions to the substrate sit in the top, and tap1 is the ladder's second tap |
 | amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm) |
-| amacc_driver | trip_n trip gate ladder vdd5 vss | two inverters of 5 V devices, the second sized for the pass gate, the power-up hold, and a pull-down on the pass gate driven from the ladder |
+| amacc_driver | trip_n trip gate ladder vdd5 vss (gate is the top's net drive) | two inverters of 5 V devices, the second sized for the pass gate, the power-up hold, and a pull-down on the pass gate driven from the ladder |
 | amacc_ls_up | release_lv reset_hv vlogic vdd5 vss | 1.8 V input inverter, cross-coupled 5 V pair that powers up with reset_hv low |
 | amacc_ls_down | trip trip_n_lv vlogic vss | one inverter of 5 V devices supplied from vlogic |
-| amacc | pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss | the top, which wires the blocks and carries the diodes' well junctions and estimated loads of the wires between blocks |
+| amacc | pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss | the top, which wires the blocks; after its `* not drawn` line it carries the loads of the macro's own wiring and the diodes' well junctions, which the layout has as no devices |
 | reset_timer | clk rst_n trip_n count[7:0] released | two-stage synchronizer on trip_n, release after count periods (0 means 256) |
 
 Each block is one SPICE subcircuit in `ip/`, and the timer is in `rtl/`.
@@ -217,36 +217,70 @@ which trims first and then measures at the production code.
 | trigger | deck, trigger path alone | pad_current_ua at 5.5 V and 85 C, code 4, with the latch as the sense load |
 | latch | deck, latch alone | tripped_current_ua, set_v, released_v, with the driver and pass switch as the load |
 | driver | deck, driver alone | fall_us into the pass switch, gate_high_v, hold_release_v |
+| neg_surge | deck | a -10 V 1.2/50 us surge through 42 ohm: pass_oxide_max_v, the largest voltage from the pass gate to either end of the channel; cc_min_v; flag_min_ratio; gate_recovery_v, vdd5 minus the gate 100 us after the wave is within 10 mV of zero; pad_min_v |
+| pass | deck, pass switch alone | drop_v, pad minus cc at 0.5 mA with the pad at 2.5 V and drive at 4.5 V; pad_current_ua at 5.5 V |
+| ls_up | deck, up-shifter alone | delay_us at vlogic 1.62 V, powerup_v |
+| ls_down | deck, down-shifter alone | low_ratio and high_ratio, the output levels over vlogic |
+| macro_surge | deck, whole macro extracted | trip_delay_us, from the pad crossing 8.5 V to the pass gate below 0.3 V in a 10 V surge |
 
-The block benches belong to the configurations `signoff/amacc_trigger.toml`,
-`signoff/amacc_latch.toml` and `signoff/amacc_driver.toml`, which also run
-DRC, LVS and extraction of their block.
+The block benches belong to the configurations `signoff/amacc_pass.toml`,
+`signoff/amacc_trigger.toml` and so on, which also run DRC, LVS and
+extraction of their block. macro_surge belongs to `signoff/amacc_macro.toml`,
+which runs DRC, LVS, extraction and the LEF check of the whole macro.
 
 Every bench runs with reltol at 1e-6, and every trip ramp with a maximum step
 of 0.05 us, because the latch sets at a fold and a looser tolerance or a
 coarser step moves the trip level by tens of millivolts
 (`doc/failures.rst`).
 
+## Negative surges
+
+Below vss the pad is clamped by four n+ to p-well diodes of 25 um square in
+amacc_pass, at about -0.7 to -0.8 V for the 0.25 A of a -10 V surge through
+42 ohm. The switch's gate would otherwise stay at vdd5 and its oxide would
+see vdd5 plus the clamp voltage, so a gate tracker (nfet_g5v0d10v5, W 160 um,
+L 1 um, source on the pad, drain on the gate) takes the gate down toward the
+pad. Its gate sits on a replica of half its width fed about 1 uA by four long
+pfets, so the tracker rests at about 2 uA and turns on hard as the pad goes
+below vss. The driver reaches the gate through a resistor of about 40 kohm
+that the tracker can overcome. The tracker's rest current leaves the gate
+about 0.1 V under vdd5, which keeps the oxide within its rating on the
+surge's edge at ff_hot. A pfet across the resistor, with its gate on the
+driver's side, takes the gate down at full speed when the driver trips and is
+off while the tracker holds the gate below the driver.
+
+cc still dips 0.02 to 0.13 V past the project's -0.5 V for a few nanoseconds
+on the surge's edge, because the switch's channel charge goes partly into
+cc as the tracker empties the gate. That row is on the pending list, with
+its attempts in `doc/failures.rst`.
+
 ## Layout
 
-Every leaf block but the pass switch is drawn by a Magic Tcl script in
-`layout/`, which place the kit's device generators and wire them by explicit
-rectangles on metal1 and metal2. `make layout` writes their GDS under
-`build/layout/`. Each drawn block has its own configuration of kind analog,
-which runs the kit's DRC in KLayout and Magic, LVS with Magic and Netgen,
-extraction with capacitance only and the block's own bench at the three
-corners. `signoff/amacc.toml` names their layouts, so every whole-circuit
-bench simulates the three extractions with the pass switch and the level
-shifters as schematics. The estimated wire loads in the top stand for the
-routes between blocks, which are not drawn.
+Every block is drawn by a Magic Tcl script in `layout/`, which places the
+kit's device generators and wires them by explicit rectangles. `make layout`
+writes their GDS under `build/layout/`. Each leaf block has its own
+configuration of kind analog, which runs the kit's DRC in KLayout and Magic,
+LVS with Magic and Netgen, extraction with capacitance only and the block's
+own bench at the three corners. `signoff/amacc.toml` names the six leaves'
+layouts, so every whole-circuit bench simulates their six extractions.
+
+`layout/amacc.tcl` places the six leaves in the macro `amacc` and wires them
+by explicit paths, with every port on metal at the macro's edge, and writes
+its LEF. `signoff/amacc_macro.toml` judges the macro with DRC, LVS against
+`build/lvs/amacc.spice` (the top without the lines after `* not drawn`, and
+the leaves), extraction, the LEF check and a 10 V surge on the whole
+extraction. The wire loads in the top are the macro's own wiring on each
+net, from that extraction less what the leaves' extractions carry.
 
 | Block | Area (um2) | Drawing |
 |---|---|---|
+| amacc_pass | PASS_AREA | the switch's 100 fingers in one array inside a p+ ring on vss and an n-well ring on vdd5, the four clamp diodes in a row beside the pad plate, the tracker and replica side by side on shared rings, the bias pfets and the gate resistor on the left under the MIM capacitor, pad and cc on plates of metal3 and metal4 |
 | amacc_trigger | 3691.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the three diodes upright and side by side in their own wells beside the tap tree, the tap tree in one row |
 | amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own |
 | amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
 | amacc_ls_up | 348.6 | an nmos row and a pmos row in five columns, the 1.8 V inverter in its own n-well on vlogic |
 | amacc_ls_down | 47.7 | one inverter, the pfet's n-well on vlogic |
+| amacc | MACRO_AREA | MACRO_SIZE, the trigger on the left, the latch, driver and both level shifters in a band along the bottom, the pass switch above them, vss on a rail around three sides and vdd5 on metal4 across the middle |
 
 The areas are signoff's figures (CELL.area_um2) from `signoff run` on each
 block's configuration. The pictures in `doc/figures/` are made from the GDS
