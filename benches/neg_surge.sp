@@ -4,7 +4,8 @@
 
 * a forward-biased n-well junction of the trigger stalls the solver at reltol 1e-6 ('timestep too small'),
 * and with trapezoidal steps at 1e-3 once the pad returns through about -0.27 V. the surge therefore runs
-* at 1e-3 with gear steps, twice: at 0.05 us over the edge, which the cc dip needs, and at 1 us to the end.
+* at 1e-3 with gear steps, twice: at 0.01 us to 40 us for the edge, where the cc dip is within 13 mV of
+* its value at 0.002 us, and at 1 us to the end.
 * no trip level is read here, which is what needs the tighter tolerance elsewhere.
 .options reltol=1e-3 method=gear
 
@@ -29,12 +30,12 @@ xdut pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic 0 amacc
 boxide oxide 0 v = max(abs(v(xdut.gate) - v(pad)), abs(v(xdut.gate) - v(cc)))
 
 .control
-tran 0.02u 60u 0 0.05u
-meas tran edge_oxide_max_v max v(oxide) from=29u to=60u
-meas tran edge_cc_min_v min v(cc) from=29u to=60u
+tran 0.002u 40u 0 0.01u
+meas tran edge_oxide_max_v max v(oxide) from=29u to=40u
+meas tran edge_cc_min_v min v(cc) from=29u to=40u
 tran 0.02u 610u 0 1u
-meas tran late_oxide_max_v max v(oxide) from=60u to=610u
-meas tran late_cc_min_v min v(cc) from=60u to=610u
+meas tran late_oxide_max_v max v(oxide) from=40u to=610u
+meas tran late_cc_min_v min v(cc) from=40u to=610u
 let pass_oxide_max_v = (tran1.edge_oxide_max_v + late_oxide_max_v + abs(tran1.edge_oxide_max_v - late_oxide_max_v)) / 2
 let cc_min_v = (tran1.edge_cc_min_v + late_cc_min_v - abs(tran1.edge_cc_min_v - late_cc_min_v)) / 2
 print pass_oxide_max_v cc_min_v

@@ -181,6 +181,9 @@ Every figure below names its source and its run.
    * - A
      - ``signoff run`` on ``signoff/amacc.toml`` and on the three block configurations, on the circuit and benches of commit b5aa684
      - the whole circuit at tt, ss_cold and ff_hot, with the trigger path, latch and driver extracted from their layout (capacitance only) and the pass switch and level shifters as schematics, 30 mismatch samples at tt where a row asks for them, and each drawn block alone
+   * - N
+     - ``signoff run`` on ``signoff/amacc.toml``, on the pass, level shifter and macro configurations, on the circuit and benches of commit 151d3b8, and ``signoff sim signoff/amacc.toml neg_surge --corner tt,ss_cold,ff_hot`` on the commit that carries this datasheet
+     - the whole circuit at tt, ss_cold and ff_hot with all six leaves extracted from their layout (capacitance only), each drawn block alone, and the macro extracted whole
    * - S
      - ``make sweep`` on commit b5f63d6, whose circuit is that of run A
      - the trip-level model fitted from block simulations (trigger path and latch extracted) at -40, 0, 27, 50 and 85 C and 4.5, 5.0 and 5.5 V at each corner's process, and 30 mismatch samples of production trim at each corner
@@ -282,46 +285,46 @@ and driver).
      - V
      - below 10.5
    * - Surge response
-     - 10 V surge, pad at the trip level to pass gate below 0.3 V
-     - 0.281
-     - 0.254
-     - 0.283
+     - 10 V surge, pad at the trip level to pass gate below 0.3 V (run N)
+     - 0.348
+     - 0.333
+     - 0.341
      - us
      - at most 1
    * - Rd peak, 10 V surge
-     - 5.1 kohm on cc
-     - 3.743
-     - 3.158
-     - 4.320
+     - 5.1 kohm on cc (run N)
+     - 4.246
+     - 3.804
+     - 4.708
      - V
      - at most 5
    * - Rd peak, 5 V sine
-     - 5 V peak at the pad
-     - 3.682
-     - 3.115
-     - 4.234
+     - 5 V peak at the pad (run N)
+     - 3.685
+     - 3.120
+     - 4.237
      - V
      - at most 5
    * - Follow error, 5 V sine
-     - pad minus Rd while the pad is at most 2.5 V
-     - 1.6
-     - 1.9
+     - pad minus Rd while the pad is at most 2.5 V (run N)
+     - 1.7
+     - 2.2
      - 1.5
      - mV
      - at most 200
    * - Pass gate droop, 7 V surge
-     - below vdd5
-     - 1.25
-     - 0.16
-     - 3.77
+     - below vdd5 (run N)
+     - 106.8
+     - 97.4
+     - 124.9
      - mV
      - at most 200
    * - Pass gate, held
-     - no reset, highest in the 100 us after a trip
-     - 1.6
-     - 3.0
-     - 2.9
-     - uV
+     - no reset, highest in the 100 us after a trip (run N)
+     - 40.9
+     - 36.3
+     - 45.4
+     - mV
      - at most 300 mV
    * - Release time
      - timer at 200 periods of 1 MHz, trip to release
@@ -338,31 +341,31 @@ and driver).
      - uA
      -
    * - Supply current, held
-     - vdd5, pad back at 0 V, release low, codes 0 and 7 and the production code
-     - 6.92
-     - 5.79
-     - 8.42
+     - vdd5, pad back at 0 V, release low, codes 0 and 7 and the production code (run N)
+     - 7.95
+     - 6.73
+     - 9.61
      - uA
      - at most 20 (project)
    * - Pad current, held
-     - out of the trigger path into the pad at 0 V, same cases
-     - 26
-     - 19
-     - 28
+     - out of the trigger path into the pad at 0 V, same cases (run N)
+     - 39
+     - 32
+     - 44
      - pA
      - at most 10 nA (project)
    * - Quiescent current
-     - vdd5, armed, pad low
-     - 1.05
+     - vdd5, armed, pad low (run N)
+     - 4.81
      -
      -
      - uA
      - at most 20
    * - Pad current
-     - 5.5 V pad, 85 C, Rd's current excluded
-     - 0.381
-     - 0.340
-     - 0.432
+     - 5.5 V pad, 85 C, Rd's current excluded (run N)
+     - 0.382
+     - 0.341
+     - 0.433
      - uA
      - at most 1
    * - Power-up hold threshold
@@ -396,6 +399,60 @@ surge response is slower than before (0.214 to 0.226 us in the previous
 circuit). On the schematic the tt figure rose from 0.154 to 0.184 us with
 the long diodes and the latch's joins, and the drawn routes of the larger
 trigger path add the rest.
+
+Negative surge
+--------------
+
+A -10 V 1.2/50 us open-circuit surge is applied through 42 ohm at the pad,
+with the guard armed at code 4 and release low. The figures come from run N
+(neg_surge bench, every leaf extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Limit
+   * - Pass oxide
+     - largest voltage from the gate to either end of the channel
+     - 4.901
+     - 4.407
+     - 5.383
+     - V
+     - at most 5.5 (project)
+   * - cc, lowest
+     - on the surge's edge, for a few ns
+     - -0.612
+     - -0.672
+     - -0.533
+     - V
+     - at least -0.5 (project, not met)
+   * - trip_n_lv, lowest
+     - share of vlogic, no false trip
+     - 1.000
+     - 1.000
+     - 1.000
+     - 
+     - at least 0.9 (project)
+   * - Pass gate recovery
+     - vdd5 minus the gate, 100 us after the wave is within 10 mV of zero
+     - 0.113
+     - 0.105
+     - 0.131
+     - V
+     - at most 0.2 (project)
+
+The clamp diodes hold the pad at -0.737 V at tt, -0.783 V at ss_cold and
+-0.692 V at ff_hot (the bench's pad_min_v, same run). Before the clamp and
+the tracker, the pad reached about -3.7 V, cc about -3.6 V, and the oxide
+8.7 V at tt, 8.2 V at ss_cold and 9.1 V at ff_hot (design review row 28).
+The gate rests about 0.1 V under vdd5, from the tracker's rest current of
+about 2 uA across the gate resistor, which is also the 7 V surge's gate droop
+in the electrical characteristics.
 
 Trip level and trim
 -------------------
@@ -723,29 +780,90 @@ Area
    * - Block
      - Area (um2)
      - Source
+   * - amacc_pass
+     - 7290.2
+     - drawn, signoff's area_um2 (run N)
    * - amacc_trigger
      - 3691.4
-     - drawn, signoff's area_um2 (run A)
+     - drawn, signoff's area_um2 (run N)
    * - amacc_latch
      - 1257.9
-     - drawn, signoff's area_um2 (run A)
+     - drawn, signoff's area_um2 (run N)
    * - amacc_driver
      - 794.8
-     - drawn, signoff's area_um2 (run A)
-   * - amacc_pass
-     - about 1020
-     - not drawn, the bounding box of the kit's generator for the device alone
-   * - amacc_ls_up, amacc_ls_down
-     - about 150
-     - not drawn, estimated from the device sizes
+     - drawn, signoff's area_um2 (run N)
+   * - amacc_ls_up
+     - 348.6
+     - drawn, signoff's area_um2 (run N)
+   * - amacc_ls_down
+     - 47.7
+     - drawn, signoff's area_um2 (run N)
+   * - amacc
+     - 23577.7
+     - the macro, 185.09 um by 127.385 um, signoff's area_um2 (run N)
    * - reset_timer
      - 3600
      - routed die of the stock flow (run A)
 
-The drawn blocks take 5744.1 um2, against 5121.1 um2 with the previous
-trigger path of four short diodes. With the estimates for the pass switch and
-the level shifters the analog core is about 6900 um2 before the routes
-between blocks, which are not drawn, and about 10500 um2 with the timer's die.
+The six leaves take 13430.6 um2. The macro adds the routes between them, the
+supply rails and room for the wide pad and cc metal.
+
+The macro's pins lie on its edges, on the metal of the LEF
+(``build/layout/amacc.lef``, written with the GDS by ``make layout``).
+Positions are in um from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Position
+   * - pad
+     - left
+     - metal3, 10 um wide
+     - y 100.65 to 110.65
+   * - cc
+     - right
+     - metal3, 10 um wide
+     - y 73.86 to 83.86
+   * - trim0, trim1, trim2
+     - bottom
+     - metal3
+     - x 8.455, 10.455 and 12.455, each 0.5 um wide
+   * - trip_n_lv
+     - bottom
+     - metal3
+     - x 136.58 to 137.18
+   * - vlogic
+     - bottom
+     - metal3
+     - x 139.01 to 139.61
+   * - release_lv
+     - bottom
+     - metal3
+     - x 142.21 to 142.81
+   * - vdd5
+     - right
+     - metal4
+     - y 52.76 to 55.76
+   * - vss
+     - left
+     - metal2
+     - y 23 to 27, on the rail along the left, bottom and top edges
+
+.. figure:: figures/amacc.png
+
+   Macro: the trigger path on the left, the pass switch with its clamp
+   diodes at the top right, and the latch, driver and both level shifters
+   in a band along the bottom.
+
+.. figure:: figures/amacc_pass.png
+
+   Pass switch: the four clamp diodes above the switch's 100 fingers, inside
+   a p+ ring on vss and an n-well ring on vdd5, the tracker pair below the
+   switch's left end, and at the lower left the bias chain, gate resistor
+   and fall pfet under the MIM capacitor.
 
 .. figure:: figures/amacc_trigger.png
 

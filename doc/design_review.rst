@@ -239,7 +239,7 @@ pass switch was drawn, and its bench was added then.
        -0.75 V, and a gate tracker, biased by a replica just under its
        threshold, takes the pass gate down to the pad through a 40 kohm gate
        resistor while the pad is below vss. The oxide stays within 5.5 V at
-       every corner. cc still dips to -0.52 to -0.63 V for a few nanoseconds,
+       every corner. cc still dips to -0.53 to -0.67 V for a few nanoseconds,
        against the project's -0.5 V, and that row is on the pending list.
      - the rows neg_surge_oxide, neg_surge_cc, neg_surge_no_trip and
        neg_surge_recovery (neg_surge bench, pass switch extracted) at every

@@ -284,8 +284,9 @@ on the tracker's bias, so that cc itself is caught at about -0.3 V. At W 40 um
 it held cc at -0.51 V at tt and -0.43 V at ss_cold but not at ff_hot
 (-0.52 V), where the tracker acts late, and at a 5.5 V cc it drew 0.7 to
 0.9 uA, which the pad current's 1 uA cannot carry beside the trigger path.
-The tracker that keeps the droop within its rows acts later still, so cc
-reads -0.61 V at tt, -0.63 V at ss_cold and -0.52 V at ff_hot, and the row
+The tracker that keeps the droop within its rows acts later still, and the
+fall pfet across the gate resistor adds its own junction to the gate, so cc
+reads -0.61 V at tt, -0.67 V at ss_cold and -0.53 V at ff_hot, and the row
 stays on the pending list.
 
 Solver stall at the trigger's well junctions
@@ -304,7 +305,20 @@ edge passes at every corner, but the run crawls from about 270 us. With a
 maximum step of 0.5 us and trapezoidal steps it passed outside signoff's
 set-up but stalled in it, and with 5 us it rang to a false 6 V across the
 oxide. The bench therefore runs the surge twice at reltol 1e-3 with gear
-steps: at 0.05 us to 60 us for the edge, and at 1 us to 610 us for the tail
-and the recovery. With the first tracker, cc at tt read -0.575 V at 1e-3
+steps: at 0.01 us to 40 us for the edge, and at 1 us to 610 us for the tail
+and the recovery. A 0.05 us step over the edge stalled at ss_cold once the
+fall pfet was added, and trapezoidal steps at 0.05 us read the dip at tt as
+-0.45 V where 0.002 us reads -0.60 to -0.61 V; gear at 0.01 us reads -0.612 V. With the first tracker, cc at tt read -0.575 V at 1e-3
 against -0.592 V at 1e-4, so the looser tolerance reads the dip about 3 %
 shallow.
+
+Latch bench stalled by the pad clamp
+------------------------------------
+
+With the clamp diodes in the pass switch, the latch bench, which loads the
+driver with the pass switch and fed its pad at 0 V through 42 ohm, stopped
+at ff_hot on the trip ('timestep too small' at a clamp diode's internal
+node). The driver's faster fall kicks the pad below vss through the switch's
+overlap capacitance, and the diodes' forward knee stalls the solver at
+reltol 1e-6. A 2 pF pad capacitor did not help. The bench now holds the pad
+at 0 V with the source alone, which the latch's figures do not depend on.

@@ -35,38 +35,42 @@ The datasheet (`doc/datasheet.rst`) gives the characteristics at each corner,
 the model, the trim procedure, the timer and the area.
 
 The first table is `spec/table.md` of `signoff run signoff/amacc.toml`
-(signoff 1.6c) on commit b5aa684, whose circuit and benches are those of this
-README, at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C, resistance and
-capacitance high) and ff_hot (5.5 V, 85 C, low), with 30 mismatch samples
-where a row asks for them. Every whole-circuit bench simulates the extracted
-trigger path, latch and driver (capacitance only) with the pass switch and
-the level shifters as schematics. signoff counts such a mix as a schematic.
-The verdict of that run is SIGNOFF PASS, with the four planted faults of this
-configuration caught. The timer and flow rows come from Icarus and OpenROAD,
-and the last eight rows are the project's own.
+(signoff 1.6c) on commit 151d3b8, at the corners tt (5 V, 27 C), ss_cold
+(4.5 V, -40 C, resistance and capacitance high) and ff_hot (5.5 V, 85 C,
+low), with 30 mismatch samples where a row asks for them. Every
+whole-circuit bench simulates the six leaves extracted from their layout
+(capacitance only). The fixture's two kit logic cells are simulated from
+their netlists, so signoff reports the plain decks as "on the schematic".
+The four negative-surge rows come from `signoff sim signoff/amacc.toml
+neg_surge --corner tt,ss_cold,ff_hot` on the commit that carries this README,
+because that run stalled at ss_cold on the surge's edge with the bench's
+earlier 0.05 us step (`doc/failures.rst`). The timer and flow rows come from
+Icarus and OpenROAD, and the last twelve rows are the project's own. The
+locked rows are all met; `neg_surge_cc` is missed and listed in
+`signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2338 | V | ff_hot | met, three blocks extracted |
-| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.001945 | V | ss_cold | met, three blocks extracted |
-| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.0037683 | V | ff_hot | met, three blocks extracted |
-| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.2828 | us | ff_hot | met, three blocks extracted |
-| 10 V surge, peak voltage at Rd | at most 5 | 4.3202 | V | ff_hot | met, three blocks extracted |
-| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 3.045e-06 | V | ss_cold | met, three blocks extracted |
-| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.53 | us | tt | met, three blocks extracted |
-| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.6 | us | ss_cold | met, three blocks extracted |
-| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.609 | V | tt sample 30 | met, three blocks extracted |
-| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.3716 | V | ss_cold | met, three blocks extracted |
-| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.3716 | V | ss_cold | met, three blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5646 | V | tt | measured, three blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.019296 | V | tt, sigma of 30 samples | measured, three blocks extracted (stretch) |
-| trip level span over the eight trim codes | at least 1.4 | 1.514 | V | ss_cold | met, three blocks extracted |
-| smallest trip level step between adjacent trim codes | at least 0.15 | 0.20603 | V | ss_cold | met, three blocks extracted |
-| largest trip level step between adjacent trim codes | at most 0.25 | 0.24401 | V | ff_hot | met, three blocks extracted |
-| quiescent current from the 5 V supply | at most 20 | 1.0464 | uA | tt | met, three blocks extracted |
-| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.43204 | uA | ff_hot temp=85 | met, three blocks extracted |
-| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 1.5785e-06 | V | ff_hot | met, three blocks extracted |
-| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.04905 | V | ff_hot | met, three blocks extracted |
+| 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2372 | V | ff_hot | met, six blocks extracted |
+| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0021828 | V | ss_cold | met, six blocks extracted |
+| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.12491 | V | ff_hot | met, six blocks extracted |
+| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.34835 | us | tt | met, six blocks extracted |
+| 10 V surge, peak voltage at Rd | at most 5 | 4.7081 | V | ff_hot | met, six blocks extracted |
+| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 0.045394 | V | ff_hot | met, six blocks extracted |
+| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.57 | us | tt | met, six blocks extracted |
+| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.64 | us | ss_cold | met, six blocks extracted |
+| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.3866 | V | tt sample 10 | met, six blocks extracted |
+| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.5939 | V | tt | met, six blocks extracted |
+| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.5939 | V | tt | met, six blocks extracted (stretch) |
+| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5939 | V | tt | measured, six blocks extracted (stretch) |
+| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.019427 | V | tt, sigma of 30 samples | measured, six blocks extracted (stretch) |
+| trip level span over the eight trim codes | at least 1.4 | 1.524 | V | ss_cold | met, six blocks extracted |
+| smallest trip level step between adjacent trim codes | at least 0.15 | 0.2078 | V | ss_cold | met, six blocks extracted |
+| largest trip level step between adjacent trim codes | at most 0.25 | 0.2449 | V | ff_hot | met, six blocks extracted |
+| quiescent current from the 5 V supply | at most 20 | 4.8111 | uA | tt | met, six blocks extracted |
+| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.4333 | uA | ff_hot temp=85 | met, six blocks extracted |
+| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 0.12491 | V | ff_hot | met, six blocks extracted |
+| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.03015 | V | ff_hot | met, six blocks extracted |
 | self-checking timer bench, failed checks | at most 0 | 0 |  | tt | met |
 | timer reset test, outputs unknown after reset | at most 0 | 0 |  | tt | met |
 | timer setup slack, slow corner | at least 0 | 9.371 | ns | tt | met |
@@ -74,14 +78,18 @@ and the last eight rows are the project's own.
 | timer setup slack, fast corner | at least 0 | 9.7213 | ns | tt | met |
 | timer hold slack, fast corner | at least 0 | 0.1648 | ns | tt | met |
 | timer detailed-route violations | at most 0 | 0 |  | tt | met |
-| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.003342 | V | ss_cold | met, three blocks extracted |
-| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0039218 | V | ff_hot | met, three blocks extracted |
-| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0086417 | V | ff_hot | met, three blocks extracted |
-| lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99998 |  | ss_cold | met, three blocks extracted |
-| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7165 | V | ss_cold | met, three blocks extracted |
-| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3674 | V | ss_cold temp=85 | met, three blocks extracted |
-| vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 8.4207 | uA | ff_hot | met, three blocks extracted |
-| current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 2.8451e-05 | uA | ff_hot | met, three blocks extracted |
+| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0018442 | V | ff_hot | met, six blocks extracted |
+| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0018483 | V | ff_hot | met, six blocks extracted |
+| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0088423 | V | ff_hot | met, six blocks extracted |
+| lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99996 |  | ss_cold | met, six blocks extracted |
+| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7165 | V | ss_cold | met, six blocks extracted |
+| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3942 | V | ss_cold temp=85 | met, six blocks extracted |
+| vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 9.6051 | uA | ff_hot | met, six blocks extracted |
+| current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 4.3723e-05 | uA | ff_hot | met, six blocks extracted |
+| -10 V surge, largest voltage from the pass gate to either end of the switch's channel | at most 5.5 | 5.3834 | V | ff_hot | met, six blocks extracted (project) |
+| -10 V surge, lowest cc | at least -0.5 | -0.67215 | V | ss_cold | missed, six blocks extracted (project, pending) |
+| -10 V surge, lowest trip_n_lv as a share of vlogic | at least 0.9 | 0.9999995 |  | ff_hot | met, six blocks extracted (project) |
+| -10 V surge, pass gate below the 5 V supply 100 us after the surge | at most 0.2 | 0.13121 | V | ff_hot | met, six blocks extracted (project) |
 
 `signoff/pending` holds the misses at the crossings that were run once
 outside CI (`doc/crossings.rst`). At ss, 27 C, 5 V with passives low the
@@ -92,15 +100,23 @@ project's 8.25 V. At ss, 27 C, 5 V with passives low the untrimmed code-4 level
 reads the switch passing that pad.
 
 Each drawn block also passes its own configuration (`signoff run
-signoff/amacc_trigger.toml` and so on, same run), with DRC, LVS and
-extraction passed and one row on the block alone. All three end in SIGNOFF
-PASS.
+signoff/amacc_pass.toml` and so on, on the circuit of commit 151d3b8, the
+latch with the bench of the commit that carries this README), with
+DRC, LVS and extraction passed and one or two rows on the block alone, and
+the macro passes `signoff/amacc_macro.toml` with DRC, LVS, extraction and
+the LEF check. All seven end in SIGNOFF PASS.
 
 | Block | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
+| amacc_pass | pad minus cc with 0.5 mA at 2.5 V and the gate at 4.5 V | at most 0.05 | 0.002519 | V | ff_hot | met, extracted |
 | amacc_trigger | current from a 5.5 V pad into the trigger path at 85 C, code 4 | at most 0.5 | 0.43997 | uA | ff_hot temp=85 | met, extracted |
-| amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 8.4184 | uA | ff_hot | met, extracted |
-| amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.001191 | us | ff_hot | met, extracted |
+| amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 9.6028 | uA | ff_hot | met, extracted |
+| amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.074043 | us | ss_cold | met, extracted |
+| amacc_ls_up | from release_lv rising through half of vlogic to reset_hv through half of vdd5 | at most 1 | 0.003737 | us | ss_cold | met, extracted |
+| amacc_ls_up | reset_hv after power-up with release_lv low | at most 0.5 | 0.1064 | V | ss_cold | met, extracted |
+| amacc_ls_down | trip_n_lv while tripped, as a share of vlogic | at most 0.1 | 7.3e-09 |  | ss_cold | met, extracted |
+| amacc_ls_down | trip_n_lv while idle, as a share of vlogic | at least 0.9 | 0.999998 |  | ff_hot | met, extracted |
+| amacc (macro) | whole extracted macro, 10 V surge, pad crossing 8.5 V to the pass gate below 0.3 V | at most 1 | 0.3438 | us | ss_cold | met, extracted |
 
 ## Set-up and use
 
@@ -249,7 +265,7 @@ surge's edge at ff_hot. A pfet across the resistor, with its gate on the
 driver's side, takes the gate down at full speed when the driver trips and is
 off while the tracker holds the gate below the driver.
 
-cc still dips 0.02 to 0.13 V past the project's -0.5 V for a few nanoseconds
+cc still dips 0.03 to 0.17 V past the project's -0.5 V for a few nanoseconds
 on the surge's edge, because the switch's channel charge goes partly into
 cc as the tracker empties the gate. That row is on the pending list, with
 its attempts in `doc/failures.rst`.
@@ -274,13 +290,13 @@ net, from that extraction less what the leaves' extractions carry.
 
 | Block | Area (um2) | Drawing |
 |---|---|---|
-| amacc_pass | PASS_AREA | the switch's 100 fingers in one array inside a p+ ring on vss and an n-well ring on vdd5, the four clamp diodes in a row beside the pad plate, the tracker and replica side by side on shared rings, the bias pfets and the gate resistor on the left under the MIM capacitor, pad and cc on plates of metal3 and metal4 |
+| amacc_pass | 7290.2 | the switch's 100 fingers in one array inside a p+ ring on vss and an n-well ring on vdd5, the four clamp diodes in a row above it, the tracker and replica side by side on shared rings below the switch's left end, the bias pfets, gate resistor and fall pfet at the lower left under the MIM capacitor, pad and cc on plates of metal3 and metal4 |
 | amacc_trigger | 3691.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the three diodes upright and side by side in their own wells beside the tap tree, the tap tree in one row |
 | amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own |
 | amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
 | amacc_ls_up | 348.6 | an nmos row and a pmos row in five columns, the 1.8 V inverter in its own n-well on vlogic |
 | amacc_ls_down | 47.7 | one inverter, the pfet's n-well on vlogic |
-| amacc | MACRO_AREA | MACRO_SIZE, the trigger on the left, the latch, driver and both level shifters in a band along the bottom, the pass switch above them, vss on a rail around three sides and vdd5 on metal4 across the middle |
+| amacc | 23577.7 | 185.09 um by 127.385 um, the trigger on the left, the latch, driver and both level shifters in a band along the bottom, the pass switch above them, vss on a rail around three sides and vdd5 on metal4 across the middle |
 
 The areas are signoff's figures (CELL.area_um2) from `signoff run` on each
 block's configuration. The pictures in `doc/figures/` are made from the GDS
