@@ -101,12 +101,6 @@ proc strap {lower x1 y1 x2 y2} {
     rect via$lower [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
-}
-
 # floorplan
 # the trigger stands at the left, the other 5 V leaves and the 1.8 V pair sit in one band to its right,
 # and the pass switch lies over the band with the pad coming in from the left and cc leaving to the right
@@ -329,16 +323,16 @@ rect metal2 [expr {$xg - 0.2}] [expr {$yg - 0.14}] [expr {$xg + 0.2}] [expr {$yg
 label gate c metal2
 
 # ports, in the order of the subcircuit
-pin pad metal3 0 [expr {$yp - 5.0}] 1.0 [expr {$yp + 5.0}] 1
-pin cc metal3 [expr {$right - 1.0}] [expr {$yc - 5.0}] $right [expr {$yc + 5.0}] 2
+port_rect pad metal3 0 [expr {$yp - 5.0}] 1.0 [expr {$yp + 5.0}] 1
+port_rect cc metal3 [expr {$right - 1.0}] [expr {$yc - 5.0}] $right [expr {$yc + 5.0}] 2
 foreach k {0 1 2} {
-    pin trim$k metal3 [expr {$trim($k) - 0.25}] 0 [expr {$trim($k) + 0.25}] 1.0 [expr {3 + $k}]
+    port_rect trim$k metal3 [expr {$trim($k) - 0.25}] 0 [expr {$trim($k) + 0.25}] 1.0 [expr {3 + $k}]
 }
-pin release_lv metal3 [expr {$xr - 0.3}] 0 [expr {$xr + 0.3}] 1.0 6
-pin trip_n_lv metal3 [expr {$xflag - 0.3}] 0 [expr {$xflag + 0.3}] 1.0 7
-pin vdd5 metal4 [expr {$right - 1.0}] [expr {$ysupply - 1.5}] $right [expr {$ysupply + 1.5}] 8
-pin vlogic metal3 [expr {$xlogic - 0.3}] 0 [expr {$xlogic + 0.3}] 1.0 9
-pin vss metal2 0 [expr {$rail + 20.0}] $rail [expr {$rail + 24.0}] 10
+port_rect release_lv metal3 [expr {$xr - 0.3}] 0 [expr {$xr + 0.3}] 1.0 6
+port_rect trip_n_lv metal3 [expr {$xflag - 0.3}] 0 [expr {$xflag + 0.3}] 1.0 7
+port_rect vdd5 metal4 [expr {$right - 1.0}] [expr {$ysupply - 1.5}] $right [expr {$ysupply + 1.5}] 8
+port_rect vlogic metal3 [expr {$xlogic - 0.3}] 0 [expr {$xlogic + 0.3}] 1.0 9
+port_rect vss metal2 0 [expr {$rail + 20.0}] $rail [expr {$rail + 24.0}] 10
 
 select top cell
 gds write amacc.gds

@@ -9,12 +9,6 @@ proc ring_rail {y x1 x2} {
     rect viali [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
-}
-
 # floorplan
 # one inverter in a column: the nmos stands on the vss rail at y 0, the pmos hangs from the
 # vlogic rail at the top, and the channel between their rings carries the trip track out to
@@ -56,10 +50,10 @@ hline metal1 $yp 0.28 [expr {$xout + 0.13}] 0.4
 vline metal1 $xout $yn $yp
 
 # ports, each on the cell's edge
-pin trip metal1 $xleft [expr {$ytrip - 0.16}] [expr {$xleft + 0.3}] [expr {$ytrip + 0.16}] 1
-pin trip_n_lv metal1 [expr {$xout - 0.13}] [expr {$ytrip - 0.3}] [expr {$xout + 0.13}] [expr {$ytrip + 0.3}] 2
-pin vlogic metal1 $xleft [expr {$yrail_p - 0.145}] [expr {$xleft + 0.3}] [expr {$yrail_p + 0.145}] 3
-pin vss metal1 $xleft -0.145 [expr {$xleft + 0.3}] 0.145 4
+port_rect trip metal1 $xleft [expr {$ytrip - 0.16}] [expr {$xleft + 0.3}] [expr {$ytrip + 0.16}] 1
+port_rect trip_n_lv metal1 [expr {$xout - 0.13}] [expr {$ytrip - 0.3}] [expr {$xout + 0.13}] [expr {$ytrip + 0.3}] 2
+port_rect vlogic metal1 $xleft [expr {$yrail_p - 0.145}] [expr {$xleft + 0.3}] [expr {$yrail_p + 0.145}] 3
+port_rect vss metal1 $xleft -0.145 [expr {$xleft + 0.3}] 0.145 4
 
 select top cell
 gds write amacc_ls_down.gds

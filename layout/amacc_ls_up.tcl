@@ -18,12 +18,6 @@ proc source_strap {x y l w side {ring 0.73}} {
     rect locali [expr {min($inner, $outer)}] [expr {$y - $half}] [expr {max($inner, $outer)}] [expr {$y + $half}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
-}
-
 # floorplan
 # two rows in five columns, the nmos drains' tops at y 0 and the pmos drains' bottoms at yp;
 # column A is the 1.8 V input inverter, B to D the 5 V pairs, E the gate capacitor.
@@ -141,11 +135,11 @@ vline metal1 $xe 0.3 $yreset 0.26
 via $xe $yreset
 
 # ports, each reaching an edge of the cell
-pin release_lv metal1 $xleft [expr {$yrelease - 0.15}] [expr {$xleft + 0.3}] [expr {$yrelease + 0.15}] 1
-pin reset_hv metal2 [expr {$xright - 0.3}] [expr {$yreset - 0.16}] $xright [expr {$yreset + 0.16}] 2
-pin vlogic metal1 $xleft [expr {$ylogic - 0.16}] [expr {$xleft + 0.3}] [expr {$ylogic + 0.16}] 3
-pin vdd5 metal1 [expr {$xright - 0.3}] [expr {$yvdd - 0.15}] $xright [expr {$yvdd + 0.15}] 4
-pin vss metal1 [expr {$xright - 0.3}] -9.125 $xright -8.805 5
+port_rect release_lv metal1 $xleft [expr {$yrelease - 0.15}] [expr {$xleft + 0.3}] [expr {$yrelease + 0.15}] 1
+port_rect reset_hv metal2 [expr {$xright - 0.3}] [expr {$yreset - 0.16}] $xright [expr {$yreset + 0.16}] 2
+port_rect vlogic metal1 $xleft [expr {$ylogic - 0.16}] [expr {$xleft + 0.3}] [expr {$ylogic + 0.16}] 3
+port_rect vdd5 metal1 [expr {$xright - 0.3}] [expr {$yvdd - 0.15}] $xright [expr {$yvdd + 0.15}] 4
+port_rect vss metal1 [expr {$xright - 0.3}] -9.125 $xright -8.805 5
 
 select top cell
 gds write amacc_ls_up.gds

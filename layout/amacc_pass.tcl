@@ -92,12 +92,6 @@ proc upper_stack {x y} {
     rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-proc pin {name layer x1 y1 x2 y2 index} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
-}
-
 # floorplan
 # the four clamps in a row under the vss bus and the switch in its double ring below them, with the
 # tracker pair under the switch's left half and the bias chain, gate resistor and mim cap on the left
@@ -404,12 +398,12 @@ rect metal3 $cx1 [expr {$ys - 5.6}] $xright [expr {$ycc2 + 0.03}]
 rect metal4 $cx1 [expr {$ys - 5.6}] $xright [expr {$ycc2 + 0.03}]
 
 # ports, each on the cell's edge
-pin pad metal3 $xleft [expr {$yd - 2.5}] [expr {$xleft + 5.0}] [expr {$yd + 2.5}] 1
-pin cc metal3 [expr {$xright - 5.0}] [expr {$ys - 5.6}] $xright [expr {$ys - 0.6}] 2
-pin gate metal2 $xleft [expr {$ygate - 0.16}] [expr {$xleft + 0.5}] [expr {$ygate + 0.16}] 3
-pin drive metal1 [expr {$xdrive - 0.2}] $ybottom [expr {$xdrive + 0.2}] [expr {$ybottom + 0.5}] 4
-pin vdd5 metal1 $xleft [expr {$yvdd - 0.2}] [expr {$xleft + 0.5}] [expr {$yvdd + 0.2}] 5
-pin vss metal1 $xleft [expr {$ytop - 2.0}] [expr {$xleft + 5.0}] $ytop 6
+port_rect pad metal3 $xleft [expr {$yd - 2.5}] [expr {$xleft + 5.0}] [expr {$yd + 2.5}] 1
+port_rect cc metal3 [expr {$xright - 5.0}] [expr {$ys - 5.6}] $xright [expr {$ys - 0.6}] 2
+port_rect gate metal2 $xleft [expr {$ygate - 0.16}] [expr {$xleft + 0.5}] [expr {$ygate + 0.16}] 3
+port_rect drive metal1 [expr {$xdrive - 0.2}] $ybottom [expr {$xdrive + 0.2}] [expr {$ybottom + 0.5}] 4
+port_rect vdd5 metal1 $xleft [expr {$yvdd - 0.2}] [expr {$xleft + 0.5}] [expr {$yvdd + 0.2}] 5
+port_rect vss metal1 $xleft [expr {$ytop - 2.0}] [expr {$xleft + 5.0}] $ytop 6
 
 select top cell
 gds write amacc_pass.gds

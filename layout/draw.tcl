@@ -36,3 +36,10 @@ proc place {device name cx cy args} {
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
     centre $name $cx $cy
 }
+
+# labels a port on a rectangle of the given layer
+proc port_rect {name layer x1 y1 x2 y2 index} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    port make $index
+}
