@@ -17,23 +17,23 @@ setup:
 
 # rtl
 
-RTL_SOURCES := rtl/reset_timer_cosim.sv rtl/reset_timer.sv
+rtl: build/rtl/reset_timer.vvp build/rtl/vconn_ctl.vvp
 
-rtl: build/rtl/reset_timer.vvp
-
-build/rtl/reset_timer.vvp: $(RTL_SOURCES)
+# each d_cosim model is its wrapper over its own module
+build/rtl/%.vvp: rtl/%_cosim.sv rtl/%.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s reset_timer_cosim -o $@ $(RTL_SOURCES)
+	iverilog -g2012 -Wall -s $*_cosim -o $@ $^
 
 # flow
 
 FLOW_HOME ?= /opt/orfs/flow
-FLOW_RESULTS := build/flow/results/sky130hd/reset_timer/base
+FLOW_RESULTS := build/flow/results/sky130hd/amacc_logic/base
+FLOW_SOURCES := rtl/amacc_logic.sv rtl/reset_timer.sv rtl/vconn_ctl.sv
 
 flow: $(FLOW_RESULTS)/6_final.odb
 
 # the stock flow keeps its whole work area under build/flow, started afresh
-$(FLOW_RESULTS)/6_final.odb: flow/config.mk flow/constraint.sdc rtl/reset_timer.sv
+$(FLOW_RESULTS)/6_final.odb: flow/config.mk flow/constraint.sdc $(FLOW_SOURCES)
 	rm -rf build/flow
 	mkdir -p build/flow
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow finish > build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; exit 1; }
@@ -87,6 +87,7 @@ PLOTS_FLAGS ?=
 
 plots: setup rtl layout
 	python3 -m amacc.plots $(PLOTS_FLAGS)
+	python3 -m amacc.vconn_plots
 
 # tests and sign-off
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from amacc import model, waveform
 from amacc.circuit import SURGE_START, deck, production_trim, surge_source, trip_ramp
-from amacc.spice import ROOT, SimulationError, corner_vdd, run, setting
+from amacc.spice import KIT_CELLS, ROOT, SimulationError, corner_vdd, run, setting
 
 
 def bench_trim():
@@ -86,14 +86,18 @@ def bench_leak():
     print(f"pad_current_ua = {(pad - load) * 1e6:.6g}")
 
 
-def link_timer(folder):
-    built = ROOT / "build/rtl/reset_timer.vvp"
+def link_logic(folder, name):
+    built = ROOT / f"build/rtl/{name}.vvp"
     if not built.exists():
         raise SimulationError(f"{built} is missing; run make rtl")
-    # ngspice lowers the case of sim_args, so the timer sits in the run folder under a lower-case name
-    link = Path(folder) / "reset_timer.vvp"
+    # ngspice lowers the case of sim_args, so the logic sits in the run folder under a lower-case name
+    link = Path(folder) / f"{name.lower()}.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(built)
+
+
+def link_timer(folder):
+    link_logic(folder, "reset_timer")
 
 
 def bench_cycle():
@@ -119,6 +123,65 @@ def bench_cycle():
         print(f"release_us = {(released - tripped) * 1e6:.6g}")
     else:
         print("release_us is withheld: release came before the surge, or the second surge did not trip", file=sys.stderr)
+
+
+# the supplies rise one after another, each over 50 us, in every order, and once with vconn left at 0 V
+STARTS = (10e-6, 70e-6, 130e-6)
+ORDERS = [("vdd5", "vlogic", "vconn"), ("vdd5", "vconn", "vlogic"), ("vlogic", "vdd5", "vconn"),
+          ("vlogic", "vconn", "vdd5"), ("vconn", "vdd5", "vlogic"), ("vconn", "vlogic", "vdd5")]
+
+
+def startup_deck(body_file, parameters, analysis):
+    return "\n".join([
+        f'.include "{setting("HEADER")}"',
+        f'.include "{setting("NETLIST")}"',
+        *(f'.include "{ROOT / path}"' for path in ("ip/amacc.spice", "ip/amacc_vconn.spice", "benches/fixture.spice",
+                                                    "benches/vconn_ctl.spice")),
+        f'.include "{KIT_CELLS}"',
+        *(f".param {name}={value}" for name, value in parameters.items()),
+        (ROOT / body_file).read_text(),
+        analysis,
+    ])
+
+
+def bench_startup():
+    _, code = production_trim()
+    vdd, vlogic = corner_vdd(), float(setting("VLOGIC"))
+
+    guard = ["v(xa.gate)", "v(xb.gate)", "v(flag_b)", "v(vdd5_c)", "v(xc.xdriver.hold)", "v(cc_c)", "v(cc_d)", "v(cc_e)"]
+    wave = run("startup", startup_deck("benches/startup.spice", {"pad_code": code}, ".tran 0.1u 230u 0 0.2u"), guard)
+    time = wave["time"]
+
+    droop = max(vdd - waveform.trough(time, wave["v(xa.gate)"], 15e-6, time[-1]),
+                vdd - waveform.trough(time, wave["v(xb.gate)"], 35e-6, time[-1]))
+    print(f"gate_droop_v = {droop:.6g}")
+    print(f"flag_min_ratio = {waveform.trough(time, wave['v(flag_b)'], 10e-6, time[-1]) / vlogic:.6g}")
+
+    # the power-up hold lets the gate go where its monitor crosses half the ramping supply
+    released = waveform.crossing(time, wave["v(xc.xdriver.hold)"] - wave["v(vdd5_c)"] / 2, 0.0, "fall", 40e-6)
+    print(f"hold_release_v = {waveform.value_at(time, wave['v(vdd5_c)'], released):.6g}")
+    print(f"pad_code = {code}")
+    for figure, node in (("cc_max_v", "v(cc_c)"), ("cc_fast_max_v", "v(cc_d)"), ("cc_cycle_max_v", "v(cc_e)")):
+        print(f"{figure} = {waveform.peak(time, wave[node]):.6g}")
+
+    # d_cosim runs one Icarus simulation a process, so every order of the VCONN path is its own run
+    link_logic(setting("DIR"), "vconn_ctl")
+    cases = [(order, vdd) for order in ORDERS] + [(("vdd5", "vlogic", "vconn"), 0.0)]
+    current, flags = [], []
+    for number, (order, level) in enumerate(cases, 1):
+        parameters = {f"{supply}_at": STARTS[order.index(supply)] for supply in ("vdd5", "vlogic", "vconn")}
+        parameters["vconn_level"] = level
+        wave = run(f"vconn_order{number}", startup_deck("benches/startup_vconn.spice", parameters, ".tran 0.1u 200u 0 0.2u"),
+                   ["i(vpad)", "v(limit_n)", "v(fault_n)", "v(vlogic)"])
+        time = wave["time"]
+        current.append(max(waveform.peak(time, wave["i(vpad)"]), -waveform.trough(time, wave["i(vpad)"])))
+        # the flags are read while vlogic is up
+        powered = waveform.crossing(time, wave["v(vlogic)"], 0.99 * vlogic, "rise")
+        for flag in ("v(limit_n)", "v(fault_n)"):
+            flags.append(waveform.trough(time, wave[flag], powered, time[-1]) / vlogic)
+        print(f"vconn_order{number}_ma = {current[-1] * 1e3:.6g}")
+    print(f"vconn_max_ma = {max(current) * 1e3:.6g}")
+    print(f"vconn_flag_min_ratio = {min(flags):.6g}")
 
 
 def bench_model():

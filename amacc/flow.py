@@ -8,8 +8,8 @@ from pathlib import Path
 
 from amacc.spice import ROOT, SimulationError, setting
 
-RESULTS = ROOT / "build/flow/results/sky130hd/reset_timer/base"
-LOGS = ROOT / "build/flow/logs/sky130hd/reset_timer/base"
+RESULTS = ROOT / "build/flow/results/sky130hd/amacc_logic/base"
+LOGS = ROOT / "build/flow/logs/sky130hd/amacc_logic/base"
 CORNERS = ("slow", "fast")
 DERATE = {"early": 0.95, "late": 1.05}
 

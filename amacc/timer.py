@@ -8,11 +8,14 @@ from pathlib import Path
 from amacc.spice import ROOT, SimulationError, setting
 
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-ROUTED = ROOT / "build/flow/results/sky130hd/reset_timer/base/6_final.v"
+ROUTED = ROOT / "build/flow/results/sky130hd/amacc_logic/base/6_final.v"
+SOURCES = [ROOT / "rtl" / name for name in ("amacc_logic.sv", "reset_timer.sv", "vconn_ctl.sv")]
 CHECK_BENCH = ROOT / "rtl/tb/reset_timer_tb.sv"
 RESET_BENCH = ROOT / "rtl/tb/reset_timer_reset_tb.sv"
+VCONN_CHECK_BENCH = ROOT / "rtl/tb/vconn_ctl_tb.sv"
+VCONN_RESET_BENCH = ROOT / "rtl/tb/vconn_ctl_reset_tb.sv"
 
-# a hang guard only, since both benches stop after a fixed number of cases
+# a hang guard only, since every bench stops after a fixed number of cases
 RUN_MINUTES = 10
 
 FIGURE = re.compile(r"([a-z_]+) = (\d+)")
@@ -61,6 +64,13 @@ def parse_reset(text):
     return parse(text, ("checks", "unknown_outputs"), "unknown: ", "unknown_outputs")
 
 
+def parse_vconn_check(text):
+    figures = parse(text, ("cases", "checks", "faults", "failures"), "mismatch: ", "failures")
+    if figures["cases"] == 0 or figures["faults"] == 0:
+        raise TimerError("the VCONN bench ran no case with a fault")
+    return figures
+
+
 def simulate(folder, name, bench, sources, options):
     """Compile one bench with the sources of a view and return what it printed."""
     program = folder / f"{name}.vvp"
@@ -92,7 +102,7 @@ def views():
             raise TimerError(f"{path} is missing")
     # the kit's functional models, with a unit delay on each register
     return {
-        "rtl": ([ROOT / "rtl/reset_timer.sv"], ["-Wall"]),
+        "rtl": (SOURCES, ["-Wall"]),
         "routed": ([ROUTED, *kit], ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]),
     }
 
@@ -103,19 +113,27 @@ def main():
         if shutil.which(tool) is None:
             raise TimerError(f"{tool} is not installed")
 
-    results = {}
+    timer, vconn = {}, {}
     for view, (sources, options) in views().items():
-        check = parse_check(simulate(folder, f"check_{view}", CHECK_BENCH, sources, options))
-        reset = parse_reset(simulate(folder, f"reset_{view}", RESET_BENCH, sources, options))
-        results[view] = (check, reset)
+        timer[view] = (
+            parse_check(simulate(folder, f"check_{view}", CHECK_BENCH, sources, options)),
+            parse_reset(simulate(folder, f"reset_{view}", RESET_BENCH, sources, options)),
+        )
+        vconn[view] = (
+            parse_vconn_check(simulate(folder, f"vconn_check_{view}", VCONN_CHECK_BENCH, sources, options)),
+            parse_reset(simulate(folder, f"vconn_reset_{view}", VCONN_RESET_BENCH, sources, options)),
+        )
 
-    for view, (check, reset) in results.items():
-        print(f"failures_{view} = {check['failures']}")
-        print(f"unknown_outputs_{view} = {reset['unknown_outputs']}")
-    print(f"cases = {sum(check['cases'] for check, _ in results.values())}")
-    print(f"checks = {sum(check['checks'] + reset['checks'] for check, reset in results.values())}")
-    print(f"failures = {sum(check['failures'] for check, _ in results.values())}")
-    print(f"unknown_outputs = {sum(reset['unknown_outputs'] for _, reset in results.values())}")
+    # the unprefixed figures stay the reset timer's own
+    for prefix, results in (("", timer), ("vconn_ctl_", vconn)):
+        for view, (check, reset) in results.items():
+            print(f"{prefix}failures_{view} = {check['failures']}")
+            print(f"{prefix}unknown_outputs_{view} = {reset['unknown_outputs']}")
+        print(f"{prefix}cases = {sum(check['cases'] for check, _ in results.values())}")
+        print(f"{prefix}checks = {sum(check['checks'] + reset['checks'] for check, reset in results.values())}")
+        print(f"{prefix}failures = {sum(check['failures'] for check, _ in results.values())}")
+        print(f"{prefix}unknown_outputs = {sum(reset['unknown_outputs'] for _, reset in results.values())}")
+    print(f"vconn_ctl_faults = {sum(check['faults'] for check, _ in vconn.values())}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 * amacc quiescent current
 .include ../ip/amacc.spice
+.include ../ip/amacc_vconn.spice
 .include fixture.spice
 
 * supplies
@@ -17,6 +18,7 @@ rtrim2 trim2 vdd5 1k
 xrelease vlogic 0 0 vlogic vlogic release_lv sky130_fd_sc_hd__inv_1
 
 xfixture pad cc trip_n_lv vlogic 0 amacc_fixture
+xvconn pad vdd5 vlogic 0 amacc_vconn_idle
 xdut pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic 0 amacc
 
 .tran 0.1u 40u 0 0.2u

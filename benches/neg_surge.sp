@@ -1,5 +1,6 @@
 * amacc -10 V surge at the pad
 .include ../ip/amacc.spice
+.include ../ip/amacc_vconn.spice
 .include fixture.spice
 
 * a forward-biased n-well junction of the trigger stalls the solver at reltol 1e-6 ('timestep too small'),
@@ -24,6 +25,7 @@ rtrim2 trim2 vdd5 1k
 xrelease vlogic 0 0 vlogic vlogic release_lv sky130_fd_sc_hd__inv_1
 
 xfixture pad cc trip_n_lv vlogic 0 amacc_fixture
+xvconn pad vdd5 vlogic 0 amacc_vconn_idle
 xdut pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic 0 amacc
 
 * largest voltage across the switch's oxide, to either end of its channel

@@ -163,6 +163,12 @@ switch, and a gate tracker takes the pass gate down toward the pad, so a
 indefinitely, and the clamp diodes start to carry current below about
 -0.5 V.
 
+The release shifter (amacc_ls_up) is cross-coupled, so it keeps its last
+state while vlogic is down. If vlogic falls while the timer holds release
+high, reset_hv stays high, and the guard still trips on an over-voltage but
+does not hold the trip until vlogic returns. The pass switch then follows the
+pad as a comparator would.
+
 The n-well junctions of the three diodes are simulated with the kit's
 ps2nw model at its typical area and perimeter multipliers at every corner,
 so the wells' capacitance and leakage do not follow the process corner.

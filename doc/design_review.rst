@@ -17,7 +17,11 @@ plan and the netlists, and simulated the power-up hold as first built, a
 monitor in the driver without the capacitor on hold. Rows 27 to 31 came from a
 reading of the signed-off guard, netlist by netlist, with runs at the three
 corners of cases that the benches did not visit. Row 28 was fixed when the
-pass switch was drawn, and its bench was added then.
+pass switch was drawn, and its bench was added then. Rows 32 to 40 came from
+one reviewer who read the plan of the VCONN path against the specification,
+the netlists and the datasheet before any of it was built, working cases by
+hand from the kit's pfet_g5v0d10v5 model card, with the R_on spread of row 40
+run as single-device operating points.
 
 .. list-table::
    :header-rows: 1
@@ -271,3 +275,86 @@ pass switch was drawn, and its bench was added then.
      - minor
      - Stated in the datasheet. The multipliers stay at the typical value.
      - the datasheet
+   * - 32
+     - Turn-on into 25 ohm and 1 uF tripped the over-current fault every
+       time. A bare sink on Mv2's gate-drain capacitance slews the pad at 3
+       to 5 V/us and draws amperes into 1 uF, and a limit that opens the
+       switch within 1 us never lets VCONN come up.
+     - serious
+     - A Miller integrator (a 46 pF capacitor from gv to the pad against a
+       sink of about 2 uA) slews the pad at 0.02 to 0.05 V/us, and the logic
+       sets the fault only after the limit has held for 50 clock periods.
+     - the vconn bench (vconn_turn_on, vconn_inrush, vconn_limit_free) and
+       vconn_short (vconn_fault_time) at every corner in CI
+   * - 33
+     - A sense pfet that shares gv and mid with Mv2 saturates while Mv2 is in
+       triode, so it reads amperes at any load. The limit is a feedback loop.
+     - serious
+     - The limit senses Mv1, whose both ends (vconn and mid) never reach the
+       pad, against a replica of 64 of Mv1's own fingers in series on the
+       same gate and source. The replica stays in triode with Mv1 at every
+       gate voltage, and a common-gate pair holds the replica's end at mid's
+       level within its mismatch (about 1.6 mV sigma, estimated) against
+       Mv1's 120 to 220 mV at the limit. This takes the place of the plan's
+       sense pfet with an equalising amplifier at the pad.
+     - vconn_short (vconn_limit, vconn_short_peak, vconn_phase_margin) at
+       every corner in CI
+   * - 34
+     - A common-gate reverse comparator puts the pad on a device's source,
+       which sees up to 7.6 V of V_SG in a surge, and its source junction
+       joins a 9 V pad to vconn.
+     - serious
+     - The comparator compares mid with vconn (a reverse current through Mv1
+       lifts mid above vconn), so the pad reaches no device of the
+       comparator or the limit, and no junction joins the pad to vconn.
+     - vconn_surge (vconn_reverse_off, vconn_reverse_charge, vconn_oxide) at
+       every corner in CI
+   * - 35
+     - A second cross-coupled ls_up keeps its state when vlogic falls first,
+       so VCONN stays on through a detach. The guard's own ls_up keeps its
+       state the same way.
+     - serious
+     - The enable is an nfet gated by on_lv against a pull-up, with no
+       memory. The guard's case is stated in the datasheet's operating
+       conditions.
+     - the vconn bench (vconn_vlogic_loss) at every corner in CI; the
+       datasheet
+   * - 36
+     - An active-low fault flag through the inverting ls_down reads "fault"
+       whenever vconn is absent.
+     - serious
+     - limit is active high in the 5 V domain and limit_n_lv active low after
+       ls_down, and the fault itself is held in the controller, whose output
+       resets high.
+     - the startup bench (vconn_startup_flags) over every power-up order,
+       vconn at 0 V included, at every corner in CI
+   * - 37
+     - A 1 uA off-state budget for the VCONN cell with the guard's 0.432 uA
+       overran the pad's 1 uA row.
+     - minor
+     - The cell's own pad current is at most 0.4 uA at 5.5 V and 85 C, with
+       no bias drawn from the pad while off, and the guard's leak bench now
+       carries both cells.
+     - the vconn bench (vconn_off_leak) and the leak bench, at 85 C at every
+       corner in CI
+   * - 38
+     - A trip of the guard cleared a latched VCONN fault.
+     - minor
+     - The fault lives in the controller and is cleared only by vconn_en
+       low.
+     - the controller's self-checking bench (vconn_ctl_failures)
+   * - 39
+     - In a short to 9 V through 2 ohm, Mv2 saw 5.6 to 5.8 V from pad to
+       gate for up to 1 us before the comparator opened.
+     - minor
+     - The comparator opens within 0.5 us. gv is not clamped to the pad, and
+       the remaining overshoot at ff is listed in the pending list with the
+       oxide row.
+     - vconn_surge (vconn_oxide) at every corner in CI
+   * - 40
+     - The worst R_on lies at ss, 85 C and 4.5 V, outside the corner set.
+     - minor
+     - The drop row is measured with vconn at 4.5 V at every corner, the
+       switch is 13,000 um each, and ss at 85 C and 4.5 V is a crossing.
+     - the vconn bench (vconn_drop) at every corner in CI; the crossings
+       table

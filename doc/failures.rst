@@ -322,3 +322,74 @@ node). The driver's faster fall kicks the pad below vss through the switch's
 overlap capacitance, and the diodes' forward knee stalls the solver at
 reltol 1e-6. A 2 pF pad capacitor did not help. The bench now holds the pad
 at 0 V with the source alone, which the latch's figures do not depend on.
+
+VCONN gate driver
+-----------------
+
+The first fast turn-off, a kick of 4 pF into a mirror of 25, took 2 us to
+open the switch. A mirror of 80 opens it in 67 to 141 ns. A timed pull-up
+pulse could not hold gv while the load discharged, because the falling pad
+pulls gv down through the Miller capacitor, so the pull-up's mirror is also
+driven by a small capacitor from the pad. The kick node then rested 0.6 V
+above mid after a turn-on, which gave the pull-up about 6 V of gate-drain
+voltage at 5.5 V, and a weak pfet gated by gv now ties it to mid while the
+switch is on. With the switch off, a fast pad rise pumped gv and mid above
+the pad through the Miller capacitor, and Mv1 saw 8 V from gate to drain in
+a +10 V surge. A 40 pF capacitor from mid to vss holds that lift under the
+pad's own level. The sink's first mirror, of L 4 um, stopped gv at 0.15 V
+from its triode resistance, and L 1 um takes gv to about 0.1 V.
+
+With the switch off and its Miller capacitor on gv, the tail of a +10 V
+surge pulls gv below mid and the switch conducts up to 7.9 mA from vconn
+into the pad at ff_hot (2.5 to 4 mA elsewhere), with no row to catch it. A
+junction diode in series with the Miller capacitor, to let the pad's rise
+push gv up and keep its fall from pulling gv down, with the capacitor's inner
+node reset to mid by two small mirrors, held the tail's current to 5.9 uA in
+a scratch bench at ff_hot. In the vconn bench the same driver failed its
+transient operating point at tt and crawled at the other corners, so it was
+not kept, and the surge-tail current stays in the pending list.
+
+In a -10 V surge with VCONN off, the guard's clamp holds the pad at -0.7 to
+-0.78 V, and with gv at mid near 5.5 V Mv2 sees 6.0 V from gate to drain at
+ff_hot. With vconn at 5.5 V and the pad at -0.78 V, no level of gv is both
+within 5.5 V of the pad and off: the switch alone draws about 3 mA at gv
+4.72 V and 28 mA at 4.5 V (a DC sweep at ff_hot). A tracker that pulls gv
+toward the pad through two junction diodes and a cascode, stopped about a
+threshold under mid, reached 5.65 V with a 2.8 mA peak through the switch,
+so it was not kept. The row stays open.
+
+VCONN current limit
+-------------------
+
+The first self-biased reference, on a device near its zero-temperature
+current, spread the limit by -11 % hot and +21 % at ff, to 0.60 A at ff,
+-40 C and 5.5 V. At a higher current density (W 0.5 um, L 8 um) the spread
+is flat over temperature. A flag compared at 0.25 uA dropped out during
+regulation at ss, 85 C, and it now compares eight times the sense current
+above a dead zone against 0.11 uA. The replica's clamp of W 1 um, L 1 um
+held the replica's end only 6.6 V below mid and gave the replica 6.6 V of
+gate-source voltage, and W 10 um, L 0.5 um fixed it. Without the dead zone
+the exponential pull-up sourced 0.7 to 1.9 uA at 250 mA and lifted gv,
+because at L 0.5 um the sense device's drain-induced barrier lowering
+quadrupled its current, and L 1 um with a 0.12 uA dead-zone sink fixed it.
+A reverse event's gv step couples the replica above mid for 0.6 us and
+raised the flag at ff_hot, and a current-limited pull-down into 0.24 pF now
+delays the flag by about 1.5 us. Long pfet bias chains with switched gates
+went to -30 to -42 V at the enable edge in the solver, an artefact of the
+models' charge at a node with nothing else on it, and the chains now keep
+their gates on vss with a pfet switch at the bottom and a capacitor on the
+last node but one.
+
+VCONN benches
+-------------
+
+d_cosim runs one Icarus simulation a process, so the startup bench's seven
+VCONN power-up orders, first written as one deck with seven controllers,
+stopped with 'This VVP simulation has already run'. Each order is now its
+own run. The short at ff_hot stopped with 'timestep too small' inside Mv1 at
+reltol 1e-6, and runs at 1e-5 with gear steps. The -10 V surge with VCONN
+off stalled at ss_cold at the guard's well diode with a 0.05 us step, and
+runs with a 0.01 us step, as the guard's own negative-surge bench does. The
+drop was first read at 400 us, where at ss, 85 C and 4.5 V gv was still
+falling toward vss at 1.5 V and the drop read 0.294 V, and it is now read at
+900 us, after gv has settled.

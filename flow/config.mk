@@ -1,11 +1,11 @@
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = reset_timer
-export DESIGN_NICKNAME = reset_timer
+export DESIGN_NAME = amacc_logic
+export DESIGN_NICKNAME = amacc_logic
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/reset_timer.sv
+export VERILOG_FILES = $(addprefix $(FLOW_DIR)/../rtl/,amacc_logic.sv reset_timer.sv vconn_ctl.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # floorplan

@@ -1,11 +1,13 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from amacc import flow
+from amacc import flow, timer
 from amacc.flow import FlowError
 
 CASES = Path(__file__).parent / "cases" / "flow"
+ROOT = Path(__file__).parent.parent
 
 
 def text(name):
@@ -81,3 +83,33 @@ def test_unbuilt_flow_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "RESULTS", tmp_path / "results")
     with pytest.raises(FlowError, match="make flow"):
         flow.main()
+
+
+# design and constraints
+
+def test_results_follow_the_design_name():
+    config = (ROOT / "flow/config.mk").read_text()
+    name = re.search(r"^export DESIGN_NAME = (\w+)$", config, re.MULTILINE)[1]
+    assert (ROOT / "rtl" / f"{name}.sv").is_file()
+    assert flow.RESULTS.parent.name == name and flow.LOGS.parent.name == name
+    assert timer.ROUTED.parent == flow.RESULTS
+
+
+def constrained_ports(text, command):
+    ports = set()
+    for line in text.splitlines():
+        if line.startswith(command):
+            for group in re.findall(r"get_ports \{([^}]*)\}", line):
+                ports.update(re.sub(r"\[\*\]", "", group).split())
+    return ports
+
+
+def test_every_port_of_the_top_has_a_delay():
+    source = (ROOT / "rtl/amacc_logic.sv").read_text()
+    ports = dict((name, kind) for kind, name in re.findall(r"(input|output)\s+logic\s+(?:\[[^]]*\]\s*)?(\w+)", source))
+    sdc = (ROOT / "flow/constraint.sdc").read_text()
+    inputs = {name for name, kind in ports.items() if kind == "input"} - {"clk"}
+    outputs = {name for name, kind in ports.items() if kind == "output"}
+    assert {"vconn_en", "limit_n_lv", "on_lv", "vconn_fault_n_lv"} <= inputs | outputs
+    assert constrained_ports(sdc, "set_input_delay") == inputs
+    assert constrained_ports(sdc, "set_output_delay") == outputs

@@ -64,13 +64,80 @@ def test_reset_rejects_bad_output(name):
         timer.parse_reset(text(name))
 
 
+# VCONN controller bench output
+
+def test_vconn_check_reads_a_clean_run():
+    figures = timer.parse_vconn_check(text("vconn_check_pass.txt"))
+    assert figures == {"cases": 219, "checks": 53562, "faults": 124, "failures": 0}
+
+
+def test_vconn_check_counts_failures_with_their_lines():
+    assert timer.parse_vconn_check(text("vconn_check_two_failures.txt"))["failures"] == 2
+
+
+@pytest.mark.parametrize("name", [
+    "vconn_check_lost_mismatch.txt",
+    "vconn_check_no_fault.txt",
+    "vconn_check_no_faults_line.txt",
+    "check_pass.txt",
+    "reset_pass.txt",
+])
+def test_vconn_check_rejects_bad_output(name):
+    with pytest.raises(TimerError):
+        timer.parse_vconn_check(text(name))
+
+
+def test_timer_check_does_not_take_vconn_output():
+    with pytest.raises(TimerError):
+        timer.parse_check(text("vconn_check_pass.txt"))
+
+
+def test_vconn_reset_reads_a_clean_run():
+    assert timer.parse_reset(text("vconn_reset_pass.txt")) == {"checks": 180, "unknown_outputs": 0}
+
+
+def test_vconn_reset_rejects_a_stray_line():
+    with pytest.raises(TimerError, match="not understood"):
+        timer.parse_reset(text("vconn_reset_stray_line.txt"))
+
+
+# figures of the timer command
+
+def test_figures_keep_the_timer_apart(tmp_path, monkeypatch, capsys):
+    outputs = {
+        "check": text("check_two_failures.txt"),
+        "reset": text("reset_three_unknown.txt"),
+        "vconn_check": text("vconn_check_two_failures.txt"),
+        "vconn_reset": text("vconn_reset_pass.txt"),
+    }
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(timer, "views", lambda: {"rtl": ([], []), "routed": ([], [])})
+    monkeypatch.setattr(timer, "simulate", lambda folder, name, bench, sources, options: outputs[name.rsplit("_", 1)[0]])
+    timer.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["failures"] == "4" and printed["unknown_outputs"] == "6"
+    assert printed["cases"] == "80" and printed["checks"] == str(2 * (1200 + 27))
+    assert printed["failures_rtl"] == "2" and printed["unknown_outputs_routed"] == "3"
+    assert printed["vconn_ctl_failures"] == "4" and printed["vconn_ctl_unknown_outputs"] == "0"
+    assert printed["vconn_ctl_failures_routed"] == "2" and printed["vconn_ctl_cases"] == "438"
+    assert printed["vconn_ctl_checks"] == str(2 * (53562 + 180)) and printed["vconn_ctl_faults"] == "248"
+
+
 # running the benches
 
 def test_rtl_bench_runs_clean(tmp_path):
-    sources, options = [ROOT / "rtl/reset_timer.sv"], ["-Wall"]
+    sources, options = timer.SOURCES, ["-Wall"]
     check = timer.parse_check(timer.simulate(tmp_path, "check", timer.CHECK_BENCH, sources, options))
     reset = timer.parse_reset(timer.simulate(tmp_path, "reset", timer.RESET_BENCH, sources, options))
     assert check["failures"] == 0 and check["cases"] > 300
+    assert reset["unknown_outputs"] == 0
+
+
+def test_vconn_rtl_bench_runs_clean(tmp_path):
+    sources, options = timer.SOURCES, ["-Wall"]
+    check = timer.parse_vconn_check(timer.simulate(tmp_path, "check", timer.VCONN_CHECK_BENCH, sources, options))
+    reset = timer.parse_reset(timer.simulate(tmp_path, "reset", timer.VCONN_RESET_BENCH, sources, options))
+    assert check["failures"] == 0 and check["cases"] > 200 and check["faults"] > 0
     assert reset["unknown_outputs"] == 0
 
 

@@ -10,14 +10,22 @@ module reset_timer_reset_tb;
     logic       rst_n = 1'bx;
     logic       trip_n = 1'bx;
     logic [7:0] count = 8'bx;
+    logic       vconn_en = 1'bx;
+    logic       limit_n_lv = 1'bx;
     logic       released;
+    logic       on_lv;
+    logic       vconn_fault_n_lv;
 
-    reset_timer dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .trip_n   (trip_n),
-        .count    (count),
-        .released (released)
+    amacc_logic dut (
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .trip_n           (trip_n),
+        .count            (count),
+        .vconn_en         (vconn_en),
+        .limit_n_lv       (limit_n_lv),
+        .released         (released),
+        .on_lv            (on_lv),
+        .vconn_fault_n_lv (vconn_fault_n_lv)
     );
 
     int checks = 0;
@@ -58,6 +66,8 @@ module reset_timer_reset_tb;
         #(PERIOD / 4);
         trip_n = 1'b1;
         count = 8'd200;
+        vconn_en = 1'b0;
+        limit_n_lv = 1'b1;
         repeat (3) begin
             @(negedge clk);
             check_known("reset, inputs settled");

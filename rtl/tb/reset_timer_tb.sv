@@ -10,13 +10,20 @@ module reset_timer_tb;
     logic       trip_n = 1'b1;
     logic [7:0] count = 8'd1;
     logic       released;
+    logic       on_lv;
+    logic       vconn_fault_n_lv;
 
-    reset_timer dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .trip_n   (trip_n),
-        .count    (count),
-        .released (released)
+    // the timer through the routed top, with VCONN held off
+    amacc_logic dut (
+        .clk              (clk),
+        .rst_n            (rst_n),
+        .trip_n           (trip_n),
+        .count            (count),
+        .vconn_en         (1'b0),
+        .limit_n_lv       (1'b1),
+        .released         (released),
+        .on_lv            (on_lv),
+        .vconn_fault_n_lv (vconn_fault_n_lv)
     );
 
     always #(PERIOD / 2) clk = !clk;

@@ -1,0 +1,472 @@
+import re
+import sys
+
+import numpy as np
+
+from amacc import waveform
+from amacc.bench import link_logic
+from amacc.circuit import surge_expression
+from amacc.spice import KIT_CELLS, ROOT, SimulationError, corner_vdd, run, setting
+
+PARENT = ROOT / "ip/amacc_vconn.spice"
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+
+# turn-on bench timing
+# after the pad has risen, the sink takes gv the rest of the way down to vss, which at ss and 85 C lasts
+# until about 700 us, so the steady figures are read later
+ON_AT = 50e-6
+HEAVY = (720e-6, 870e-6)
+SETTLED = (900e-6, 950e-6)
+VLOGIC_FALL = 1000e-6
+
+# short bench timing, with vconn_en rising after the controller's reset
+ENABLE_AT = 20e-6
+SHORT_AT = 400e-6
+
+# reverse and surge bench timing
+DRIVE_AT = 400e-6
+SURGE_AT = 400e-6
+
+
+def deck(body, guard=False, controller=False):
+    includes = [setting("HEADER"), setting("NETLIST"), PARENT]
+    if guard:
+        includes += [ROOT / "ip/amacc.spice", ROOT / "benches/fixture.spice"]
+    if controller:
+        includes.append(ROOT / "benches/vconn_ctl.spice")
+    includes.append(KIT_CELLS)
+    return "\n".join([*(f'.include "{path}"' for path in includes), body])
+
+
+def supplies(vlogic_fall=None):
+    vlogic = "pwl(0 0 10u {vlogic})" if vlogic_fall is None else \
+        f"pwl(0 0 10u {{vlogic}} {vlogic_fall} {{vlogic}} {vlogic_fall + 1e-6} 0)"
+    return [
+        "* supplies",
+        "vsupply vdd5 0 pwl(0 0 10u {vdd})",
+        f"vlogic vlogic 0 {vlogic}",
+    ]
+
+
+def vconn_case(name, level, on, load="cable"):
+    """One amacc_vconn on its own pad, fed from a vconn source of 0.1 ohm with 10 uF at the pin.
+
+    on is the on_lv drive: "low", "controller" (on_NAME driven from outside), or a time at which on_lv rises. The switch current is i(vpad_NAME),
+    from the cell's pad pin into the pad.
+    """
+    lines = [
+        f"vvconn_{name} vconn_source_{name} 0 pwl(0 0 10u {level})",
+        f"rvconn_{name} vconn_source_{name} vconn_{name} 0.1",
+        f"cvconn_{name} vconn_{name} 0 10u",
+        f"vpin_{name} vconn_{name} vconn_pin_{name} 0",
+    ]
+    if on == "low":
+        lines.append(f"xon_{name} vlogic 0 0 vlogic vlogic on_{name} sky130_fd_sc_hd__inv_1")
+    elif on == "controller":
+        pass
+    else:
+        lines += [
+            f"venable_{name} enable_{name} 0 pwl(0 0 {on} 0 {on + 10e-9} 1)",
+            f"bon_{name} on_in_{name} 0 v = v(vlogic)*v(enable_{name})",
+            f"xon_{name} on_in_{name} 0 0 vlogic vlogic on_{name} sky130_fd_sc_hd__buf_1",
+        ]
+    lines += [
+        f"xvc_{name} vconn_pin_{name} pad_cell_{name} on_{name} limit_n_{name} vdd5 vlogic 0 amacc_vconn",
+        f"xlimit_{name} limit_n_{name} 0 0 vlogic vlogic limit_out_{name} sky130_fd_sc_hd__buf_1",
+        f"vpad_{name} pad_cell_{name} pad_{name} 0",
+    ]
+    if load == "cable":
+        lines += [f"rload_{name} pad_{name} 0 25", f"cload_{name} pad_{name} 0 1u"]
+    return lines
+
+
+# oxide of every device of amacc_vconn
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, [instance lines])} of every subcircuit in a netlist."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def instance_nodes(words):
+    """Nodes and subcircuit name of an x line, parameters left out."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[:-1], names[-1]
+
+
+def vconn_devices(instance, netlist_text):
+    """(device, [drain, gate, source, bulk]) nodes of every MOSFET inside the amacc_vconn instance."""
+    cells = subcircuits(netlist_text)
+    parent_ports, parent_lines = subcircuits(PARENT.read_text())["amacc_vconn"]
+    parent_map = dict(zip(parent_ports, instance["ports"]))
+
+    def parent_net(net):
+        return parent_map.get(net, f"{instance['name']}.{net}")
+
+    devices = []
+    for words in parent_lines:
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes, leaf = instance_nodes(words)
+        if leaf not in cells:
+            raise SimulationError(f"leaf {leaf} of amacc_vconn is not in the netlist")
+        ports, lines = cells[leaf]
+        leaf_map = {port: parent_net(node) for port, node in zip(ports, nodes)}
+        for device in lines:
+            if not device[0].lower().startswith("x"):
+                continue
+            terminals, model = instance_nodes(device)
+            if not MOSFET.fullmatch(model):
+                if model in cells:
+                    raise SimulationError(f"{leaf} nests subcircuit {model}, which the oxide scan does not follow")
+                continue
+            named = [leaf_map.get(node, f"{instance['name']}.{words[0]}.{node}") for node in terminals[:4]]
+            devices.append((f"{leaf}.{device[0]}", named))
+    if not devices:
+        raise SimulationError("no MOSFET found in amacc_vconn")
+    return devices
+
+
+def vector(node):
+    return None if node == "0" else f"v({node})"
+
+
+def oxide_vectors(devices):
+    return sorted({vector(node) for _, nodes in devices for node in nodes if vector(node)})
+
+
+def oxide_max(wave, devices):
+    """Largest V_GS, V_GD or V_GB of any device, with the device that has it."""
+    def voltage(node):
+        return 0.0 if node == "0" else wave[f"v({node})"]
+
+    worst, where = 0.0, None
+    for name, (drain, gate, source, bulk) in devices:
+        for other in (drain, source, bulk):
+            value = float(np.max(np.abs(voltage(gate) - voltage(other))))
+            if value > worst:
+                worst, where = value, name
+    return worst, where
+
+
+# benches
+
+def bench_vconn():
+    vdd, vlogic = corner_vdd(), float(setting("VLOGIC"))
+    body = [
+        *supplies(vlogic_fall=VLOGIC_FALL),
+        "",
+        "* turn-on into the cable's load, then 250 mA, then vlogic falls",
+        *vconn_case("on", "{vdd}", ON_AT),
+        f"vheavy heavy 0 pwl(0 0 {HEAVY[0]} 0 {HEAVY[0] + 10e-6} 1 {HEAVY[1] - 10e-6} 1 {HEAVY[1]} 0)",
+        "bheavy pad_on 0 i = v(heavy)*max(0, 0.25 - v(pad_on)/25)",
+        "",
+        "* drop at 200 mA with vconn at 4.5 V, a sink that follows the pad below 4 V so the turn-on can start",
+        *vconn_case("drop", "4.5", ON_AT, load=None),
+        "cload_drop pad_drop 0 1u",
+        "bload_drop pad_drop 0 i = 0.2*min(1, max(0, v(pad_drop)/4))",
+        "",
+        "* off, the pad held at 5.5 V, vconn at 0 V and at 5.5 V",
+        *vconn_case("off0", "0", "low", load=None),
+        "vhold0 pad_off0 0 5.5",
+        *vconn_case("off55", "5.5", "low", load=None),
+        "vhold55 pad_off55 0 5.5",
+        "",
+        ".options abstol=1e-13",
+        f".tran 0.1u {VLOGIC_FALL + 20e-6} 0 0.5u",
+    ]
+    vectors = ["v(vconn_on)", "v(pad_on)", "v(on_on)", "i(vpad_on)", "i(vpin_on)", "v(limit_n_on)",
+               "v(vconn_drop)", "v(pad_drop)", "i(vpad_drop)", "i(vhold0)", "i(vhold55)"]
+    wave = run("vconn", deck("\n".join(body)), vectors)
+    time = wave["time"]
+
+    drop = wave["v(vconn_drop)"] - wave["v(pad_drop)"]
+    print(f"drop_current_ma = {waveform.average(time, wave['i(vpad_drop)'], *SETTLED) * 1e3:.6g}")
+    print(f"drop_v = {waveform.average(time, drop, *SETTLED):.6g}")
+
+    started = waveform.crossing(time, wave["v(on_on)"], vlogic / 2, "rise", ON_AT - 1e-6)
+    ratio = wave["v(pad_on)"] / np.maximum(wave["v(vconn_on)"], 1e-3)
+    reached = waveform.crossing(time, ratio, 0.9, "rise", started)
+    print(f"on_time_us = {(reached - started) * 1e6:.6g}")
+    print(f"inrush_peak_a = {waveform.peak(time, wave['i(vpad_on)'], started, HEAVY[0]):.6g}")
+
+    limit_low = waveform.trough(time, wave["v(limit_n_on)"], 20e-6, SETTLED[1])
+    print(f"heavy_current_ma = {waveform.average(time, wave['i(vpad_on)'], HEAVY[0] + 20e-6, HEAVY[1] - 10e-6) * 1e3:.6g}")
+    print(f"limit_free_ratio = {limit_low / vlogic:.6g}")
+
+    # current into the vconn pin less what leaves by the pad
+    supply = waveform.average(time, wave["i(vpin_on)"] - wave["i(vpad_on)"], *SETTLED)
+    print(f"on_supply_ua = {supply * 1e6:.6g}")
+
+    # a source that feeds the circuit carries a negative branch current
+    for name in ("hold0", "hold55"):
+        current = -waveform.average(time, wave[f"i(v{name})"], *SETTLED)
+        print(f"off_pad_ua = {current * 1e6:.6g}")
+
+    loss = waveform.value_at(time, wave["i(vpad_on)"], VLOGIC_FALL + 1e-6 + 10e-6)
+    print(f"vlogic_loss_ma = {abs(loss) * 1e3:.6g}")
+
+
+# the limit loop is broken at the gate of its pull-up mirror: sense_n is the mirror diode's own low-impedance
+# node and the mirror's gate a bare gate, so the break loads neither side. the inductor closes the loop at dc,
+# so the operating point is the regulating one, and the capacitor injects the test signal
+LOOP_MIRROR = re.compile(r"^(xmirror\s+\S+\s+)sense_n(\s)", re.IGNORECASE | re.MULTILINE)
+LOOP_BREAK = ["lbreak sense_n sense_b 1e6", "cinject sense_b inject 1", "vinject inject vss dc 0 ac 1"]
+
+
+def loop_cells(netlist_text):
+    """Copies of the limit and of amacc_vconn with the limit loop broken, from the netlist being signed off."""
+    match = re.search(r"^\.subckt amacc_vconn_limit\b.*?^\.ends\b[^\n]*", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise SimulationError("amacc_vconn_limit is not in the netlist")
+    limit, count = LOOP_MIRROR.subn(r"\1sense_b\2", match.group(0))
+    if count != 1:
+        raise SimulationError(f"the limit has {count} pull-up mirror lines driven from sense_n, so its loop cannot be broken there")
+    limit = re.sub(r"^(\.ends)\b.*$", "\n".join(LOOP_BREAK) + "\n.ends amacc_vconn_limit_loop", limit, flags=re.MULTILINE)
+    limit = re.sub(r"^(\.subckt\s+)amacc_vconn_limit\b", r"\1amacc_vconn_limit_loop", limit, flags=re.IGNORECASE)
+    parent = PARENT.read_text()
+    parent = re.sub(r"\bamacc_vconn_limit\b", "amacc_vconn_limit_loop", parent)
+    parent = re.sub(r"\bamacc_vconn\b", "amacc_vconn_loop", parent)
+    return limit + "\n" + parent
+
+
+def phase_margin(name, load):
+    netlist = open(setting("NETLIST")).read()
+    body = "\n".join([
+        *(f'.include "{path}"' for path in (setting("HEADER"), setting("NETLIST"), KIT_CELLS)),
+        loop_cells(netlist),
+        "vsupply vdd5 0 {vdd}",
+        "vlogic vlogic 0 {vlogic}",
+        "vvconn vconn_source 0 {vdd}",
+        "rvconn vconn_source vconn 0.1",
+        "cvconn vconn 0 10u",
+        "von on_lv 0 {vlogic}",
+        "xloop vconn pad on_lv limit_n_lv vdd5 vlogic 0 amacc_vconn_loop",
+        *load,
+        ".ac dec 40 100 100meg",
+    ])
+    vectors = ["vdb(xloop.xlimit.sense_n)", "vp(xloop.xlimit.sense_n)", "vdb(xloop.xlimit.sense_b)", "vp(xloop.xlimit.sense_b)"]
+    wave = run(name, body, vectors, scale="frequency")
+    frequency = wave["frequency"]
+    # return ratio -v(sense_n)/v(sense_b), positive at low frequency for negative feedback
+    gain = wave[vectors[0]] - wave[vectors[2]]
+    phase = np.degrees(np.unwrap(wave[vectors[1]] - wave[vectors[3]] + np.pi))
+    phase -= 360 * np.round(phase[0] / 360)
+    if gain[0] <= 0:
+        raise SimulationError(f"{name}: the limit loop has no gain at {frequency[0]:g} Hz, so it does not regulate there")
+    crossed = np.nonzero(gain <= 0)[0]
+    if crossed.size == 0:
+        raise SimulationError(f"{name}: the loop gain never falls to 0 dB below {frequency[-1]:g} Hz")
+    index = crossed[0]
+    share = gain[index - 1] / (gain[index - 1] - gain[index])
+    unity = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+    margin = 180 + phase[index - 1] + share * (phase[index] - phase[index - 1])
+    print(f"{name}_unity_khz = {unity / 1e3:.6g}")
+    print(f"{name}_dc_gain_db = {gain[0]:.6g}")
+    print(f"phase_margin_deg = {margin:.6g}")
+
+
+def bench_vconn_short():
+    link_logic(setting("DIR"), "vconn_ctl")
+    body = [
+        *supplies(),
+        "",
+        "* the controller turns the switch on, then the pad is shorted to vss through 0.5 ohm",
+        f"venable vconn_en_in 0 pwl(0 0 {ENABLE_AT} 0 {ENABLE_AT + 10e-9} 1)",
+        "bvconn_en vconn_en 0 v = v(vlogic)*v(vconn_en_in)",
+        "xctl vconn_en vlogic limit_n_short on_short fault_n vlogic 0 amacc_vconn_ctl_bench",
+        *vconn_case("short", "{vdd}", "controller"),
+        "* the short's conductance ramps to 2 S (0.5 ohm) in 10 ns",
+        f"vshort short 0 pwl(0 0 {SHORT_AT} 0 {SHORT_AT + 10e-9} 2)",
+        "bshort pad_short 0 i = v(pad_short)*v(short)",
+        "",
+        "* at ff and 85 C the step into the short stalls the solver inside mv1 at reltol 1e-6, with trapezoidal",
+        "* and with gear steps alike, and with the controller's bridges also at 1e-5 unless abstol and vntol are",
+        "* eased. nothing read here is finer than 10 uA or 10 mV",
+        ".options reltol=1e-5 abstol=1e-10 vntol=1e-5 method=gear",
+        f".tran 0.02u {SHORT_AT + 300e-6} 0 0.1u",
+    ]
+    wave = run("vconn_short", deck("\n".join(body), controller=True),
+               ["i(vpad_short)", "v(pad_short)", "v(limit_n_short)", "v(on_short)", "v(fault_n)", "v(xvc_short.gv)"])
+    time, current = wave["time"], wave["i(vpad_short)"]
+
+    print(f"peak_a = {waveform.peak(time, current, SHORT_AT, SHORT_AT + 2e-6):.6g}")
+    # the band holds at both ends of the window, so both are judged
+    print(f"limit_a = {waveform.trough(time, current, SHORT_AT + 10e-6, SHORT_AT + 40e-6):.6g}")
+    print(f"limit_a = {waveform.peak(time, current, SHORT_AT + 10e-6, SHORT_AT + 40e-6):.6g}")
+
+    opened = waveform.crossing(time, current, 1e-3, "fall", SHORT_AT + 2e-6)
+    print(f"fault_us = {(opened - SHORT_AT) * 1e6:.6g}")
+    print(f"retry_ma = {waveform.peak(time, np.abs(current), opened + 1e-6, opened + 200e-6) * 1e3:.6g}")
+
+    phase_margin("loop_short", ["rload pad 0 25", "cload pad 0 1u", "rshort pad 0 0.5"])
+    phase_margin("loop_heavy", ["rload pad 0 5", "cload pad 0 1u"])
+
+
+def guard_case(name):
+    """The guard at code 4 on the same pad, with its own bond pad, cc load and flag load."""
+    return [
+        f"rtrim0_{name} trim0_{name} 0 1k",
+        f"rtrim1_{name} trim1_{name} 0 1k",
+        f"rtrim2_{name} trim2_{name} vdd5 1k",
+        f"xrelease_{name} vlogic 0 0 vlogic vlogic release_{name} sky130_fd_sc_hd__inv_1",
+        f"xfixture_{name} pad_{name} cc_{name} flag_{name} vlogic 0 amacc_fixture",
+        f"xguard_{name} pad_{name} cc_{name} trim0_{name} trim1_{name} trim2_{name} release_{name} flag_{name} vdd5 vlogic 0 amacc",
+    ]
+
+
+def surge_run(name, body, devices, start, options=""):
+    vectors = oxide_vectors(devices)
+    wave = run(name, deck("\n".join([options, *supplies(), "", *body]), guard=True),
+               vectors + [f"v(pad_{name})", f"i(vpin_{name})"])
+    worst, where = oxide_max(wave, devices)
+    print(f"{name}_oxide_v = {worst:.6g}")
+    with open(f"{setting('DIR')}/oxide_devices.txt", "a") as record:
+        record.write(f"{name} {worst:.6g} {where}\n")
+    pad = wave["v(pad_" + name + ")"]
+    print(f"{name}_pad_max_v = {waveform.peak(wave['time'], pad, start, wave['time'][-1]):.6g}")
+    print(f"{name}_pad_min_v = {waveform.trough(wave['time'], pad, start, wave['time'][-1]):.6g}")
+    supply = np.abs(wave[f"i(vpin_{name})"])
+    print(f"{name}_vconn_max_ma = {waveform.peak(wave['time'], supply, start, wave['time'][-1]) * 1e3:.6g}")
+    return worst, wave
+
+
+def bench_vconn_surge():
+    netlist = open(setting("NETLIST")).read()
+
+    def devices(name):
+        ports = [f"vconn_pin_{name}", f"pad_cell_{name}", f"on_{name}", f"limit_n_{name}", "vdd5", "vlogic", "0"]
+        return vconn_devices({"name": f"xvc_{name}", "ports": ports}, netlist)
+
+    # pad driven to 9 V through 2 ohm from the pad's own level with a 1 us rise, by a switch that only
+    # closes while the drive is above the pad, so the drive lets go of the pad when it falls
+    drive = [
+        *vconn_case("rev", "{vdd}", ON_AT),
+        *guard_case("rev"),
+        f"vdrive drive 0 pwl(0 0 10u {{vdd}} {DRIVE_AT} {{vdd}} {DRIVE_AT + 1e-6} 9 {DRIVE_AT + 30e-6} 9 {DRIVE_AT + 31e-6} 0)",
+        "sdrive drive pad_rev drive pad_rev drive_switch",
+        ".model drive_switch sw(vt=0 vh=0.01 ron=2 roff=1e9)",
+        f".tran 0.01u {DRIVE_AT + 150e-6} 0 0.05u",
+    ]
+    names = devices("rev")
+    worst = []
+    vectors = oxide_vectors(names) + ["v(pad_rev)", "v(vconn_rev)", "i(vpad_rev)", "i(vpin_rev)"]
+    wave = run("rev", deck("\n".join([*supplies(), "", *drive]), guard=True), vectors)
+    time = wave["time"]
+    value, where = oxide_max(wave, names)
+    worst.append(value)
+    print(f"rev_oxide_v = {value:.6g}")
+    with open(f"{setting('DIR')}/oxide_devices.txt", "w") as record:
+        record.write(f"rev {value:.6g} {where}\n")
+
+    crossed = waveform.crossing(time, wave["v(pad_rev)"] - wave["v(vconn_rev)"], 0.0, "rise", DRIVE_AT - 1e-6)
+    reverse = -wave["i(vpad_rev)"]
+    window = (time >= crossed) & (time <= DRIVE_AT + 30e-6) & (reverse >= 1e-3)
+    last = time[window].max() if window.any() else crossed
+    print(f"reverse_off_us = {(last - crossed) * 1e6:.6g}")
+    back = np.maximum(-wave["i(vpin_rev)"], 0.0)
+    inside = (time >= DRIVE_AT) & (time <= DRIVE_AT + 31e-6)
+    charge = float(np.sum((back[inside][1:] + back[inside][:-1]) / 2 * np.diff(time[inside])))
+    print(f"reverse_charge_uc = {charge * 1e6:.6g}")
+    print(f"reverse_peak_a = {waveform.peak(time, reverse, DRIVE_AT, DRIVE_AT + 31e-6):.6g}")
+    print(f"after_drive_drop_v = {waveform.value_at(time, wave['v(vconn_rev)'] - wave['v(pad_rev)'], time[-1]):.6g}")
+
+    # surges with VCONN on reach the loaded pad through a coupling capacitor, so the generator does not load
+    # the pad before the surge; with VCONN off the pad carries the guard alone
+    # a forward-biased n-well junction of the guard's trigger stalls the solver on a negative surge unless the
+    # run is at reltol 1e-3 with gear steps and a 0.01 us step on the edge, as in the guard's own bench
+    negative = ".options reltol=1e-3 method=gear"
+    for polarity, peak in (("pos", 10.0), ("neg", -10.0)):
+        on = f"{polarity}_on"
+        body = [
+            *vconn_case(on, "{vdd}", ON_AT),
+            *guard_case(on),
+            f"bsource_{on} source_{on} 0 v = {surge_expression(peak, SURGE_AT)}",
+            f"rsource_{on} source_{on} coupled_{on} 42",
+            f"ccouple_{on} coupled_{on} pad_{on} 0.5u",
+            f".tran {'0.002u' if peak < 0 else '0.01u'} {SURGE_AT + 200e-6} 0 {'0.01u' if peak < 0 else '0.05u'}",
+        ]
+        worst.append(surge_run(on, body, devices(on), SURGE_AT, negative if peak < 0 else "")[0])
+        off = f"{polarity}_off"
+        body = [
+            *vconn_case(off, "{vdd}", "low", load=None),
+            *guard_case(off),
+            f"bsource_{off} source_{off} 0 v = {surge_expression(peak, 30e-6)}",
+            f"rsource_{off} source_{off} pad_{off} 42",
+            f".tran {'0.002u' if peak < 0 else '0.01u'} {30e-6 + 200e-6} 0 {'0.01u' if peak < 0 else '0.05u'}",
+        ]
+        worst.append(surge_run(off, body, devices(off), 30e-6, negative if peak < 0 else "")[0])
+    print(f"oxide_max_v = {max(worst):.6g}")
+
+
+# drop against current, with vconn at 4.5 V, in steps of 25 mA once the switch has settled
+CURVE_STEPS = [0.025 * step for step in range(1, 13)]
+CURVE_START = 900e-6
+CURVE_DWELL = 40e-6
+
+
+def bench_vconn_curves():
+    points = " ".join(f"{CURVE_START + index * CURVE_DWELL + 1e-6} {current}"
+                      f" {CURVE_START + (index + 1) * CURVE_DWELL} {current}" for index, current in enumerate(CURVE_STEPS))
+    body = [
+        *supplies(),
+        "",
+        "* a sink that follows the pad below 4 V, so the turn-on can start",
+        *vconn_case("curve", "4.5", ON_AT, load=None),
+        "cload_curve pad_curve 0 1u",
+        f"vcurrent current 0 pwl(0 0 {CURVE_START} {CURVE_STEPS[0]} {points})",
+        "bload_curve pad_curve 0 i = v(current)*min(1, max(0, v(pad_curve)/4))",
+        f".tran 0.1u {CURVE_START + len(CURVE_STEPS) * CURVE_DWELL} 0 0.5u",
+    ]
+    wave = run("vconn_curves", deck("\n".join(body)), ["v(vconn_curve)", "v(pad_curve)", "i(vpad_curve)"])
+    time = wave["time"]
+    rows = []
+    for index, _ in enumerate(CURVE_STEPS):
+        end = CURVE_START + (index + 1) * CURVE_DWELL
+        window = (end - 10e-6, end - 1e-6)
+        current = waveform.average(time, wave["i(vpad_curve)"], *window)
+        drop = waveform.average(time, wave["v(vconn_curve)"] - wave["v(pad_curve)"], *window)
+        rows.append((current, drop))
+        print(f"drop_{round(current * 1e3):d}ma_v = {drop:.6g}")
+    with open(f"{setting('DIR')}/drop.csv", "w") as table:
+        table.write("current_a,drop_v\n")
+        table.writelines(f"{current:.6g},{drop:.6g}\n" for current, drop in rows)
+
+
+def main(argv):
+    benches = {"vconn": bench_vconn, "vconn_short": bench_vconn_short, "vconn_surge": bench_vconn_surge,
+               "vconn_curves": bench_vconn_curves}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m amacc.vconn {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]]()
+    except (SimulationError, waveform.MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

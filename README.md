@@ -29,6 +29,27 @@ Type-C Interface", IEEE Transactions on Electron Devices, 2020 (Section III-A).
 Here the Zener diode is replaced by the pfet stack, and the sense resistor by
 a ladder whose tap is chosen by a 3-bit trim code.
 
+A companion cell on the same pad, `amacc_vconn`, switches the VCONN supply
+onto the CC pin that the cable's CC wire does not reach (USB Type-C Cable and
+Connector Specification, section 4.4.3 and Table 4-4), up to 1 W at 5 V. Two
+pfet_g5v0d10v5 of 13,000 um each sit back to back on a common source and
+well (mid). A Miller integrator slews the turn-on, a current limit holds the
+switch at 0.3 to 0.6 A, and a reverse comparator opens it while the pad is
+above vconn. A VCONN controller in the logic, beside the reset timer, turns
+the switch on while vconn_en is high and the guard is not tripped, and
+latches a fault when the limit has held for 50 clock periods.
+
+```
+ vconn ──┬── Mv1 ──┬── Mv2 ──┬── pad (shared with the guard)
+         │      mid (wells)  │
+         │        gv         │
+         │  gate driver: R_gs, Miller sink, kick pull-up    enable (no memory) <── on_lv ──┐
+         │  reverse comparator (mid above vconn) ── opens                                  │
+         │  current limit (Mv1 against its replica) ── regulates gv, raises limit          │
+         │                                  limit ── ls_down ── limit_n_lv ──────> VCONN controller (1.8 V)
+         └─────────────────────────────────────────────── vconn_en, trip_n_lv ──> on = en AND trip_n AND NOT fault
+```
+
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives the characteristics at each corner,
@@ -132,10 +153,10 @@ install.
 |---|---|
 | `make main` | builds the timer and the layouts and runs the whole-circuit bench (cycle) at tt |
 | `make layout` | draws the six leaf blocks and the macro `amacc` with its LEF into `build/layout/`, and writes the macro's LVS netlist into `build/lvs/` |
-| `make flow` | runs the kit's stock OpenROAD flow on the timer into `build/flow/` |
+| `make flow` | runs the kit's stock OpenROAD flow on amacc_logic (the timer and the VCONN controller) into `build/flow/` |
 | `make pictures` | redraws the layout pictures in `doc/figures/` from the GDS |
 | `make sweep` | outside CI: the model's trip levels over temperature and supply at each corner, 30 mismatch samples of trim at each, and the trim yield, in `build/sweep/summary.md` (about 25 minutes) |
-| `make plots` | outside CI: the datasheet's plots in `doc/figures/`, from runs in `build/plots/` (run `make sweep` first) |
+| `make plots` | outside CI: the datasheet's plots in `doc/figures/`, the VCONN path's among them, from runs in `build/plots/` (run `make sweep` first) |
 | `make check` | builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests; CI runs exactly this |
 
 `signoff sim signoff/amacc.toml BENCH --corner tt` runs one bench while the
@@ -153,6 +174,14 @@ design is worked on.
 | amacc_ls_down | trip trip_n_lv vlogic vss | one inverter of 5 V devices supplied from vlogic |
 | amacc | pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss | the top, which wires the blocks; after its `* not drawn` line it carries the loads of the macro's own wiring and the diodes' well junctions, which the layout has as no devices |
 | reset_timer | clk rst_n trip_n count[7:0] released | two-stage synchronizer on trip_n, release after count periods (0 means 256) |
+| amacc_vconn_switch | vconn pad mid gv vss | Mv1 and Mv2, pfet_g5v0d10v5 of 13,000 um in 520 fingers of 25 um each, L 0.5 um, drains at vconn and the pad, common source and wells on mid |
+| amacc_vconn_enable | on_lv on_hv vdd5 vss | an nfet gated by on_lv against a pull-up of two long pfets, and an inverter, with no memory |
+| amacc_vconn_gate | gv mid pad on_hv vdd5 vss | R_gs of 3.3 Mohm, a sink of about 2 uA from on_hv with a cascode on vdd5, a 46 pF Miller capacitor from gv to the pad, 40 pF from mid to vss, and the kick mirror of 80 that pulls gv to mid on turn-off and while the pad falls |
+| amacc_vconn_reverse | vconn pad mid gv on_hv vdd5 vss | a common-gate pair that compares mid with vconn and pulls gv to mid about 25 mV above vconn |
+| amacc_vconn_limit | vconn pad mid gv on_hv limit vdd5 vss | a self-biased reference of about 2 uA, a replica of 64 of Mv1's fingers in series, a common-gate comparator, a pull-up of 40 times its current into gv, and the delayed limit flag |
+| amacc_vconn | vconn pad on_lv limit_n_lv vdd5 vlogic vss | the VCONN cell, which wires its leaves and one amacc_ls_down; after its `* not drawn` line it carries the switch's well junction |
+| vconn_ctl | clk rst_n vconn_en trip_n_lv limit_n_lv on_lv vconn_fault_n_lv | two-stage synchronizers, on_lv = vconn_en AND trip_n_lv AND NOT fault, the fault after 50 periods of limit, cleared by vconn_en low |
+| amacc_logic | the timer's and the controller's ports | the top that the stock flow routes, holding reset_timer and vconn_ctl |
 
 Each block is one SPICE subcircuit in `ip/`, and the timer is in `rtl/`.
 
