@@ -225,12 +225,12 @@ def bench_sweep():
 BENCHES = {name[len("bench_"):]: function for name, function in globals().items() if name.startswith("bench_")}
 
 
-def main(argv):
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m amacc.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=BENCHES, module="amacc.bench"):
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[0]]()
+        benches[argv[0]]()
     except (SimulationError, waveform.MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

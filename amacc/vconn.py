@@ -5,6 +5,7 @@ import numpy as np
 
 from amacc import waveform
 from amacc.bench import link_logic
+from amacc.bench import main as bench_main
 from amacc.circuit import surge_expression
 from amacc.spice import KIT_CELLS, ROOT, SimulationError, corner_vdd, run, setting
 
@@ -454,19 +455,9 @@ def bench_vconn_curves():
         table.writelines(f"{current:.6g},{drop:.6g}\n" for current, drop in rows)
 
 
-def main(argv):
-    benches = {"vconn": bench_vconn, "vconn_short": bench_vconn_short, "vconn_surge": bench_vconn_surge,
-               "vconn_curves": bench_vconn_curves}
-    if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: python3 -m amacc.vconn {{{','.join(benches)}}}", file=sys.stderr)
-        return 2
-    try:
-        benches[argv[0]]()
-    except (SimulationError, waveform.MeasureError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+BENCHES = {"vconn": bench_vconn, "vconn_short": bench_vconn_short, "vconn_surge": bench_vconn_surge,
+           "vconn_curves": bench_vconn_curves}
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(bench_main(sys.argv[1:], BENCHES, "amacc.vconn"))

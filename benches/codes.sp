@@ -1,6 +1,5 @@
 * amacc trip level at every trim code
 .include ../ip/amacc.spice
-.include ../ip/amacc_vconn.spice
 .include fixture.spice
 
 * supplies
@@ -18,7 +17,6 @@ rtrim1_0 trim1_0 0 1k
 rtrim2_0 trim2_0 0 1k
 xrelease0 vlogic 0 0 vlogic vlogic release0 sky130_fd_sc_hd__inv_1
 xfixture0 pad0 cc0 flag0 vlogic 0 amacc_fixture
-xvconn0 pad0 vdd5 vlogic 0 amacc_vconn_idle
 x0 pad0 cc0 trim0_0 trim1_0 trim2_0 release0 flag0 vdd5 vlogic 0 amacc
 
 * code 1
@@ -28,7 +26,6 @@ rtrim1_1 trim1_1 0 1k
 rtrim2_1 trim2_1 0 1k
 xrelease1 vlogic 0 0 vlogic vlogic release1 sky130_fd_sc_hd__inv_1
 xfixture1 pad1 cc1 flag1 vlogic 0 amacc_fixture
-xvconn1 pad1 vdd5 vlogic 0 amacc_vconn_idle
 x1 pad1 cc1 trim0_1 trim1_1 trim2_1 release1 flag1 vdd5 vlogic 0 amacc
 
 * code 2
@@ -38,7 +35,6 @@ rtrim1_2 trim1_2 vdd5 1k
 rtrim2_2 trim2_2 0 1k
 xrelease2 vlogic 0 0 vlogic vlogic release2 sky130_fd_sc_hd__inv_1
 xfixture2 pad2 cc2 flag2 vlogic 0 amacc_fixture
-xvconn2 pad2 vdd5 vlogic 0 amacc_vconn_idle
 x2 pad2 cc2 trim0_2 trim1_2 trim2_2 release2 flag2 vdd5 vlogic 0 amacc
 
 * code 3
@@ -48,7 +44,6 @@ rtrim1_3 trim1_3 vdd5 1k
 rtrim2_3 trim2_3 0 1k
 xrelease3 vlogic 0 0 vlogic vlogic release3 sky130_fd_sc_hd__inv_1
 xfixture3 pad3 cc3 flag3 vlogic 0 amacc_fixture
-xvconn3 pad3 vdd5 vlogic 0 amacc_vconn_idle
 x3 pad3 cc3 trim0_3 trim1_3 trim2_3 release3 flag3 vdd5 vlogic 0 amacc
 
 * code 4
@@ -58,7 +53,6 @@ rtrim1_4 trim1_4 0 1k
 rtrim2_4 trim2_4 vdd5 1k
 xrelease4 vlogic 0 0 vlogic vlogic release4 sky130_fd_sc_hd__inv_1
 xfixture4 pad4 cc4 flag4 vlogic 0 amacc_fixture
-xvconn4 pad4 vdd5 vlogic 0 amacc_vconn_idle
 x4 pad4 cc4 trim0_4 trim1_4 trim2_4 release4 flag4 vdd5 vlogic 0 amacc
 
 * code 5
@@ -68,7 +62,6 @@ rtrim1_5 trim1_5 0 1k
 rtrim2_5 trim2_5 vdd5 1k
 xrelease5 vlogic 0 0 vlogic vlogic release5 sky130_fd_sc_hd__inv_1
 xfixture5 pad5 cc5 flag5 vlogic 0 amacc_fixture
-xvconn5 pad5 vdd5 vlogic 0 amacc_vconn_idle
 x5 pad5 cc5 trim0_5 trim1_5 trim2_5 release5 flag5 vdd5 vlogic 0 amacc
 
 * code 6
@@ -78,7 +71,6 @@ rtrim1_6 trim1_6 vdd5 1k
 rtrim2_6 trim2_6 vdd5 1k
 xrelease6 vlogic 0 0 vlogic vlogic release6 sky130_fd_sc_hd__inv_1
 xfixture6 pad6 cc6 flag6 vlogic 0 amacc_fixture
-xvconn6 pad6 vdd5 vlogic 0 amacc_vconn_idle
 x6 pad6 cc6 trim0_6 trim1_6 trim2_6 release6 flag6 vdd5 vlogic 0 amacc
 
 * code 7
@@ -88,7 +80,6 @@ rtrim1_7 trim1_7 vdd5 1k
 rtrim2_7 trim2_7 vdd5 1k
 xrelease7 vlogic 0 0 vlogic vlogic release7 sky130_fd_sc_hd__inv_1
 xfixture7 pad7 cc7 flag7 vlogic 0 amacc_fixture
-xvconn7 pad7 vdd5 vlogic 0 amacc_vconn_idle
 x7 pad7 cc7 trim0_7 trim1_7 trim2_7 release7 flag7 vdd5 vlogic 0 amacc
 
 * the latch sets at a fold, so the ramp needs a fine step to be converged

@@ -1,3 +1,8 @@
+* the pads held at 9.5 V charge the idle VCONN cells' wells through their switches' drains before any
+* supply is up, and at ff, 85 C the operating point then fails at reltol 1e-6 with the kit's gmin. a gmin
+* of 1e-10 passes 1 nA at 10 V, far below anything the bench reads
+.options gmin=1e-10
+
 * first: vdd5 ramps with vlogic at 0 V, vlogic follows at 40 us
 vsupply_a vdd5_a 0 pwl(0 0 10u {vdd})
 vlogic_a vlogic_a 0 pwl(0 0 40u 0 50u {vlogic})

@@ -1,7 +1,7 @@
 .subckt amacc_vconn vconn pad on_lv limit_n_lv vdd5 vlogic vss
 
 xswitch vconn pad mid gv vss amacc_vconn_switch
-xenable on_lv on_hv vdd5 vss amacc_vconn_enable
+xenable on_lv on_hv vconn vdd5 vss amacc_vconn_enable
 xgate gv mid pad on_hv vdd5 vss amacc_vconn_gate
 xreverse vconn pad mid gv on_hv vdd5 vss amacc_vconn_reverse
 xlimit vconn pad mid gv on_hv limit vdd5 vss amacc_vconn_limit

@@ -175,7 +175,7 @@ design is worked on.
 | amacc | pad cc trim0 trim1 trim2 release_lv trip_n_lv vdd5 vlogic vss | the top, which wires the blocks; after its `* not drawn` line it carries the loads of the macro's own wiring and the diodes' well junctions, which the layout has as no devices |
 | reset_timer | clk rst_n trip_n count[7:0] released | two-stage synchronizer on trip_n, release after count periods (0 means 256) |
 | amacc_vconn_switch | vconn pad mid gv vss | Mv1 and Mv2, pfet_g5v0d10v5 of 13,000 um in 520 fingers of 25 um each, L 0.5 um, drains at vconn and the pad, common source and wells on mid |
-| amacc_vconn_enable | on_lv on_hv vdd5 vss | an nfet gated by on_lv against a pull-up of two long pfets, and an inverter, with no memory |
+| amacc_vconn_enable | on_lv on_hv vconn vdd5 vss | an nfet gated by on_lv against a long pfet, and an inverter, with no memory, and a weak nfet gated by vconn that holds on_hv low while vdd5 is down |
 | amacc_vconn_gate | gv mid pad on_hv vdd5 vss | R_gs of 3.3 Mohm, a sink of about 2 uA from on_hv with a cascode on vdd5, a 46 pF Miller capacitor from gv to the pad, 40 pF from mid to vss, and the kick mirror of 80 that pulls gv to mid on turn-off and while the pad falls |
 | amacc_vconn_reverse | vconn pad mid gv on_hv vdd5 vss | a common-gate pair that compares mid with vconn and pulls gv to mid about 25 mV above vconn |
 | amacc_vconn_limit | vconn pad mid gv on_hv limit vdd5 vss | a self-biased reference of about 2 uA, a replica of 64 of Mv1's fingers in series, a common-gate comparator, a pull-up of 40 times its current into gv, and the delayed limit flag |
