@@ -265,6 +265,9 @@ def phase_margin(name, load):
         "von on_lv 0 {vlogic}",
         "xloop vconn pad on_lv limit_n_lv vdd5 vlogic 0 amacc_vconn_loop",
         *load,
+        "* the off switch, gv at mid with the kick mirror holding it, is also a dc solution, so the operating",
+        "* point starts from a switch that is on, as the transient reaches it",
+        ".nodeset v(xloop.gv)=1",
         ".ac dec 40 100 100meg",
     ])
     vectors = ["vdb(xloop.xlimit.sense_n)", "vp(xloop.xlimit.sense_n)", "vdb(xloop.xlimit.sense_b)", "vp(xloop.xlimit.sense_b)"]
