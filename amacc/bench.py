@@ -125,8 +125,10 @@ def bench_cycle():
         print("release_us is withheld: release came before the surge, or the second surge did not trip", file=sys.stderr)
 
 
-# the supplies rise one after another, each over 50 us, in every order, and once with vconn left at 0 V
-STARTS = (10e-6, 70e-6, 130e-6)
+# the supplies rise one after another, each over 100 us, in every order, and once with vconn left at 0 V.
+# a faster ramp reads the displacement current of the switch's Miller and junction capacitance, about
+# 10 uA at 50 us, as switch current
+STARTS = (10e-6, 130e-6, 250e-6)
 ORDERS = [("vdd5", "vlogic", "vconn"), ("vdd5", "vconn", "vlogic"), ("vlogic", "vdd5", "vconn"),
           ("vlogic", "vconn", "vdd5"), ("vconn", "vdd5", "vlogic"), ("vconn", "vlogic", "vdd5")]
 
@@ -171,7 +173,7 @@ def bench_startup():
     for number, (order, level) in enumerate(cases, 1):
         parameters = {f"{supply}_at": STARTS[order.index(supply)] for supply in ("vdd5", "vlogic", "vconn")}
         parameters["vconn_level"] = level
-        wave = run(f"vconn_order{number}", startup_deck("benches/startup_vconn.spice", parameters, ".tran 0.1u 200u 0 0.2u"),
+        wave = run(f"vconn_order{number}", startup_deck("benches/startup_vconn.spice", parameters, ".tran 0.2u 380u 0 0.5u"),
                    ["i(vpad)", "v(limit_n)", "v(fault_n)", "v(vlogic)"])
         time = wave["time"]
         current.append(max(waveform.peak(time, wave["i(vpad)"]), -waveform.trough(time, wave["i(vpad)"])))

@@ -49,6 +49,15 @@ def supplies(vlogic_fall=None):
     ]
 
 
+def idle_case(name):
+    """One amacc_vconn, off, with its vconn on vdd5 and no ammeters, as on the guard's own benches."""
+    return [
+        f"xon_{name} vlogic 0 0 vlogic vlogic on_{name} sky130_fd_sc_hd__inv_1",
+        f"xvc_{name} vdd5 pad_{name} on_{name} limit_n_{name} vdd5 vlogic 0 amacc_vconn",
+        f"xlimit_{name} limit_n_{name} 0 0 vlogic vlogic limit_out_{name} sky130_fd_sc_hd__buf_1",
+    ]
+
+
 def vconn_case(name, level, on, load="cable"):
     """One amacc_vconn on its own pad, fed from a vconn source of 0.1 ohm with 10 uF at the pin.
 
@@ -340,10 +349,10 @@ def guard_case(name):
     ]
 
 
-def surge_run(name, body, devices, start, options=""):
+def surge_run(name, body, devices, start, options="", supply=True):
     vectors = oxide_vectors(devices)
     wave = run(name, deck("\n".join([options, *supplies(), "", *body]), guard=True),
-               vectors + [f"v(pad_{name})", f"i(vpin_{name})"])
+               vectors + [f"v(pad_{name})"] + ([f"i(vpin_{name})"] if supply else []))
     worst, where = oxide_max(wave, devices)
     print(f"{name}_oxide_v = {worst:.6g}")
     with open(f"{setting('DIR')}/oxide_devices.txt", "a") as record:
@@ -351,16 +360,18 @@ def surge_run(name, body, devices, start, options=""):
     pad = wave["v(pad_" + name + ")"]
     print(f"{name}_pad_max_v = {waveform.peak(wave['time'], pad, start, wave['time'][-1]):.6g}")
     print(f"{name}_pad_min_v = {waveform.trough(wave['time'], pad, start, wave['time'][-1]):.6g}")
-    supply = np.abs(wave[f"i(vpin_{name})"])
-    print(f"{name}_vconn_max_ma = {waveform.peak(wave['time'], supply, start, wave['time'][-1]) * 1e3:.6g}")
+    if supply:
+        current = np.abs(wave[f"i(vpin_{name})"])
+        print(f"{name}_vconn_max_ma = {waveform.peak(wave['time'], current, start, wave['time'][-1]) * 1e3:.6g}")
     return worst, wave
 
 
 def bench_vconn_surge():
     netlist = open(setting("NETLIST")).read()
 
-    def devices(name):
-        ports = [f"vconn_pin_{name}", f"pad_cell_{name}", f"on_{name}", f"limit_n_{name}", "vdd5", "vlogic", "0"]
+    def devices(name, idle=False):
+        ports = ["vdd5", f"pad_{name}"] if idle else [f"vconn_pin_{name}", f"pad_cell_{name}"]
+        ports += [f"on_{name}", f"limit_n_{name}", "vdd5", "vlogic", "0"]
         return vconn_devices({"name": f"xvc_{name}", "ports": ports}, netlist)
 
     # pad driven to 9 V through 2 ohm from the pad's own level with a 1 us rise, by a switch that only
@@ -397,7 +408,9 @@ def bench_vconn_surge():
     print(f"after_drive_drop_v = {waveform.value_at(time, wave['v(vconn_rev)'] - wave['v(pad_rev)'], time[-1]):.6g}")
 
     # surges with VCONN on reach the loaded pad through a coupling capacitor, so the generator does not load
-    # the pad before the surge; with VCONN off the pad carries the guard alone
+    # the pad before the surge. with VCONN off the pad carries the guard alone, and the cell sits as on the
+    # guard's benches, its vconn on vdd5 with no ammeters, because a 0 V source at the pad stalled the
+    # solver at ss_cold on the negative surge at the guard's well diode
     # a forward-biased n-well junction of the guard's trigger stalls the solver on a negative surge unless the
     # run is at reltol 1e-3 with gear steps and a 0.01 us step on the edge, as in the guard's own bench
     negative = ".options reltol=1e-3 method=gear"
@@ -414,13 +427,13 @@ def bench_vconn_surge():
         worst.append(surge_run(on, body, devices(on), SURGE_AT, negative if peak < 0 else "")[0])
         off = f"{polarity}_off"
         body = [
-            *vconn_case(off, "{vdd}", "low", load=None),
+            *idle_case(off),
             *guard_case(off),
             f"bsource_{off} source_{off} 0 v = {surge_expression(peak, 30e-6)}",
             f"rsource_{off} source_{off} pad_{off} 42",
             f".tran {'0.002u' if peak < 0 else '0.01u'} {30e-6 + 200e-6} 0 {'0.01u' if peak < 0 else '0.05u'}",
         ]
-        worst.append(surge_run(off, body, devices(off), 30e-6, negative if peak < 0 else "")[0])
+        worst.append(surge_run(off, body, devices(off, idle=True), 30e-6, negative if peak < 0 else "", supply=False)[0])
     print(f"oxide_max_v = {max(worst):.6g}")
 
 

@@ -457,11 +457,11 @@ Three figures miss, and each is listed in ``signoff/pending``:
   (8.043 V at 85 C before). Fast devices with high resistance give the
   lowest overdrive and so the least rise with temperature, and code 7 cannot
   go higher.
-- At ss, 27 C, 5 V with passives low the startup bench's power cycle reads
-  cc at 3.66 V. That bench runs at code 4, whose trip level there is 9.598 V,
-  above the bench's 9.5 V pad, so the switch rightly passes the pad once
-  vdd5 returns. A scratch copy of the bench with the pad-high cases at the
-  production code 0 reads 3.2 mV at ss_27_low and 3.7 mV at ss_cold_low.
+- At ss, 27 C, 5 V with passives low the startup bench's power cycle read
+  cc at 3.66 V. That bench then ran at code 4, whose trip level there is
+  9.598 V, above the bench's 9.5 V pad, so the switch rightly passed the pad
+  once vdd5 returned. The bench now runs its pad-high cases at the corner's
+  production code, and the crossing holds (below).
 
 .. list-table::
    :header-rows: 1
@@ -506,3 +506,134 @@ Three figures miss, and each is listed in ``signoff/pending``:
      - 2.2 to 4.1 V
      - 2.762 to 3.709 V
      - ff_hot_low_supply, ss_cold_low
+
+Startup at the production code
+------------------------------
+
+The startup bench now runs its pad-high cases at the code that production
+trim gives at the corner, as a shipped part carries, and places the idle
+VCONN cell on every pad. It was run once more at the two crossings where the
+untrimmed level lies highest, with ``signoff sim`` on a scratch configuration
+(as above) on the circuit of commit 262659d, the guard's leaves extracted
+and the VCONN cell as a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_27_low
+     - ss_cold_low
+   * - untrimmed level, production code
+     -
+     - 9.629 V, code 0
+     - 9.629 V, code 0
+   * - startup cc_max_v / cc_fast_max_v
+     - at most 0.5 V
+     - 0.40 / 0.51 mV
+     - 0.38 / 0.49 mV
+   * - startup cc_cycle_max_v, power cycle
+     - at most 0.5 V
+     - 0.45 mV
+     - 0.48 mV
+   * - startup hold_release_v
+     - 2.2 to 4.1 V
+     - 3.359 V
+     - 3.718 V
+   * - startup vconn_max_ma, every power-up order
+     - at most 0.01 mA
+     - 0.0066 mA
+     - 0.0058 mA
+   * - startup vconn_flag_min_ratio, every order and vconn at 0 V
+     - at least 0.9
+     - 0.990
+     - 0.990
+
+A run before the enable had its off hold read limit_n_lv low for about
+1.5 us at ss_27_low while vdd5 rose through 1 V with vconn already up
+(doc/failures.rst).
+
+VCONN path
+----------
+
+The vconn bench was run at ss, 85 C, 4.5 V with passives high
+(ss_hot_low_supply), where the switch's resistance is highest, and at ff,
+-40 C, 5.5 V with passives low (ff_cold_high_supply), where the slew and
+inrush are highest, with ``signoff sim`` on the scratch configuration on the
+circuit of commit 262659d, the VCONN cell as a schematic. The off-state
+leakage row also ran at 85 C at both, and its worst is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_low_supply
+     - ff_cold_high_supply
+   * - vconn drop_v, 200 mA at 4.5 V
+     - at most 0.25 V
+     - 0.205 V
+     - 0.133 V
+   * - vconn on_time_us
+     - at most 300 us
+     - 265.1 us
+     - 120.4 us
+   * - vconn inrush_peak_a
+     - at most 0.3 A
+     - 0.172 A
+     - 0.232 A
+   * - vconn limit_free_ratio
+     - at least 0.9
+     - 1.000
+     - 1.000
+   * - vconn on_supply_ua
+     - at most 50 uA
+     - 15.57 uA
+     - 22.34 uA
+   * - vconn off_pad_ua, at 85 C
+     - at most 0.4 uA
+     - 0.021 uA
+     - 0.040 uA
+   * - vconn vlogic_loss_ma
+     - at most 0.01 mA
+     - 0.0068 mA
+     - 0.0068 mA
+
+The short bench was run at the same two crossings on the same circuit,
+although the specification asks the crossings only of the vconn bench,
+because the limit's peak is highest with fast devices at the cold supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot_low_supply
+     - ff_cold_high_supply
+   * - vconn_short limit_a, 10 to 40 us after the short
+     - 0.3 to 0.6 A
+     - 0.425 A
+     - 0.510 A
+   * - vconn_short peak_a, within 2 us
+     - at most 2.0 A
+     - 1.337 A
+     - **2.008 A**
+   * - vconn_short phase_margin_deg, short and 5 ohm with 1 uF
+     - at least 45
+     - 52.5 and 79.7
+     - 71.1 and 80.4
+   * - vconn_short fault_us
+     - 45 to 60 us
+     - 54.58 us
+     - 53.54 us
+   * - vconn_short retry_ma
+     - at most 1 mA
+     - 0.0071 mA
+     - 0.0057 mA
+
+The peak at ff, -40 C, 5.5 V misses by 8 mA and is listed in
+``signoff/pending``. The short finds gv near 0 V and Mv2 at its full
+saturation current until the limit's pull-up, which grows exponentially with
+the comparator's input, lifts gv, and at ff and cold that current is
+highest.
+

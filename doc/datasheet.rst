@@ -190,6 +190,12 @@ Every figure below names its source and its run.
    * - N
      - ``signoff run`` on ``signoff/amacc.toml``, on the pass, level shifter and macro configurations, on the circuit and benches of commit 151d3b8, and ``signoff sim signoff/amacc.toml neg_surge --corner tt,ss_cold,ff_hot`` on the commit that carries this datasheet
      - the whole circuit at tt, ss_cold and ff_hot with all six leaves extracted from their layout (capacitance only), each drawn block alone, and the macro extracted whole
+   * - V
+     - ``signoff run`` on ``signoff/amacc.toml`` on the circuit and benches of commit f77e396
+     - the whole circuit at tt, ss_cold and ff_hot with the guard's six leaves extracted and the VCONN cell, off, on every guard bench's pad but the codes bench's, the VCONN cell's leaves as schematics, the controller co-simulated where a bench needs it, and the logic routed as amacc_logic
+   * - W
+     - ``signoff sim signoff/amacc.toml vconn_surge`` and ``startup`` at tt, ss_cold and ff_hot, on the circuit and benches of the commit that carries this datasheet
+     - as run V, after the VCONN-off surges moved to the guard's own wiring of the idle cell and the VCONN power-up ramps to 100 us
    * - S
      - ``make sweep`` on commit b5f63d6, whose circuit is that of run A
      - the trip-level model fitted from block simulations (trigger path and latch extracted) at -40, 0, 27, 50 and 85 C and 4.5, 5.0 and 5.5 V at each corner's process, and 30 mismatch samples of production trim at each corner
@@ -718,6 +724,253 @@ Typical waveforms
 
 
 
+VCONN path
+----------
+
+The companion cell ``amacc_vconn`` sits on the guard's pad and switches the
+VCONN supply onto it, up to 1 W at 5 V, for an electronically marked or
+active cable (USB Type-C Cable and Connector Specification, section 4.4.3
+and Table 4-4). Two pfet_g5v0d10v5 of 13,000 um each (26,000 um in all, in
+fingers of 25 um, L 0.5 um) sit back to back, Mv1's drain at vconn and Mv2's
+at the pad, with their common source and both wells on mid, so their body
+diodes block in both directions while the switch is off. The common gate gv
+carries about 35 pF (30 pF at ss_cold, 40 pF at ff_hot, from a gate charge
+with the pad at vconn).
+
+on_lv reaches the gate driver through a shifter with no memory, an nfet
+gated by on_lv against a long pfet, so VCONN opens when vlogic falls first.
+While on, a sink of about 2 uA pulls gv down against a 46 pF Miller
+capacitor from gv to the pad, and the pad rises at 0.02 to 0.05 V/us. R_gs
+of 3.3 Mohm holds gv at mid while the cell is off or vdd5 is absent. On
+turn-off, and while the pad falls with the switch off, a mirror of 80 from
+mid pulls gv up, driven by charge through small capacitors from on_hv and
+from the pad, so it draws nothing once they are still.
+
+The current limit senses Mv1, whose both ends stay off the pad. A replica of
+64 of Mv1's own fingers in series, on the same gate and source, carries a
+reference current of about 12.8 uA, and a common-gate pair compares the
+replica's end with mid. When Mv1's drop exceeds the replica's, the pair's
+current is mirrored 40 times into a pfet that pulls gv up toward mid and so
+regulates the switch current. A dead zone keeps the pull-up and the flag
+off up to 250 mA. limit rises about 1.5 us after the limit starts and
+reaches limit_n_lv through an amacc_ls_down, so the flag reads idle with
+either supply down. The reverse comparator, a common-gate pair on mid and
+vconn, pulls gv to mid once a reverse current through Mv1 lifts mid about
+25 mV above vconn, and lets go once the pad falls back. Every bias is made
+from vdd5 and on_hv, so the cell draws nothing from vconn or vdd5 while off
+and takes no bias from the pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - vconn
+     - supply
+     - 4.5 to 5.5 V
+     - VCONN supply, switched onto the pad
+   * - pad
+     - inout
+     - -0.3 to 10.5 V
+     - the CC bond pad, shared with the guard
+   * - on_lv
+     - in
+     - vlogic
+     - high turns the switch on; from the VCONN controller
+   * - limit_n_lv
+     - out
+     - vlogic
+     - low while the current limit regulates; to the VCONN controller
+   * - vdd5
+     - supply
+     - 4.5 to 5.5 V
+     - supply of the enable, the gate driver's sink and every bias
+   * - vlogic
+     - supply
+     - 1.62 to 1.98 V
+     - supply of the flag's level shifter
+   * - vss
+     - ground
+     -
+     - substrate and ground
+
+The figures come from run V, the reverse, oxide and power-up rows from run
+W. vconn is fed from the corner's supply through 0.1 ohm with 10 uF at the
+pin, and the pad carries 25 ohm with 1 uF, unless a row says otherwise. The
+off-state pad current is the worst of its two vconn levels. The turn-on peak
+lies below the limit's lowest level (0.421 A at ss_cold), so the limit never
+acts in a turn-on, and the 50 periods of blanking only have to ride out a
+load step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+     - Limit (project)
+   * - Drop, vconn minus pad
+     - 200 mA, vconn at 4.5 V
+     - 0.170
+     - 0.145
+     - 0.187
+     - V
+     - at most 0.25
+   * - Turn-on time
+     - on_lv rising to the pad at 90 % of vconn, 25 ohm with 1 uF
+     - 180.4
+     - 254.3
+     - 130.9
+     - us
+     - at most 300
+   * - Inrush peak
+     - switch current during that turn-on
+     - 0.195
+     - 0.174
+     - 0.223
+     - A
+     - at most 0.3
+   * - limit_n_lv, lowest
+     - share of vlogic, the turn-on and a steady 250 mA
+     - 1.000
+     - 1.000
+     - 1.000
+     -
+     - at least 0.9
+   * - Quiescent current
+     - from vconn while on, load excluded
+     - 18.1
+     - 16.5
+     - 20.8
+     - uA
+     - at most 50
+   * - Off-state pad current
+     - pad at 5.5 V, vconn at 0 V and 5.5 V, 85 C
+     - 0.027
+     - 0.021
+     - 0.040
+     - uA
+     - at most 0.4
+   * - Switch current after vlogic falls
+     - 10 us after vlogic reaches 0 V, VCONN on
+     - 0.0068
+     - 0.0068
+     - 0.0068
+     - mA
+     - at most 0.01
+   * - Limit
+     - into 0.5 ohm, 10 to 40 us after the short
+     - 0.459
+     - 0.421
+     - 0.523 to 0.524
+     - A
+     - 0.3 to 0.6
+   * - Short peak
+     - within 2 us of the short
+     - 1.692
+     - 1.368
+     - 1.860
+     - A
+     - at most 2.0
+   * - Phase margin
+     - limit loop, 0.5 ohm short / 5 ohm with 1 uF
+     - 61.9 / 79.0
+     - 68.5 / 94.3
+     - 54.4 / 65.6
+     - deg
+     - at least 45
+   * - Crossover
+     - limit loop, 0.5 ohm short / 5 ohm with 1 uF
+     - 171 / 154
+     - 135 / 110
+     - 215 / 198
+     - kHz
+     -
+   * - Fault time
+     - short to switch current below 1 mA, controller co-simulated
+     - 53.56
+     - 54.55
+     - 53.56
+     - us
+     - 45 to 60
+   * - No retry
+     - largest switch current over the next 200 us, vconn_en high
+     - 0.0063
+     - 0.0062
+     - 0.0065
+     - mA
+     - at most 1
+   * - Reverse turn-off
+     - pad to 9 V through 2 ohm, pad crossing vconn to reverse current below 1 mA (run W)
+     - 0.411
+     - 0.357
+     - 0.465
+     - us
+     - at most 1
+   * - Reverse charge
+     - back into vconn over that event (run W)
+     - 0.051
+     - 0.041
+     - 0.057
+     - uC
+     - at most 0.5
+   * - Oxide
+     - largest V_GS, V_GD or V_GB of any device, 9 V drive and both surges with VCONN on and off (run W)
+     - 5.403
+     - 5.195
+     - 5.989
+     - V
+     - at most 5.5 (not met)
+   * - Power-up
+     - largest switch current over every order of vdd5, vlogic and vconn (run W)
+     - 0.0038
+     - 0.0036
+     - 0.0058
+     - mA
+     - at most 0.01
+   * - Power-up flags
+     - lowest limit_n_lv and vconn_fault_n_lv over vlogic, vconn at 0 V included (run W)
+     - 0.990
+     - 0.990
+     - 0.990
+     -
+     - at least 0.9
+
+The limit loop is broken in ``.ac`` at the gate of the pull-up mirror, whose
+diode is a low-impedance node and whose gate is a bare gate, so the break
+loads neither side. A 1 MH inductor closes the loop at DC, so the operating
+point is the regulating one, and a 1 F capacitor injects the test signal.
+The operating point starts from an on switch, because the off switch is also
+a DC solution of the broken loop. The return ratio has one crossover in every
+case.
+
+In the 9 V drive the reverse current peaks at 0.20 to 0.21 A. With VCONN off
+in the -10 V surge the guard's clamp holds the pad at -0.69 to -0.78 V, and
+with gv at mid near 5.5 V Mv2's gate-drain voltage reaches 5.99 V at ff_hot,
+which is why the oxide row is open. With VCONN off, a fast fall of the pad
+pulls gv under mid through the Miller capacitor, and the switch then conducts
+from vconn into the pad until R_gs brings gv back (tens of mA for hundreds of
+us after the hold bench's 10.5 V pulse). Both are listed in ``signoff/pending``.
+
+.. figure:: figures/vconn_drop.png
+
+   Drop against switch current with vconn at 4.5 V (the vconn_curves bench,
+   ``make plots``, on the circuit of run V).
+
+.. figure:: figures/vconn_short.png
+
+   Switch current and gv through a short of the pad to vss through 0.5 ohm
+   and the fault 50 periods later (the vconn_short bench, ``make plots``, on
+   the circuit of run V).
+
+The switch's area is estimated in the area table below. The VCONN cell is
+not drawn yet.
+
 Reset timer
 -----------
 
@@ -736,10 +989,11 @@ cases from a fixed seed. A reset test (``rtl/tb/reset_timer_reset_tb.sv``)
 starts every input unknown and counts unknown outputs after rst_n falls. Both
 run on the RTL and on the routed netlist with the kit's cell models.
 
-The kit's stock OpenROAD flow (``flow/``) places and routes the timer on
-sky130_fd_sc_hd at a 1000 ns clock, repairing the slow (ss, 100 C, 1.60 V)
-and fast (ff, -40 C, 1.95 V) corners together with a 5% derate. trip_n and
-rst_n are asynchronous, bounded to 10 ns of wire and excluded from hold
+The kit's stock OpenROAD flow (``flow/``) places and routes ``amacc_logic``,
+which holds the timer and the VCONN controller (below), on sky130_fd_sc_hd at
+a 1000 ns clock, repairing the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) corners together with a 5% derate. trip_n, rst_n, vconn_en and
+limit_n_lv are asynchronous, bounded to 10 ns of wire and excluded from hold
 checks. The slacks are OpenSTA's on the final design with one corner loaded at
 a time.
 
@@ -759,23 +1013,118 @@ a time.
      - 0
      - 0
    * - Setup slack, slow / fast
-     - 9.371 / 9.721 ns
+     - 9.139 / 9.627 ns
      - at least 0
    * - Hold slack, slow / fast
-     - 0.617 / 0.165 ns
+     - 0.629 / 0.161 ns
      - at least 0
    * - Detailed-route violations
      - 0
      - 0
-   * - Cells, cell area
-     - 95, 794.5 um2
+   * - Cells, cell area of amacc_logic
+     - 137, 1285.0 um2
      -
    * - Die
      - 60 um by 60 um
      -
 
-Figures from run A. The setup slack is set by the 10 ns bound on the
+Figures from run V, with the slack, violations and cells of amacc_logic,
+which holds the timer and the VCONN controller. The setup slack is set by the 10 ns bound on the
 asynchronous inputs, not by the clock period.
+
+VCONN controller
+----------------
+
+The controller (``rtl/vconn_ctl.sv``) sits beside the reset timer and runs on
+the same 1 MHz clock. vconn_en, trip_n_lv and limit_n_lv each pass two
+flip-flops. on_lv and vconn_fault_n_lv are registered, and rst_n clears both
+asynchronously to on_lv low and vconn_fault_n_lv high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 1 MHz clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - vconn_en
+     - in
+     - high asks for VCONN, asynchronous
+   * - trip_n_lv
+     - in
+     - the guard's trip flag, asynchronous
+   * - limit_n_lv
+     - in
+     - the current limit's flag, asynchronous
+   * - on_lv
+     - out
+     - to amacc_vconn; vconn_en AND trip_n_lv AND NOT fault, from the synchronized inputs
+   * - vconn_fault_n_lv
+     - out
+     - low while the fault is latched
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - on_lv
+     - vconn_fault_n_lv
+     - Left when
+   * - off
+     - low
+     - high
+     - vconn_en is sampled high
+   * - on
+     - high
+     - high
+     - vconn_en low (off), trip_n_lv low (tripped), or 50 limit periods (fault)
+   * - tripped
+     - low
+     - high
+     - trip_n_lv returns high (on), or 50 limit periods (fault)
+   * - fault
+     - low
+     - low
+     - vconn_en is sampled low (off); a trip, its release or limit_n_lv returning high leave it latched
+
+The fault sets, and on_lv falls, on the second rising edge after the 50th
+consecutive edge that samples limit_n_lv low with vconn_en high. The count
+restarts on a high sample, on vconn_en low and on reset, and it also runs
+while a trip holds on_lv low. The timer and the controller share the
+synchronizer of trip_n, which the synthesis merges.
+
+Its testbench (``rtl/tb/vconn_ctl_tb.sv``) compares on_lv and
+vconn_fault_n_lv with a reference model at every clock over directed cases
+(turn-on, 49, 50 and 51 periods of limit, a short limit pulse then another,
+a trip while on, a trip and release while faulted, vconn_en low clearing the
+fault, no retry with vconn_en held high, a reset in mid-operation) and
+seeded random cases. A reset test (``rtl/tb/vconn_ctl_reset_tb.sv``) starts
+every input unknown. Both run on the RTL and on the routed netlist of
+amacc_logic, and the whole-circuit benches that need the controller
+co-simulate its RTL through d_cosim (``benches/vconn_ctl.spice``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Testbench cases, RTL and routed netlist
+     - 438 (107484 checks)
+     -
+   * - Failed checks
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+
+Figures from run V.
 
 Area
 ----
@@ -807,9 +1156,12 @@ Area
    * - amacc
      - 23577.7
      - the macro, 185.09 um by 127.385 um, signoff's area_um2 (run N)
-   * - reset_timer
+   * - amacc_logic (reset_timer and vconn_ctl)
      - 3600
-     - routed die of the stock flow (run A)
+     - routed die of the stock flow, 60 um by 60 um, 137 cells of 1285 um2 (run V)
+   * - amacc_vconn
+     - about 50,000
+     - estimate, not drawn: the switch's well of about 190 um by 230 um (43,700 um2), 46,200 um2 of MIM capacitors (the 46 pF Miller and the 40 pF mid capacitor), which can sit over the switch, and about 5,000 um2 of gate driver, limit and comparator
 
 The six leaves take 13430.6 um2. The macro adds the routes between them, the
 supply rails and room for the wide pad and cc metal.

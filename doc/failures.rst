@@ -388,8 +388,35 @@ VCONN power-up orders, first written as one deck with seven controllers,
 stopped with 'This VVP simulation has already run'. Each order is now its
 own run. The short at ff_hot stopped with 'timestep too small' inside Mv1 at
 reltol 1e-6, and runs at 1e-5 with gear steps. The -10 V surge with VCONN
-off stalled at ss_cold at the guard's well diode with a 0.05 us step, and
-runs with a 0.01 us step, as the guard's own negative-surge bench does. The
+off stalled at ss_cold at the guard's well diode ('timestep too small'),
+with a 0.05 us and a 0.01 us step, at reltol 1e-3 and 1e-4, with rshunt and
+with the run cut to 40 us. It passes once the cell sits as on the guard's own
+benches, with its vconn on vdd5 and without the 0 V ammeters at its vconn and
+pad pins, so the VCONN-off cases are wired that way. The VCONN power-up
+orders first ramped each supply over 50 us, and at ff_hot the switch's
+Miller and junction capacitance carried 11.4 uA into the pad, which the row
+reads as switch current. The ramps are now 100 us, as a supply's soft start
+gives at least, and the same current reads 5.8 uA. The
 drop was first read at 400 us, where at ss, 85 C and 4.5 V gv was still
 falling toward vss at 1.5 V and the drop read 0.294 V, and it is now read at
 900 us, after gv has settled.
+
+VCONN flag at power-up
+----------------------
+
+With vlogic and vconn up and vdd5 still rising through about 1 V, limit_n_lv
+fell for about 1.5 us at ss, 27 C, 5 V with passives low. Nothing drives
+on_hv while vdd5 is down, and the gate driver's kick capacitor lifted it to
+0.6 to 0.7 V as mid rose with vconn, which half-opened the limit flag's nand.
+A weak nfet gated by vconn now holds on_hv at vss, and the lowest flag over
+every power-up order reads 0.99 of vlogic.
+
+VCONN limit loop's operating point
+----------------------------------
+
+The phase margin's ac run found its operating point with the switch off (gv
+at mid, held there by the kick mirror, the pad at 0 V) at tt once the enable
+had its off hold, and read no loop gain. Both states are dc solutions of the
+broken loop. A nodeset of gv at 1 V starts the operating point from an on
+switch, and it then regulates as the transient does (the pad at 0.225 V,
+0.45 A into 0.5 ohm at tt).

@@ -56,69 +56,94 @@ The datasheet (`doc/datasheet.rst`) gives the characteristics at each corner,
 the model, the trim procedure, the timer and the area.
 
 The first table is `spec/table.md` of `signoff run signoff/amacc.toml`
-(signoff 1.6c) on commit 151d3b8, at the corners tt (5 V, 27 C), ss_cold
-(4.5 V, -40 C, resistance and capacitance high) and ff_hot (5.5 V, 85 C,
-low), with 30 mismatch samples where a row asks for them. Every
-whole-circuit bench simulates the six leaves extracted from their layout
-(capacitance only). The fixture's two kit logic cells are simulated from
-their netlists, so signoff reports the plain decks as "on the schematic".
-The four negative-surge rows come from `signoff sim signoff/amacc.toml
-neg_surge --corner tt,ss_cold,ff_hot` on the commit that carries this README,
-because that run stalled at ss_cold on the surge's edge with the bench's
-earlier 0.05 us step (`doc/failures.rst`). The timer and flow rows come from
-Icarus and OpenROAD, and the last twelve rows are the project's own. The
-locked rows are all met; `neg_surge_cc` is missed and listed in
-`signoff/pending`.
+(signoff 1.6c) on commit f77e396 (run V of the datasheet), at the corners tt
+(5 V, 27 C), ss_cold (4.5 V, -40 C, resistance and capacitance high) and
+ff_hot (5.5 V, 85 C, low), with 30 mismatch samples where a row asks for
+them. Every whole-circuit bench simulates the guard's six leaves extracted
+from their layout (capacitance only), with the VCONN cell, off and with its
+vconn on vdd5, on the pad of every guard bench but the codes bench. The VCONN
+cell's leaves and the fixture's kit logic cells are simulated from their
+netlists, so signoff reports the rows as "on the schematic". The rows of the
+vconn_surge and startup benches come from `signoff sim signoff/amacc.toml
+vconn_surge` and `startup` at the three corners on the commit that carries
+this README (run W), because run V's negative surge with VCONN off stalled at
+ss_cold and its power-up ramps read the switch's displacement current
+(`doc/failures.rst`). The timer and flow rows come from Icarus and OpenROAD.
+The rows that are missed are listed in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2372 | V | ff_hot | met, six blocks extracted |
-| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0021828 | V | ss_cold | met, six blocks extracted |
-| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.12491 | V | ff_hot | met, six blocks extracted |
-| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.34835 | us | tt | met, six blocks extracted |
-| 10 V surge, peak voltage at Rd | at most 5 | 4.7081 | V | ff_hot | met, six blocks extracted |
-| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 0.045394 | V | ff_hot | met, six blocks extracted |
-| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.57 | us | tt | met, six blocks extracted |
-| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.64 | us | ss_cold | met, six blocks extracted |
-| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.3866 | V | tt sample 10 | met, six blocks extracted |
-| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.5939 | V | tt | met, six blocks extracted |
-| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.5939 | V | tt | met, six blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5939 | V | tt | measured, six blocks extracted (stretch) |
-| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.019427 | V | tt, sigma of 30 samples | measured, six blocks extracted (stretch) |
-| trip level span over the eight trim codes | at least 1.4 | 1.524 | V | ss_cold | met, six blocks extracted |
-| smallest trip level step between adjacent trim codes | at least 0.15 | 0.2078 | V | ss_cold | met, six blocks extracted |
-| largest trip level step between adjacent trim codes | at most 0.25 | 0.2449 | V | ff_hot | met, six blocks extracted |
-| quiescent current from the 5 V supply | at most 20 | 4.8111 | uA | tt | met, six blocks extracted |
-| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.4333 | uA | ff_hot temp=85 | met, six blocks extracted |
-| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 0.12491 | V | ff_hot | met, six blocks extracted |
-| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.03015 | V | ff_hot | met, six blocks extracted |
-| self-checking timer bench, failed checks | at most 0 | 0 |  | tt | met |
-| timer reset test, outputs unknown after reset | at most 0 | 0 |  | tt | met |
-| timer setup slack, slow corner | at least 0 | 9.371 | ns | tt | met |
-| timer hold slack, slow corner | at least 0 | 0.6171 | ns | tt | met |
-| timer setup slack, fast corner | at least 0 | 9.7213 | ns | tt | met |
-| timer hold slack, fast corner | at least 0 | 0.1648 | ns | tt | met |
-| timer detailed-route violations | at most 0 | 0 |  | tt | met |
-| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0018442 | V | ff_hot | met, six blocks extracted |
-| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0018483 | V | ff_hot | met, six blocks extracted |
-| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0088423 | V | ff_hot | met, six blocks extracted |
-| lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99996 |  | ss_cold | met, six blocks extracted |
-| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7165 | V | ss_cold | met, six blocks extracted |
-| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3942 | V | ss_cold temp=85 | met, six blocks extracted |
-| vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 9.6051 | uA | ff_hot | met, six blocks extracted |
-| current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 4.3723e-05 | uA | ff_hot | met, six blocks extracted |
-| -10 V surge, largest voltage from the pass gate to either end of the switch's channel | at most 5.5 | 5.3834 | V | ff_hot | met, six blocks extracted (project) |
-| -10 V surge, lowest cc | at least -0.5 | -0.67215 | V | ss_cold | missed, six blocks extracted (project, pending) |
-| -10 V surge, lowest trip_n_lv as a share of vlogic | at least 0.9 | 0.9999995 |  | ff_hot | met, six blocks extracted (project) |
-| -10 V surge, pass gate below the 5 V supply 100 us after the surge | at most 0.2 | 0.13121 | V | ff_hot | met, six blocks extracted (project) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2372 | V | ff_hot | 3.1199 | 4.2372 | met on the schematic |
+| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0022402 | V | ss_cold | 0.001508 | 0.0022402 | met on the schematic |
+| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.1249 | V | ff_hot | 0.097414 | 0.1249 | met on the schematic |
+| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.34961 | us | tt | 0.33491 | 0.34961 | met on the schematic |
+| 10 V surge, peak voltage at Rd | at most 5 | 4.708 | V | ff_hot | 3.8043 | 4.708 | met on the schematic |
+| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 0.045394 | V | ff_hot | 0.036303 | 0.045394 | met on the schematic |
+| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.55 | us | tt | 201.55 | 201.55 | met on the schematic |
+| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.62 | us | ss_cold | 201.55 | 201.62 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.3825 | V | tt sample 8 | 8.3825 | 8.6049 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.3983 | V | ss_cold | 8.3983 | 8.59 | met on the schematic |
+| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.3983 | V | ss_cold | 8.3983 | 8.59 | met on the schematic (stretch) |
+| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.59 | V | tt | 8.5747 | 8.6927 | measured on the schematic (stretch) |
+| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.017531 | V | tt, sigma of 30 samples | 0.017531 | 0.017531 | measured on the schematic (stretch) |
+| trip level span over the eight trim codes | at least 1.4 | 1.524 | V | ss_cold | 1.524 | 1.6479 | met on the schematic |
+| smallest trip level step between adjacent trim codes | at least 0.15 | 0.2078 | V | ss_cold | 0.2078 | 0.22296 | met on the schematic |
+| largest trip level step between adjacent trim codes | at most 0.25 | 0.2449 | V | ff_hot | 0.22916 | 0.2449 | met on the schematic |
+| quiescent current from the 5 V supply | at most 20 | 4.9544 | uA | tt | 4.9544 | 4.9544 | met on the schematic |
+| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.43579 | uA | ff_hot temp=85 | 0.34413 | 0.43579 | met on the schematic |
+| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 0.12526 | V | ff_hot | 0.097715 | 0.12526 | met on the schematic |
+| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.030459 | V | ff_hot | 0.0093001 | 0.030459 | met on the schematic |
+| self-checking timer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| timer reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| timer setup slack, slow corner | at least 0 | 9.1391 | ns | tt | 9.1391 | 9.1391 | met |
+| timer hold slack, slow corner | at least 0 | 0.6293 | ns | tt | 0.6293 | 0.6293 | met |
+| timer setup slack, fast corner | at least 0 | 9.6273 | ns | tt | 9.6273 | 9.6273 | met |
+| timer hold slack, fast corner | at least 0 | 0.1611 | ns | tt | 0.1611 | 0.1611 | met |
+| timer detailed-route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0018453 | V | ff_hot | 0.00028848 | 0.0018453 | met on the schematic |
+| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0018494 | V | ff_hot | 0.00038978 | 0.0018494 | met on the schematic |
+| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0095132 | V | ff_hot | 0.00032023 | 0.0095132 | met on the schematic |
+| lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99997 |  | ss_cold | 0.99997 | 0.99998 | met on the schematic |
+| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7259 | V | ss_cold | 2.8074 | 3.7259 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3865 | V | ss_cold temp=85 | 8.3865 | 8.5011 | met on the schematic |
+| vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 60320 | uA | ff_hot | 50478 | 60320 | missed on the schematic |
+| current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 60309 | uA | ff_hot | 50470 | 60309 | missed on the schematic |
+| -10 V surge, largest voltage from the pass gate to either end of the switch's channel | at most 5.5 | 5.3836 | V | ff_hot | 4.4082 | 5.3836 | met on the schematic |
+| -10 V surge, lowest cc | at least -0.5 | -0.67419 | V | ss_cold | -0.67419 | -0.53539 | missed on the schematic |
+| -10 V surge, lowest trip_n_lv as a share of vlogic | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
+| -10 V surge, pass gate below the 5 V supply 100 us after the surge | at most 0.2 | 0.13121 | V | ff_hot | 0.10501 | 0.13121 | met on the schematic |
+| VCONN on, vconn minus pad at 200 mA with vconn at 4.5 V | at most 0.25 | 0.18731 | V | ff_hot | 0.14506 | 0.18731 | met on the schematic |
+| on_lv rising to the pad at 90 % of vconn, into 25 ohm with 1 uF | at most 300 | 254.26 | us | ss_cold | 130.91 | 254.26 | met on the schematic |
+| peak switch current during that turn-on | at most 0.3 | 0.22325 | A | ff_hot | 0.17422 | 0.22325 | met on the schematic |
+| lowest limit_n_lv as a share of vlogic during that turn-on and with a steady 250 mA load | at least 0.9 | 0.99999 |  | ff_hot | 0.99999 | 1 | met on the schematic |
+| vconn current while on, load excluded | at most 50 | 20.846 | uA | ff_hot | 16.534 | 20.846 | met on the schematic |
+| pad current with VCONN off, pad at 5.5 V, vconn at 0 V and at 5.5 V | at most 0.4 | 0.040306 | uA | ff_hot temp=85 | 0.0015441 | 0.040306 | met on the schematic |
+| switch current 10 us after vlogic falls to 0 V with VCONN on | at most 0.01 | 0.0068146 | mA | tt | 0.0067512 | 0.0068146 | met on the schematic |
+| regulated current into 0.5 ohm to vss, lowest and highest from 10 to 40 us after the short | at least 0.3, at most 0.6 | 0.5237 | A | ff_hot | 0.42125 | 0.5237 | met on the schematic |
+| peak switch current within 2 us of the short | at most 2 | 1.8605 | A | ff_hot | 1.368 | 1.8605 | met on the schematic |
+| limit loop while it regulates, into the 0.5 ohm short and into 5 ohm with 1 uF | at least 45 | 54.375 | deg | ff_hot | 54.375 | 94.289 | met on the schematic |
+| short to switch current below 1 mA, controller co-simulated | at least 45, at most 60 | 54.554 | us | ss_cold | 53.556 | 54.554 | met on the schematic |
+| largest switch current over the 200 us after the fault, vconn_en still high | at most 1 | 0.0065134 | mA | ff_hot | 0.0061796 | 0.0065134 | met on the schematic |
+| pad driven to 9 V through 2 ohm with a 1 us rise, pad crossing vconn to reverse current below 1 mA | at most 1 | 0.46548 | us | ff_hot | 0.35685 | 0.46548 | met on the schematic |
+| charge back into vconn over that event | at most 0.5 | 0.056512 | uC | ff_hot | 0.040654 | 0.056512 | met on the schematic |
+| largest V_GS, V_GD or V_GB of any device of amacc_vconn over the 9 V drive and the 10 V and -10 V surges, VCONN on and off | at most 5.5 | 5.9888 | V | ff_hot | 5.1948 | 5.9888 | missed on the schematic |
+| largest switch current over every power-up order of vdd5, vlogic and vconn, vconn_en low | at most 0.01 | 0.0058195 | mA | ff_hot | 0.0036219 | 0.0058195 | met on the schematic |
+| lowest limit_n_lv and vconn_fault_n_lv as a share of vlogic over those orders, vconn at 0 V included | at least 0.9 | 0.98995 |  | ss_cold | 0.98995 | 0.99 | met on the schematic |
+| self-checking VCONN controller bench, failed checks at RTL and on the routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
+| VCONN controller reset test, outputs unknown through and after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 `signoff/pending` holds the misses at the crossings that were run once
 outside CI (`doc/crossings.rst`). At ss, 27 C, 5 V with passives low the
 largest trim step is 0.275 V against the 0.25 V of trim_step_max. At ff,
 85 C, 5.5 V with passives high the trimmed level is 8.173 V against the
-project's 8.25 V. At ss, 27 C, 5 V with passives low the untrimmed code-4 level
-(9.60 V) lies above the startup bench's 9.5 V pad, so its power-cycle case
-reads the switch passing that pad.
+project's 8.25 V. At ff, -40 C, 5.5 V the VCONN short's peak is 2.008 A
+against 2.0 A. The startup bench now runs its pad-high cases at the corner's
+production code, and its power-cycle case holds at the crossings.
+
+With the VCONN cell on the pad, its switch conducts after a fast fall of the
+pad while VCONN is off, so the hold bench's latched rows read tens of mA
+(run V). The VCONN oxide row misses at ff_hot in the -10 V surge with VCONN
+off. Both are listed in `signoff/pending` with the attempts made.
 
 Each drawn block also passes its own configuration (`signoff run
 signoff/amacc_pass.toml` and so on, on the circuit of commit 151d3b8, the
