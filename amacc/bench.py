@@ -2,13 +2,13 @@ import sys
 from pathlib import Path
 
 from amacc import model, waveform
-from amacc.circuit import SURGE_START, deck, production_trim, surge_source, trip_ramp
+from amacc.circuit import SURGE_START, deck, production_trim, surge_source, trim_with_prediction, trip_ramp
 from amacc.spice import KIT_CELLS, ROOT, SimulationError, corner_vdd, run, setting
 
 
 def bench_trim():
-    _, code = production_trim()
-    print(f"trip_trimmed_v = {trip_ramp('trimmed', code):.6g}")
+    _, code, expected = trim_with_prediction()
+    print(f"trip_trimmed_v = {trip_ramp('trimmed', code, expected=expected):.6g}")
 
 
 def bench_surge7():
@@ -20,8 +20,8 @@ def bench_surge7():
 
 
 def bench_surge10():
-    _, code = production_trim()
-    level = trip_ramp("trimmed", code)
+    _, code, expected = trim_with_prediction()
+    level = trip_ramp("trimmed", code, expected=expected)
     print(f"trip_trimmed_v = {level:.6g}")
     wave = run("surge10", deck(code, surge_source(SURGE_START, peak=10.0), ".tran 0.02u 150u 0 0.05u"), ["v(pad)", "v(xdut.gate)", "v(cc)"])
     time = wave["time"]
@@ -52,17 +52,19 @@ def bench_hold():
     print(f"tripped_current_ua = {current * 1e6:.6g}")
 
     # the pad returns to 0 V with vlogic up and release still low, at both end codes and the production code
-    supply, pad = [], []
+    supply, pad, trigger = [], [], []
     for latched in sorted({0, 7, code}):
         wave = run(f"latched{latched}", deck(latched, LATCHED_PULSE, ".options abstol=1e-15\n.tran 0.2u 140u 0 0.2u"),
-                   ["v(xdut.gate)", "i(vsupply)", "i(vsource)"])
+                   ["v(xdut.gate)", "i(vsupply)", "i(vsource)", "i(vguard)"])
         time = wave["time"]
         gate_max.append(waveform.peak(time, wave["v(xdut.gate)"], *LATCHED_WINDOW))
         print(f"latched_gate_max{latched}_v = {gate_max[-1]:.6g}")
         supply.append(-waveform.average(time, wave["i(vsupply)"], 120e-6, 140e-6) * 1e6)
         pad.append(waveform.average(time, wave["i(vsource)"], 120e-6, 140e-6) * 1e6)
+        trigger.append(-waveform.average(time, wave["i(vguard)"], 120e-6, 140e-6) * 1e6)
         print(f"latched_supply{latched}_ua = {supply[-1]:.6g}")
         print(f"latched_pad{latched}_ua = {pad[-1]:.6g}")
+        print(f"latched_trigger{latched}_ua = {trigger[-1]:.6g}")
     worst_gate = waveform.worst(gate_max)
     print(f"gate_max_v = {worst_gate:.6g}")
 
@@ -72,6 +74,7 @@ def bench_hold():
         return
     print(f"latched_supply_ua = {waveform.worst(supply):.6g}")
     print(f"latched_pad_ua = {waveform.worst(pad, key='magnitude'):.6g}")
+    print(f"latched_trigger_ua = {waveform.worst(trigger, key='magnitude'):.6g}")
 
 
 def bench_leak():
@@ -125,10 +128,10 @@ def bench_cycle():
         print("release_us is withheld: release came before the surge, or the second surge did not trip", file=sys.stderr)
 
 
-# the supplies rise one after another, each over 100 us, in every order, and once with vconn left at 0 V.
-# a faster ramp reads the displacement current of the switch's Miller and junction capacitance, about
-# 10 uA at 50 us, as switch current
+# the supplies rise one after another in every order, vdd5 and vlogic over 100 us and vconn over 10 us
+# and over 100 us, and once with vconn left at 0 V
 STARTS = (10e-6, 130e-6, 250e-6)
+VCONN_RAMPS = (10e-6, 100e-6)
 ORDERS = [("vdd5", "vlogic", "vconn"), ("vdd5", "vconn", "vlogic"), ("vlogic", "vdd5", "vconn"),
           ("vlogic", "vconn", "vdd5"), ("vconn", "vdd5", "vlogic"), ("vconn", "vlogic", "vdd5")]
 
@@ -168,20 +171,21 @@ def bench_startup():
 
     # d_cosim runs one Icarus simulation a process, so every order of the VCONN path is its own run
     link_logic(setting("DIR"), "vconn_ctl")
-    cases = [(order, vdd) for order in ORDERS] + [(("vdd5", "vlogic", "vconn"), 0.0)]
+    cases = [(order, vdd, ramp) for ramp in VCONN_RAMPS for order in ORDERS] + [(ORDERS[0], 0.0, VCONN_RAMPS[-1])]
     current, flags = [], []
-    for number, (order, level) in enumerate(cases, 1):
+    for number, (order, level, ramp) in enumerate(cases, 1):
         parameters = {f"{supply}_at": STARTS[order.index(supply)] for supply in ("vdd5", "vlogic", "vconn")}
-        parameters["vconn_level"] = level
+        parameters |= {"vconn_level": level, "vconn_ramp": ramp}
         wave = run(f"vconn_order{number}", startup_deck("benches/startup_vconn.spice", parameters, ".tran 0.2u 380u 0 0.5u"),
                    ["i(vpad)", "v(limit_n)", "v(fault_n)", "v(vlogic)"])
         time = wave["time"]
-        current.append(max(waveform.peak(time, wave["i(vpad)"]), -waveform.trough(time, wave["i(vpad)"])))
+        current.append(waveform.peak(time, abs(wave["i(vpad)"])))
         # the flags are read while vlogic is up
         powered = waveform.crossing(time, wave["v(vlogic)"], 0.99 * vlogic, "rise")
         for flag in ("v(limit_n)", "v(fault_n)"):
             flags.append(waveform.trough(time, wave[flag], powered, time[-1]) / vlogic)
         print(f"vconn_order{number}_ma = {current[-1] * 1e3:.6g}")
+        print(f"  {', '.join(order)} with vconn over {ramp * 1e6:g} us to {level:g} V")
     print(f"vconn_max_ma = {max(current) * 1e3:.6g}")
     print(f"vconn_flag_min_ratio = {min(flags):.6g}")
 
@@ -193,7 +197,7 @@ def bench_model():
     model_levels = parameters.levels()
     circuit_levels = []
     for code in model.CODES:
-        circuit_levels.append(trip_ramp(f"trip{code}", code))
+        circuit_levels.append(trip_ramp(f"trip{code}", code, expected=model_levels[code]))
         print(f"circuit_trip{code}_v = {circuit_levels[-1]:.6g}")
     for code in model.CODES:
         print(f"model_trip{code}_v = {model_levels[code]:.6g}")
@@ -201,6 +205,20 @@ def bench_model():
     trip_error, step_error = model.errors(model_levels, circuit_levels)
     print(f"trip_error_v = {trip_error:.6g}")
     print(f"step_error_v = {step_error:.6g}")
+
+
+def bench_codes():
+    # the model's levels at the corner only place each ramp's slow part, so every level read is the circuit's
+    parameters, _ = model.fit("codes")
+    expected = parameters.levels()
+    levels = []
+    for code in model.CODES:
+        levels.append(trip_ramp(f"trip{code}", code, expected=expected[code]))
+        print(f"trip{code}_v = {levels[-1]:.6g}")
+    span, low, high = waveform.steps(levels)
+    print(f"range_v = {span:.6g}")
+    print(f"step_min_v = {low:.6g}")
+    print(f"step_max_v = {high:.6g}")
 
 
 def bench_sweep():

@@ -132,9 +132,9 @@ def describe(folder, shown_as=None):
 
 
 def read_codes(folder):
-    path = Path(folder) / "run.log"
+    path = Path(folder) / "command.log"
     figures = read_figures(path)
-    return [figure(figures, f"trip{code}", path) for code in CODES]
+    return [figure(figures, f"trip{code}_v", path) for code in CODES]
 
 
 def read_model_bench(folder):

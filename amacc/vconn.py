@@ -1,16 +1,18 @@
+import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from amacc import waveform
-from amacc.bench import link_logic
+from amacc.bench import LATCHED_PULSE, link_logic
 from amacc.bench import main as bench_main
-from amacc.circuit import surge_expression
+from amacc.circuit import SURGE_FRONT, SURGE_START, SURGE_TAIL, surge_expression
 from amacc.spice import KIT_CELLS, ROOT, SimulationError, corner_vdd, run, setting
 
 PARENT = ROOT / "ip/amacc_vconn.spice"
-MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+GUARD = ROOT / "ip/amacc.spice"
 
 # turn-on bench timing
 # after the pad has risen, the sink takes gv the rest of the way down to vss, which at ss and 85 C lasts
@@ -19,6 +21,13 @@ ON_AT = 50e-6
 HEAVY = (720e-6, 870e-6)
 SETTLED = (900e-6, 950e-6)
 VLOGIC_FALL = 1000e-6
+VDD5_FALL = 900e-6
+# off-state vconn levels, by name, and the window of the off-state bench. the hold's bias settles over
+# hundreds of us as its cascode's gate charges, and the pad current with it
+OFF_LEVELS = {"0": 0.0, "45": 4.5, "55": 5.5}
+LEAK_SETTLED = (900e-6, 950e-6)
+LEAK_EARLIER = (700e-6, 750e-6)
+LEAK_DRIFT = 5e-9
 
 # short bench timing, with vconn_en rising after the controller's reset
 ENABLE_AT = 20e-6
@@ -49,20 +58,11 @@ def supplies(vlogic_fall=None):
     ]
 
 
-def idle_case(name):
-    """One amacc_vconn, off, with its vconn on vdd5 and no ammeters, as on the guard's own benches."""
-    return [
-        f"xon_{name} vlogic 0 0 vlogic vlogic on_{name} sky130_fd_sc_hd__inv_1",
-        f"xvc_{name} vdd5 pad_{name} on_{name} limit_n_{name} vdd5 vlogic 0 amacc_vconn",
-        f"xlimit_{name} limit_n_{name} 0 0 vlogic vlogic limit_out_{name} sky130_fd_sc_hd__buf_1",
-    ]
-
-
-def vconn_case(name, level, on, load="cable"):
+def vconn_case(name, level, on, load="cable", supply="vdd5"):
     """One amacc_vconn on its own pad, fed from a vconn source of 0.1 ohm with 10 uF at the pin.
 
     on is the on_lv drive: "low", "controller" (on_NAME driven from outside), or a time at which on_lv rises. The switch current is i(vpad_NAME),
-    from the cell's pad pin into the pad.
+    from the cell's pad pin into the pad, and the current into the vconn pin is i(vpin_NAME).
     """
     lines = [
         f"vvconn_{name} vconn_source_{name} 0 pwl(0 0 10u {level})",
@@ -81,7 +81,7 @@ def vconn_case(name, level, on, load="cable"):
             f"xon_{name} on_in_{name} 0 0 vlogic vlogic on_{name} sky130_fd_sc_hd__buf_1",
         ]
     lines += [
-        f"xvc_{name} vconn_pin_{name} pad_cell_{name} on_{name} limit_n_{name} vdd5 vlogic 0 amacc_vconn",
+        f"xvc_{name} vconn_pin_{name} pad_cell_{name} on_{name} limit_n_{name} {supply} vlogic 0 amacc_vconn",
         f"xlimit_{name} limit_n_{name} 0 0 vlogic vlogic limit_out_{name} sky130_fd_sc_hd__buf_1",
         f"vpad_{name} pad_cell_{name} pad_{name} 0",
     ]
@@ -90,7 +90,14 @@ def vconn_case(name, level, on, load="cable"):
     return lines
 
 
-# oxide of every device of amacc_vconn
+# stress of every device of both cells
+
+THICK = re.compile(r"sky130_fd_pr__([np])fet_g5v0d10v5")
+THIN = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*")
+MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]")
+SCANNED = ("amacc", "amacc_vconn")
+FIGURES = ("gate", "drain", "mim", "thin")
+
 
 def logical_lines(text):
     lines = []
@@ -125,59 +132,101 @@ def instance_nodes(words):
     return names[:-1], names[-1]
 
 
-def vconn_devices(instance, netlist_text):
-    """(device, [drain, gate, source, bulk]) nodes of every MOSFET inside the amacc_vconn instance."""
+def device_kind(model):
+    """n, p, thin or mim for a device that the scan reads, None for any other kit device."""
+    if match := THICK.fullmatch(model):
+        return match.group(1)
+    if THIN.fullmatch(model):
+        return "thin"
+    if MIM.fullmatch(model):
+        return "mim"
+    if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+        raise SimulationError(f"{model} has no rating in the stress scan")
+    return None
+
+
+def stress_devices(bench_text, netlist_text):
+    """(device, kind, nodes) of every MOSFET and MIM inside each amacc and amacc_vconn instance of a bench,
+    with every node named as the bench sees it."""
     cells = subcircuits(netlist_text)
-    parent_ports, parent_lines = subcircuits(PARENT.read_text())["amacc_vconn"]
-    parent_map = dict(zip(parent_ports, instance["ports"]))
-
-    def parent_net(net):
-        return parent_map.get(net, f"{instance['name']}.{net}")
-
     devices = []
-    for words in parent_lines:
-        if not words[0].lower().startswith("x"):
-            continue
-        nodes, leaf = instance_nodes(words)
-        if leaf not in cells:
-            raise SimulationError(f"leaf {leaf} of amacc_vconn is not in the netlist")
-        ports, lines = cells[leaf]
-        leaf_map = {port: parent_net(node) for port, node in zip(ports, nodes)}
-        for device in lines:
-            if not device[0].lower().startswith("x"):
+
+    def expand(path, cell, nodes):
+        if cell not in cells:
+            raise SimulationError(f"{cell}, instantiated as {path}, is not in the netlist")
+        ports, lines = cells[cell]
+        if len(ports) != len(nodes):
+            raise SimulationError(f"{path} gives {cell} {len(nodes)} nodes for {len(ports)} ports")
+        nets = dict(zip(ports, nodes))
+        before = len(devices)
+        for words in lines:
+            if not words[0].lower().startswith("x"):
                 continue
-            terminals, model = instance_nodes(device)
-            if not MOSFET.fullmatch(model):
-                if model in cells:
-                    raise SimulationError(f"{leaf} nests subcircuit {model}, which the oxide scan does not follow")
-                continue
-            named = [leaf_map.get(node, f"{instance['name']}.{words[0]}.{node}") for node in terminals[:4]]
-            devices.append((f"{leaf}.{device[0]}", named))
-    if not devices:
-        raise SimulationError("no MOSFET found in amacc_vconn")
+            terminals, model = instance_nodes(words)
+            inner = f"{path}.{words[0]}".lower()
+            named = [nets.get(node, "0" if node == "0" else f"{path}.{node}".lower()) for node in terminals]
+            kind = device_kind(model)
+            if kind:
+                devices.append((inner, kind, named))
+            elif not model.startswith(("sky130_fd_pr__", "sky130_fd_sc_")):
+                expand(inner, model, named)
+        if len(devices) == before:
+            raise SimulationError(f"{cell} at {path} holds no MOSFET or MIM")
+
+    found = set()
+    for line in logical_lines(bench_text):
+        words = line.split()
+        if words[0].lower().startswith("x"):
+            nodes, cell = instance_nodes(words)
+            if cell in SCANNED:
+                found.add(cell)
+                expand(words[0].lower(), cell, [node.lower() for node in nodes])
+    for cell in SCANNED:
+        if cell not in found:
+            raise SimulationError(f"the bench has no {cell} to scan")
     return devices
 
 
-def vector(node):
-    return None if node == "0" else f"v({node})"
+def stress_vectors(devices):
+    return sorted({f"v({node})" for _, _, nodes in devices for node in nodes if node != "0"})
 
 
-def oxide_vectors(devices):
-    return sorted({vector(node) for _, nodes in devices for node in nodes if vector(node)})
-
-
-def oxide_max(wave, devices):
-    """Largest V_GS, V_GD or V_GB of any device, with the device that has it."""
+def device_stress(wave, kind, nodes):
+    """{figure: largest voltage} of one device over a run."""
     def voltage(node):
-        return 0.0 if node == "0" else wave[f"v({node})"]
+        if node == "0":
+            return 0.0
+        if f"v({node})" not in wave:
+            raise SimulationError(f"v({node}) is not in the run's vectors")
+        return wave[f"v({node})"]
 
-    worst, where = 0.0, None
-    for name, (drain, gate, source, bulk) in devices:
-        for other in (drain, source, bulk):
-            value = float(np.max(np.abs(voltage(gate) - voltage(other))))
-            if value > worst:
-                worst, where = value, name
-    return worst, where
+    def largest(*differences):
+        return max(float(np.max(np.abs(difference))) for difference in differences)
+
+    if kind == "mim":
+        first, second = (voltage(node) for node in nodes[:2])
+        return {"mim": largest(first - second)}
+    drain, gate, source, bulk = (voltage(node) for node in nodes[:4])
+    if kind == "thin":
+        return {"thin": largest(gate - drain, gate - source, gate - bulk, drain - source, drain - bulk, source - bulk)}
+
+    # the electrical source is the lower end of an nfet's channel and the higher end of a pfet's
+    low, high = np.minimum(drain, source), np.maximum(drain, source)
+    source, drain = (low, high) if kind == "n" else (high, low)
+    return {"gate": largest(gate - source, gate - bulk),
+            "drain": largest(gate - drain, drain - source, drain - bulk, source - bulk)}
+
+
+def worst_stress(wave, devices):
+    """{figure: (largest value, device)} over every device, and each device's figures."""
+    worst, table = {}, []
+    for name, kind, nodes in devices:
+        figures = device_stress(wave, kind, nodes)
+        table.append((name, kind, figures))
+        for figure, value in figures.items():
+            if figure not in worst or value > worst[figure][0]:
+                worst[figure] = (value, name)
+    return worst, table
 
 
 # benches
@@ -197,17 +246,15 @@ def bench_vconn():
         "cload_drop pad_drop 0 1u",
         "bload_drop pad_drop 0 i = 0.2*min(1, max(0, v(pad_drop)/4))",
         "",
-        "* off, the pad held at 5.5 V, vconn at 0 V and at 5.5 V",
-        *vconn_case("off0", "0", "low", load=None),
-        "vhold0 pad_off0 0 5.5",
-        *vconn_case("off55", "5.5", "low", load=None),
-        "vhold55 pad_off55 0 5.5",
+        "* on, then its own vdd5 falls to 0 V in 10 us with vconn still up",
+        f"vsupply_loss vdd5_loss 0 pwl(0 0 10u {{vdd}} {VDD5_FALL} {{vdd}} {VDD5_FALL + 10e-6} 0)",
+        *vconn_case("loss", "{vdd}", ON_AT, supply="vdd5_loss"),
         "",
         ".options abstol=1e-13",
         f".tran 0.1u {VLOGIC_FALL + 20e-6} 0 0.5u",
     ]
     vectors = ["v(vconn_on)", "v(pad_on)", "v(on_on)", "i(vpad_on)", "i(vpin_on)", "v(limit_n_on)",
-               "v(vconn_drop)", "v(pad_drop)", "i(vpad_drop)", "i(vhold0)", "i(vhold55)"]
+               "v(vconn_drop)", "v(pad_drop)", "i(vpad_drop)", "i(vpad_loss)"]
     wave = run("vconn", deck("\n".join(body)), vectors)
     time = wave["time"]
 
@@ -229,13 +276,39 @@ def bench_vconn():
     supply = waveform.average(time, wave["i(vpin_on)"] - wave["i(vpad_on)"], *SETTLED)
     print(f"on_supply_ua = {supply * 1e6:.6g}")
 
-    # a source that feeds the circuit carries a negative branch current
-    for name in ("hold0", "hold55"):
-        current = -waveform.average(time, wave[f"i(v{name})"], *SETTLED)
-        print(f"off_pad_ua = {current * 1e6:.6g}")
-
     loss = waveform.value_at(time, wave["i(vpad_on)"], VLOGIC_FALL + 1e-6 + 10e-6)
     print(f"vlogic_loss_ma = {abs(loss) * 1e3:.6g}")
+    loss = waveform.value_at(time, wave["i(vpad_loss)"], VDD5_FALL + 10e-6 + 10e-6)
+    print(f"vdd5_loss_ma = {abs(loss) * 1e3:.6g}")
+
+
+def bench_vconn_leak():
+    body = [
+        *supplies(),
+        "",
+        "* off, the pad raised to 5.5 V once the supplies are up, vconn at 0 V, 4.5 V and 5.5 V. with the pad at",
+        "* 5.5 V from the start, the drain pnps conduct into the unpowered cell and the run stops at its first step",
+        *(line for name, level in OFF_LEVELS.items() for line in [*vconn_case(f"off{name}", level, "low", load=None),
+                                                                    f"vhold{name} pad_off{name} 0 pwl(0 0 20u 0 30u 5.5)"]),
+        "",
+        ".options abstol=1e-13",
+        f".tran 0.1u {LEAK_SETTLED[1]} 0 0.5u",
+    ]
+    wave = run("vconn_leak", deck("\n".join(body)), [f"i(vhold{name})" for name in OFF_LEVELS])
+    time = wave["time"]
+
+    # a source that feeds the circuit carries a negative branch current
+    leak = []
+    for name in OFF_LEVELS:
+        current = -wave[f"i(vhold{name})"]
+        level = waveform.average(time, current, *LEAK_SETTLED)
+        # the hold's cascode gate still creeps up by a few mV, which moves the reading by a few nA at most
+        drift = abs(waveform.average(time, current, *LEAK_EARLIER) - level)
+        if drift > LEAK_DRIFT:
+            raise SimulationError(f"off{name}: the pad current moves {drift * 1e9:.3g} nA into its window, so it has not settled")
+        leak.append(level)
+        print(f"off{name}_pad_ua = {leak[-1] * 1e6:.6g}")
+    print(f"off_pad_ua = {max(leak) * 1e6:.6g}")
 
 
 # the limit loop is broken at the gate of its pull-up mirror: sense_n is the mirror diode's own low-impedance
@@ -261,8 +334,9 @@ def loop_cells(netlist_text):
     return limit + "\n" + parent
 
 
-def phase_margin(name, load):
+def phase_margin(name, load, pad):
     netlist = open(setting("NETLIST")).read()
+    vdd = corner_vdd()
     body = "\n".join([
         *(f'.include "{path}"' for path in (setting("HEADER"), setting("NETLIST"), KIT_CELLS)),
         loop_cells(netlist),
@@ -274,9 +348,11 @@ def phase_margin(name, load):
         "von on_lv 0 {vlogic}",
         "xloop vconn pad on_lv limit_n_lv vdd5 vlogic 0 amacc_vconn_loop",
         *load,
-        "* the off switch, gv at mid with the kick mirror holding it, is also a dc solution, so the operating",
-        "* point starts from a switch that is on, as the transient reaches it",
-        ".nodeset v(xloop.gv)=1",
+        "* the off switch, gv near mid, is also a dc solution, so the operating point starts near the regulating",
+        "* one. with gv alone set, or with the default 100 iterations, the 5 ohm case gives up on newton steps",
+        "* from there, and source stepping then lands on the off switch",
+        f".nodeset v(xloop.gv)={vdd - 2.2:.3g} v(xloop.mid)={vdd - 0.45:.3g} v(xloop.xlimit.r)={vdd - 0.42:.3g} v(pad)={pad:.3g}",
+        ".options itl1=500",
         ".ac dec 40 100 100meg",
     ])
     vectors = ["vdb(xloop.xlimit.sense_n)", "vp(xloop.xlimit.sense_n)", "vdb(xloop.xlimit.sense_b)", "vp(xloop.xlimit.sense_b)"]
@@ -333,8 +409,9 @@ def bench_vconn_short():
     print(f"fault_us = {(opened - SHORT_AT) * 1e6:.6g}")
     print(f"retry_ma = {waveform.peak(time, np.abs(current), opened + 1e-6, opened + 200e-6) * 1e3:.6g}")
 
-    phase_margin("loop_short", ["rload pad 0 25", "cload pad 0 1u", "rshort pad 0 0.5"])
-    phase_margin("loop_heavy", ["rload pad 0 5", "cload pad 0 1u"])
+    # the pad sits near the limit's 0.45 A times the load
+    phase_margin("loop_short", ["rload pad 0 25", "cload pad 0 1u", "rshort pad 0 0.5"], pad=0.23)
+    phase_margin("loop_heavy", ["rload pad 0 5", "cload pad 0 1u"], pad=2.3)
 
 
 def guard_case(name):
@@ -349,30 +426,57 @@ def guard_case(name):
     ]
 
 
-def surge_run(name, body, devices, start, options="", supply=True):
-    vectors = oxide_vectors(devices)
-    wave = run(name, deck("\n".join([options, *supplies(), "", *body]), guard=True),
-               vectors + [f"v(pad_{name})"] + ([f"i(vpin_{name})"] if supply else []))
-    worst, where = oxide_max(wave, devices)
-    print(f"{name}_oxide_v = {worst:.6g}")
-    with open(f"{setting('DIR')}/oxide_devices.txt", "a") as record:
-        record.write(f"{name} {worst:.6g} {where}\n")
-    pad = wave["v(pad_" + name + ")"]
-    print(f"{name}_pad_max_v = {waveform.peak(wave['time'], pad, start, wave['time'][-1]):.6g}")
-    print(f"{name}_pad_min_v = {waveform.trough(wave['time'], pad, start, wave['time'][-1]):.6g}")
-    if supply:
-        current = np.abs(wave[f"i(vpin_{name})"])
-        print(f"{name}_vconn_max_ma = {waveform.peak(wave['time'], current, start, wave['time'][-1]) * 1e3:.6g}")
-    return worst, wave
+def stress_run(name, body, extra, worst, options=""):
+    """Run one case with both cells on its pad, print the stress of their devices, fold it into worst
+    ({figure: (value, device, run)}) and return the wave of the extra vectors."""
+    netlist = "\n".join(Path(path).read_text() for path in (setting("NETLIST"), GUARD, PARENT))
+    devices = stress_devices("\n".join(body), netlist)
+    vectors = stress_vectors(devices) + extra
+    saves = [".save " + " ".join(vectors[index:index + 10]) for index in range(0, len(vectors), 10)]
+    wave = run(name, deck("\n".join([options, *supplies(), "", *body, *saves]), guard=True), vectors)
+
+    found, table = worst_stress(wave, devices)
+    for figure in FIGURES:
+        if figure not in found:
+            raise SimulationError(f"{name}: no device for the {figure} figure")
+        value, device = found[figure]
+        print(f"{name}_stress_{figure}_v = {value:.6g}")
+        print(f"  at {device}")
+        if figure not in worst or value > worst[figure][0]:
+            worst[figure] = (value, device, name)
+    with open(Path(setting("DIR")) / "stress.csv", "a") as record:
+        for device, kind, figures in table:
+            record.write(",".join([name, device, kind, *(f"{figures[figure]:.6g}" if figure in figures else "" for figure in FIGURES)]) + "\n")
+    return wave
+
+
+def off_hold(time, current, windows):
+    """Largest current from vconn into the off cell over the windows, each (start, stop)."""
+    return max(waveform.peak(time, current, start, stop) for start, stop in windows)
+
+
+def off_case(name):
+    """One amacc_vconn held off, its current from vconn i(vpin_NAME)."""
+    return [
+        "* vconn on vdd5 through its own ammeter, and the pad pin straight on the pad. the -10 V surge stalled",
+        "* at ss_cold at the guard's well diode with a 0 V source at the pad pin, and also with vconn fed as in",
+        "* the VCONN-on cases, through 0.1 ohm with 10 uF",
+        f"vpin_{name} vdd5 vconn_pin_{name} 0",
+        f"xon_{name} vlogic 0 0 vlogic vlogic on_{name} sky130_fd_sc_hd__inv_1",
+        f"xvc_{name} vconn_pin_{name} pad_{name} on_{name} limit_n_{name} vdd5 vlogic 0 amacc_vconn",
+        f"xlimit_{name} limit_n_{name} 0 0 vlogic vlogic limit_out_{name} sky130_fd_sc_hd__buf_1",
+    ]
+
+
+# the off switch is judged from 5 us after each pad edge, and the open-circuit surge peaks about 2.1 us
+# after its start
+EDGE_SETTLE = 5e-6
+SURGE_PEAK = SURGE_FRONT * SURGE_TAIL / (SURGE_TAIL - SURGE_FRONT) * math.log(SURGE_TAIL / SURGE_FRONT)
 
 
 def bench_vconn_surge():
-    netlist = open(setting("NETLIST")).read()
-
-    def devices(name, idle=False):
-        ports = ["vdd5", f"pad_{name}"] if idle else [f"vconn_pin_{name}", f"pad_cell_{name}"]
-        ports += [f"on_{name}", f"limit_n_{name}", "vdd5", "vlogic", "0"]
-        return vconn_devices({"name": f"xvc_{name}", "ports": ports}, netlist)
+    (Path(setting("DIR")) / "stress.csv").write_text("run,device,kind," + ",".join(f"{figure}_v" for figure in FIGURES) + "\n")
+    worst, hold = {}, []
 
     # pad driven to 9 V through 2 ohm from the pad's own level with a 1 us rise, by a switch that only
     # closes while the drive is above the pad, so the drive lets go of the pad when it falls
@@ -384,16 +488,8 @@ def bench_vconn_surge():
         ".model drive_switch sw(vt=0 vh=0.01 ron=2 roff=1e9)",
         f".tran 0.01u {DRIVE_AT + 150e-6} 0 0.05u",
     ]
-    names = devices("rev")
-    worst = []
-    vectors = oxide_vectors(names) + ["v(pad_rev)", "v(vconn_rev)", "i(vpad_rev)", "i(vpin_rev)"]
-    wave = run("rev", deck("\n".join([*supplies(), "", *drive]), guard=True), vectors)
+    wave = stress_run("rev", drive, ["v(pad_rev)", "v(vconn_rev)", "i(vpad_rev)", "i(vpin_rev)"], worst)
     time = wave["time"]
-    value, where = oxide_max(wave, names)
-    worst.append(value)
-    print(f"rev_oxide_v = {value:.6g}")
-    with open(f"{setting('DIR')}/oxide_devices.txt", "w") as record:
-        record.write(f"rev {value:.6g} {where}\n")
 
     crossed = waveform.crossing(time, wave["v(pad_rev)"] - wave["v(vconn_rev)"], 0.0, "rise", DRIVE_AT - 1e-6)
     reverse = -wave["i(vpad_rev)"]
@@ -408,13 +504,12 @@ def bench_vconn_surge():
     print(f"after_drive_drop_v = {waveform.value_at(time, wave['v(vconn_rev)'] - wave['v(pad_rev)'], time[-1]):.6g}")
 
     # surges with VCONN on reach the loaded pad through a coupling capacitor, so the generator does not load
-    # the pad before the surge. with VCONN off the pad carries the guard alone, and the cell sits as on the
-    # guard's benches, its vconn on vdd5 with no ammeters, because a 0 V source at the pad stalled the
-    # solver at ss_cold on the negative surge at the guard's well diode
+    # the pad before the surge
     # a forward-biased n-well junction of the guard's trigger stalls the solver on a negative surge unless the
     # run is at reltol 1e-3 with gear steps and a 0.01 us step on the edge, as in the guard's own bench
     negative = ".options reltol=1e-3 method=gear"
     for polarity, peak in (("pos", 10.0), ("neg", -10.0)):
+        step, largest = ("0.002u", "0.01u") if peak < 0 else ("0.01u", "0.05u")
         on = f"{polarity}_on"
         body = [
             *vconn_case(on, "{vdd}", ON_AT),
@@ -422,19 +517,51 @@ def bench_vconn_surge():
             f"bsource_{on} source_{on} 0 v = {surge_expression(peak, SURGE_AT)}",
             f"rsource_{on} source_{on} coupled_{on} 42",
             f"ccouple_{on} coupled_{on} pad_{on} 0.5u",
-            f".tran {'0.002u' if peak < 0 else '0.01u'} {SURGE_AT + 200e-6} 0 {'0.01u' if peak < 0 else '0.05u'}",
+            f".tran {step} {SURGE_AT + 200e-6} 0 {largest}",
         ]
-        worst.append(surge_run(on, body, devices(on), SURGE_AT, negative if peak < 0 else "")[0])
+        wave = stress_run(on, body, [f"v(pad_{on})", f"i(vpin_{on})"], worst, negative if peak < 0 else "")
+        time, pad = wave["time"], wave[f"v(pad_{on})"]
+        print(f"{on}_pad_max_v = {waveform.peak(time, pad, SURGE_AT, time[-1]):.6g}")
+        print(f"{on}_pad_min_v = {waveform.trough(time, pad, SURGE_AT, time[-1]):.6g}")
+        print(f"{on}_vconn_max_ma = {waveform.peak(time, np.abs(wave[f'i(vpin_{on})']), SURGE_AT, time[-1]) * 1e3:.6g}")
+
         off = f"{polarity}_off"
         body = [
-            *idle_case(off),
+            *off_case(off),
             *guard_case(off),
-            f"bsource_{off} source_{off} 0 v = {surge_expression(peak, 30e-6)}",
+            f"bsource_{off} source_{off} 0 v = {surge_expression(peak, SURGE_START)}",
             f"rsource_{off} source_{off} pad_{off} 42",
-            f".tran {'0.002u' if peak < 0 else '0.01u'} {30e-6 + 200e-6} 0 {'0.01u' if peak < 0 else '0.05u'}",
+            f".tran {step} {SURGE_START + 200e-6} 0 {largest}",
         ]
-        worst.append(surge_run(off, body, devices(off, idle=True), 30e-6, negative if peak < 0 else "", supply=False)[0])
-    print(f"oxide_max_v = {max(worst):.6g}")
+        wave = stress_run(off, body, [f"v(pad_{off})", f"i(vpin_{off})"], worst, negative if peak < 0 else "")
+        time, pad = wave["time"], wave[f"v(pad_{off})"]
+        print(f"{off}_pad_max_v = {waveform.peak(time, pad, SURGE_START, time[-1]):.6g}")
+        print(f"{off}_pad_min_v = {waveform.trough(time, pad, SURGE_START, time[-1]):.6g}")
+        opened = SURGE_START + SURGE_PEAK + (EDGE_SETTLE if peak < 0 else 0.0)
+        hold.append(off_hold(time, wave[f"i(vpin_{off})"], [(opened, time[-1])]))
+        print(f"{off}_off_hold_ma = {hold[-1] * 1e3:.6g}")
+
+    # the hold bench's pulse, the guard tripped and holding, VCONN off
+    times = [float(word) for word in re.search(r"pwl\(([^)]*)\)", LATCHED_PULSE).group(1).split()[0::2]]
+    _, _, rise_end, fall_start, fall_end = times
+    body = [
+        *off_case("pulse"),
+        *guard_case("pulse"),
+        LATCHED_PULSE,
+        "rsource_pulse source pad_pulse 42",
+        ".tran 0.1u 140u 0 0.1u",
+    ]
+    wave = stress_run("pulse", body, ["v(pad_pulse)", "i(vpin_pulse)"], worst)
+    time = wave["time"]
+    windows = [(rise_end + EDGE_SETTLE, fall_start), (fall_end + EDGE_SETTLE, time[-1])]
+    hold.append(off_hold(time, wave["i(vpin_pulse)"], windows))
+    print(f"pulse_off_hold_ma = {hold[-1] * 1e3:.6g}")
+
+    print(f"off_hold_ma = {max(hold) * 1e3:.6g}")
+    for figure in FIGURES:
+        value, device, where = worst[figure]
+        print(f"stress_{figure}_v = {value:.6g}")
+        print(f"  at {device} in {where}")
 
 
 # drop against current, with vconn at 4.5 V, in steps of 25 mA once the switch has settled
@@ -471,7 +598,7 @@ def bench_vconn_curves():
         table.writelines(f"{current:.6g},{drop:.6g}\n" for current, drop in rows)
 
 
-BENCHES = {"vconn": bench_vconn, "vconn_short": bench_vconn_short, "vconn_surge": bench_vconn_surge,
+BENCHES = {"vconn": bench_vconn, "vconn_leak": bench_vconn_leak, "vconn_short": bench_vconn_short, "vconn_surge": bench_vconn_surge,
            "vconn_curves": bench_vconn_curves}
 
 

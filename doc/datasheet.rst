@@ -739,19 +739,45 @@ with the pad at vconn).
 
 on_lv reaches the gate driver through a shifter with no memory, an nfet
 gated by on_lv against a long pfet, so VCONN opens when vlogic falls first.
-While on, a sink of about 2 uA pulls gv down against a 46 pF Miller
-capacitor from gv to the pad, and the pad rises at 0.02 to 0.05 V/us. R_gs
-of 3.3 Mohm holds gv at mid while the cell is off or vdd5 is absent. On
-turn-off, and while the pad falls with the switch off, a mirror of 80 from
-mid pulls gv up, driven by charge through small capacitors from on_hv and
-from the pad, so it draws nothing once they are still.
+
+The gate driver has four parts, and no capacitor from mid to vss, because
+mid follows the pad to 10.5 V while the switch is off.
+
+- Hold. While on_hv is low, a 200 um pfet from mid to gv holds gv at mid. It
+  conducts both ways, so neither a pad that falls from 10.5 V in 2 us nor the
+  tail of a surge moves gv away from mid. Its gate sits about 1.7 V below
+  mid, set by two pfet diodes from mid and a sink of 12 to 20 nA. The sink is
+  a 1/33 mirror of a 0.5 uA reference from vdd5, because every nA drawn from
+  mid while the pad is above vconn costs about 18 nA at the pad through the
+  drain's vertical pnp.
+- Release. While on, on_hv shorts the hold's reference, and a 0.5 uA mirror
+  from mid pulls the hold's gate back to mid, so the hold lets go of gv.
+- Edge kick. When on_hv falls, a 1 pF MIM pulls the source of a cascode
+  down, and the cascode draws about 40 uA from the hold's gate, so the
+  turn-off does not wait for the 20 nA sink. The cascode's gate is kept on a
+  node charged from vdd5, so the edge also comes when vdd5 and on_hv fall
+  together. With vdd5 absent the hold has no bias, and a pfet mirror of 80
+  from mid pulls gv up whenever mid rises against the 0.4 pF junction on its
+  diode, so a vconn that rises while vdd5 is down leaves the switch off.
+  The mirror is tied back to mid while gv is low, and draws nothing once mid
+  is still.
+- Soft start. While on, a sink of about 2 uA, mirrored from a 5 uA bias fed
+  by on_hv, pulls gv down through a cascode whose gate is on vdd5. A 3000 um2
+  p+ plate in the pad's own n-well senses the pad: its displacement current
+  as the pad rises is taken out of the sink's bias 100 times over, so the
+  pad rises at about the bias current over 100 times the plate's junction
+  capacitance (1.6 pF at 0 V, 0.9 pF at 5 V). Pad edges reach gv only
+  through Mv2's own gate-drain capacitance. R_gs of 3.3 Mohm ties gv to mid
+  at rest.
 
 The current limit senses Mv1, whose both ends stay off the pad. A replica of
 64 of Mv1's own fingers in series, on the same gate and source, carries a
 reference current of about 12.8 uA, and a common-gate pair compares the
 replica's end with mid. When Mv1's drop exceeds the replica's, the pair's
-current is mirrored 40 times into a pfet that pulls gv up toward mid and so
-regulates the switch current. A dead zone keeps the pull-up and the flag
+current is mirrored 40 times, 4 in an nfet mirror and 10 in a pfet mirror,
+into a pfet that pulls gv up toward mid and so regulates the switch current.
+A pfet MOS capacitor from gv to mid, about 44 pF while the switch conducts,
+compensates the loop and brings its crossover down to about 200 to 250 kHz. A dead zone keeps the pull-up and the flag
 off up to 250 mA. limit rises about 1.5 us after the limit starts and
 reaches limit_n_lv through an amacc_ls_down, so the flag reads idle with
 either supply down. The reverse comparator, a common-gate pair on mid and

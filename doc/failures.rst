@@ -420,3 +420,133 @@ had its off hold, and read no loop gain. Both states are dc solutions of the
 broken loop. A nodeset of gv at 1 V starts the operating point from an on
 switch, and it then regulates as the transient does (the pad at 0.225 V,
 0.45 A into 0.5 ohm at tt).
+
+Gate driver's junctions in the solver
+-------------------------------------
+
+The pad-sense junction of the new gate driver was first the kit's
+sky130_fd_pr__diode_pd2nw_11v0, and the kick's and the limit flag's
+capacitors were sky130_fd_pr__diode_pw2nd_11v0. The kit gives both diodes a
+series resistance of about 1e-13 ohm at these areas, and on a node that only
+a mirror drives, its inner node is lost in the solver's rounding. ngspice
+then took 1e-13 s steps wherever the pad moved: the hold bench's first trip
+ramp ran for more than 10 minutes, and the sense junction alone on its
+mirror took 2 million steps for 30 us. The same junction on a node driven
+by a source ran in 2,600 steps. Each plate is now drawn as the drain of a
+MOSFET whose gate, source and body sit on the plate's other side, whose
+junction BSIM models with no inner node, and a 60 us ramp of the hold bench
+runs in 5.5 s.
+
+VCONN enable at power-up
+------------------------
+
+With vlogic up and vdd5 rising over 100 us before vconn (the startup bench's
+order vlogic, vdd5, vconn), limit_n_lv fell to 0 V at 155 us at tt, while
+vdd5 passed 1.25 V. The enable's shift node then had a 0.3 pF MOS capacitor
+to vss, so it lagged the long pull-up pfet and on_hv rose to 0.6 V, half of
+vdd5, which set the limit flag. The capacitor now returns to vdd5, shift
+follows the ramp, and on_hv stays below 5 mV.
+
+Latched pad current with the VCONN cell
+---------------------------------------
+
+With the new gate driver the off switch stays off after the hold bench's
+pulse (0.11 uA from vconn at tt), but the pad still reads 25.9 nA at tt,
+24.8 nA at ss_cold and 29.4 nA at ff_hot against 10 nA, 120 to 140 us after
+the pulse. The pulse lifts mid to 10.2 V through Mv2's drain, and when the
+pad falls mid is left high and drains into the pad through Mv2's
+gate-induced drain leakage, which the kit's model gives as 57 uA at 10 V
+from gate to drain, 0.13 uA at 6 V, 31 nA at 5.5 V and 5.5 nA at 5 V (DC
+operating points of Mv2 alone at tt, gate on mid, pad at 0 V). At the
+window mid is still at 5.6 V. At ff_hot the switch leaks 18 to 49 nA at
+5.0 to 5.5 V even with mid settled at vconn. The guard's own pad pin
+carries 25 pA there. Attempts, each at tt on the hold bench's latched runs:
+
+- the hold's sink cut from about 16 nA to 4 nA, so that less bias drains
+  mid through the pad: 33 nA, worse, because mid then stays higher and the
+  leakage rises with it;
+- gv held below mid instead of at it, read as DC operating points of Mv2
+  alone at 5.5 V: the least current is 20 nA with gv 0.2 V under mid, where
+  the channel's own current takes over from the gate-induced leakage, still
+  twice the limit;
+- the hold's sink raised to about 64 nA, so that mid returns sooner:
+  -16.4 nA, with mid at 5.22 V and falling fast enough that its
+  displacement current through Mv2's drain now flows from the pad, and a
+  sink of that size would draw about 1.2 uA from a 5.5 V pad through the
+  drain's pnp against the off-state row's 0.4 uA.
+
+A path that returns mid to vconn once the pad falls would have to be gated
+by the pad, because with the pad at 5.5 V and vconn at 0 V mid sits at the
+pad and any other such path conducts from the pad into vconn. A pfet from
+mid to vconn gated by the pad sees 10.2 V from gate to source as the hold
+bench's pad falls, and 6.2 V in the -10 V surge at ff_hot.
+
+The row stays listed in ``signoff/pending``. The guard's own current is read
+at its pad pin by the latched_trigger_current row.
+
+VCONN limit loop without the Miller capacitor
+---------------------------------------------
+
+The 46 pF Miller capacitor from gv to the pad had also compensated the
+limit loop. Without it, at tt the 0.5 ohm short read a phase margin of 14
+degrees at 399 kHz, the current fell to 0.112 A within 10 us of the short
+as gv recovered from the limit's overshoot, the fault came after 83.7 us, and
+the 5 ohm case's ac run found the off operating point. Attempts, in scratch
+decks of the vconn_short bench:
+
+- a 36 pF pfet capacitor from gv to mid alone: 40.6 and 45.7 degrees (short
+  and 5 ohm) at tt, 35.3 and 39.9 at ff_hot, where the short's transient also
+  stopped with 'timestep too small' 190 ns after the short;
+- 56 pF and 73 pF alone, ac only at ff_hot: 43.7 and 48.4, and 49.2 and 54.0
+  degrees, at a cost in turn-on time;
+- the pull-up halved (w 80) with 36 pF: 71 and 76 degrees at ff_hot, but at
+  half the pull-up's strength the short's current passed 2.08 A before the
+  run stalled; a wider pull-up diode lost the same strength; a mirror of 8
+  into a pull-up of 80 gave 48.9 and 53.2 degrees;
+- a mirror of 16 into a pull-up of 40 with 56 pF: 60.9 and 65.3 degrees, but
+  a turn-on of 281.4 us at ss_cold;
+- for the 5 ohm operating point, nodesets on gv alone, gv and the pad, or gv
+  and the replica's node all found the off point.
+
+The kept loop splits the gain of 40 into an nfet mirror of 4 and a pfet
+mirror of 10, so the pull node carries a tenth of the pull-up's current on a
+small gate and its pole sits far above the crossover, with a pfet capacitor
+of about 44 pF while the switch conducts. The 5 ohm case's operating point
+starts from nodesets on gv, mid, the replica's node and the pad at their
+expected levels, with 500 iterations. The capacitor drawn as 16 fingers, and
+as 8 fingers of 10 or 20 um, stopped the vconn bench at ff_hot with 'timestep
+too small' where vlogic falls and gv returns to mid; 32 fingers run.
+
+Pass gate on a surge's front
+----------------------------
+
+With VCONN off, a +10 V surge through 42 ohm lifted the guard's pass gate to
+5.79 V at tt and 6.19 V at ff_hot before the trip pulled it down, against
+the 5.5 V rating from gate to body. The driver's own output stays within
+0.04 V of vdd5: the gate rises above it across the pass leaf's 40 kohm gate
+resistor while the switch conducts, so a stronger pull-up in the driver
+cannot help. Attempts, as the pass gate's peak at tt and ff_hot:
+
+- a two-way clamp from the gate to vdd5, biased a threshold under vdd5 and
+  released while tripped: 5.071 and 5.572 V, but it pulled the resting gate
+  up to vdd5 and the -10 V surge's oxide row read 5.527 V at ff_hot;
+- a one-way clamp from the gate to vss, its gate a threshold under vdd5
+  through a 1/40 replica: 5.072 and 5.563 V, but the negative surge at
+  ss_cold stopped with 'timestep too small' at the trigger's well junction;
+  a 1/80 replica reached 4.999 and 5.481 V but left the resting gate 0.21 V
+  under vdd5 at ff_hot, beyond the 0.2 V that surge7, startup and
+  neg_surge_recovery allow;
+- kept: the one-way clamp with a 1/80 replica and a 0.7 pF capacitor that
+  holds its bias against the edge, 5.021 and 5.508 V.
+
+At ff_hot vdd5 is the rating itself, so the remaining 8 mV, and the few mV
+by which other gates at vdd5 read over it, stay listed.
+
+Driver's hold capacitor
+-----------------------
+
+The supply monitor's capacitor from hold to vdd5 was a MIM, which holds all
+of vdd5 while the monitor is on: 5.01 V at tt and about 5.5 V at ff_hot,
+against the MIM's 5.0 V. It is now a pfet capacitor of 15 um by 15 um with
+its channel and well on vdd5, about 290 fF near zero bias against the MIM's
+295 fF, and the driver grew from 25.7 um to 45.5 um in height.

@@ -34,7 +34,9 @@ xmon_load2 load2 vss load1 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12
 xmon_load3 load3 vss load2 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmon_load4 load4 vss load3 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmon_load5 hold vss load4 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* about 300 fF from hold to vdd5. the load alone is too weak for hold to follow a fast vdd5 ramp, and after a
-* short power cycle the stack's nodes keep their charge and leave the detector half on
-xhold_c hold vdd5 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* hold capacitor, about 300 fF from hold to vdd5 near zero bias, where it works. the load alone is too weak
+* for hold to follow a fast vdd5 ramp, and after a short power cycle the stack's nodes keep their charge and
+* leave the detector half on. a pfet with its channel and well on vdd5, because a mim would hold all of
+* vdd5 while the monitor is on, above its 5 V rating
+xhold_c vdd5 hold vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends amacc_driver

@@ -28,6 +28,20 @@ xbias4 bias vss bias3 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as
 * holds bias while the pad's edge couples through the tracker's gate
 xbias_c bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
+* gate clamp
+* while the switch conducts, a fast pad edge lifts the gate through the channel faster than the resistor
+* returns it to drive. the clamp sinks that charge to vss once the gate passes about vdd5, and its source
+* on the gate keeps it off below that, so the gate still rests under vdd5 by the tracker's drop
+* 20 fingers of 8 um, so the gate peaks about 0.01 V over vdd5 on a +10 V surge's edge at ff_hot
+xclamp vss clamp_bias gate vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=20 ad=25.52 as=23.2 pd=182.38 ps=165.8
+* an eightieth of the clamp, so the clamp draws about 1 uA from the resting gate
+xclamp_ref clamp_bias clamp_bias vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half the replica, about 0.5 uA
+xclamp_sink clamp_bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* holds the clamp's gate to vdd5 while the edge couples through the clamp's own gate capacitance.
+* about 0.7 pF, as much as fits over the clamp, with about 1 V across it
+xclamp_c clamp_bias vdd5 sky130_fd_pr__cap_mim_m3_1 w=30 l=11.5
+
 * pad clamp
 * four n+ to p-well diodes of 25 um square, about -0.8 V at the 0.25 A of a -10 V surge through 42 ohm
 dclamp1 vss pad sky130_fd_pr__diode_pw2nd_11v0 area=625 pj=100

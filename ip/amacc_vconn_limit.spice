@@ -33,14 +33,12 @@ xref_m bias_b bias_o vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0
 xref_out nb bias_o vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * start-up feed
 * about 1 uA into ref_a whatever the loop does, so the reference leaves its zero-current state every time
-* on_hv rises. it shifts ref_a's gate by a few mV. switched below, as the reverse comparator's bias chain
+* on_hv rises. it shifts ref_a's gate by a few mV. never switched, as the reverse comparator's bias chain,
+* so it flows to vss through off_b while off
 xfeed1 feed1 vss vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfeed2 feed2 vss feed1 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfeed3 feed3 vss feed2 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfeed4 feed4 vss feed3 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* holds the chain's last node against the switch's edge
-xfeed_c feed3 vdd5 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xfeed_en bias_b on_n feed4 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfeed4 bias_b vss feed3 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * off state
 xoff_o bias_o on_hv vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff_b bias_b on_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -147,26 +145,37 @@ xsense_c sense mid sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * pull-up into gv
 * 40 times the sense current, about 1.5 uA against the gate driver's sink at the limit and about 1 mA
-* in a short
+* in a short. the nfet mirror gives 4 and the pfet one 10, so the pull node carries a tenth of the
+* pull-up's current on a small gate and keeps its pole far above the loop's crossover. with all 40 in the
+* pfet mirror that pole cost about 19 degrees of phase margin at ff_hot
 xmirror_d sense_n sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dead zone
 * takes the first 0.12 uA of the sense current, so the pull-up and the flag stay at zero up to 250 mA and
 * through the turn-on, where the exponential sense would otherwise already lift gv against the sink
 xdead sense_n nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmirror pull_c sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror pull_c sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmirror_cas pull vdd5 pull_c vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpull_d pull pull mid mid sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpull gv pull mid mid sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xpull gv pull mid mid sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* loop compensation
+* about 44 pF while the switch conducts, which brings the crossover down to about 250 kHz, below the
+* poles of sense, sense_n and pull. a pfet on mid's well and not a mim, so it sees mid minus gv, as mv1
+* does, and follows every pad edge of the off switch with no voltage across it
+xcomp mid gv mid mid sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=10 nf=32 ad=232 as=246.5 pd=1609.28 ps=1709.86
 
 * flag
 * eight times the sense current above the dead zone against 0.11 uA
 xflag_n flag_s sense_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * flag delay
-* the pull-down is held to 0.5 uA into 0.24 pF, so the flag asserts about 1.5 us after the limit starts. the
+* the pull-down is held to 0.5 uA into about 0.25 pF, so the flag asserts about 1.5 us after the limit starts. the
 * step of gv when the switch opens on a reverse current couples the replica above mid for about 0.6 us, and
 * that pulse must not reach the flag
 xflag_lim flag nb flag_s vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xflag_c flag vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* a junction and not a mim, which would hold all of vdd5, 5.5 V: a 484 um2 n+ plate over vss, drawn as
+* the drain of an nfet whose gate, source and body are vss, because the kit's pw2nd diode carries a series
+* resistance of about 1e-12 ohm whose inner node slows ngspice on a weakly driven node
+xflag_j flag vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=484 as=1.45 pd=88 ps=10.58
 xflag_p flag bias_o vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xflag_off flag on_hv vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv_p flag_n flag vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

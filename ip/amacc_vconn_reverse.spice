@@ -4,16 +4,13 @@ xon_p on_n on_hv vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 xon_n on_n on_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias
-* four long pfets, about 1 uA, switched below by a pfet. the chain's gates stay on vss and its nodes at vdd5
-* while off, because floating nodes between stepped gates are thrown far outside the rails by the enable edge,
-* and a pfet switch couples the edge downward
+* four long pfets, about 1 uA, whose current goes to vss through the off switch while off. the chain is
+* never switched, because a chain node switched by the enable edge is thrown above vdd5 by the channel
+* charge of its neighbour, and its gates stay on vss
 xbias1 bias1 vss vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias2 bias2 vss bias1 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias3 bias3 vss bias2 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias4 bias4 vss bias3 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* holds the chain's last node against the switch's edge
-xbias_c bias3 vdd5 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xbias_en nb on_n bias4 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias4 nb vss bias3 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias_d nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias_off nb on_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -103,9 +103,6 @@ place nfet_g5v0d10v5 hold_n 8.0 [diode_y 3] w 0.42 l 4 gtc 0 grc 0
 set y [diode_y 3]
 rect locali 10.1 [expr {$y - 0.175}] 10.8 [expr {$y + 0.175}]
 
-# hold capacitor over the load stack
-place cap_mim_m3_1 hold_c 3.9 [load_y 2] w 12 l 12
-
 # gate driver and detector
 place pfet_g5v0d10v5 hold_p $xhold $ywide w 8 l 0.5 glc 0
 place pfet_g5v0d10v5 gate_p $xgate $ywide w 8 l 0.5 glc 0
@@ -128,7 +125,7 @@ rect locali [expr {$xdet - 1.78}] -8.5 [expr {$xdet - 1.18}] -1.43
 rect metal1 [expr {$xpull + 0.37}] -8.965 [expr {$xpull + 1.0}] 0
 rect metal1 [expr {$xinv + 0.37}] -1.465 [expr {$xinv + 0.96}] 0
 
-# vdd5: rail on the load ring top, strapped to the hold switch source and the cap bottom plate
+# vdd5: rail on the load ring top, strapped to the hold switch source
 set yrail [expr {[load_y 4] + 1.22}]
 rect locali -10.9 [expr {$yrail - 0.145}] 10.9 [expr {$yrail + 0.145}]
 rect metal1 -10.9 [expr {$yrail - 0.145}] [expr {$xhold - 0.43}] [expr {$yrail + 0.145}]
@@ -136,7 +133,6 @@ rect viali -10.8 [expr {$yrail - 0.085}] 10.8 [expr {$yrail + 0.085}]
 rect metal1 [expr {$xhold - 0.88}] [expr {$ywide - 4.0}] [expr {$xhold - 0.43}] $yrail
 rect locali [expr {$xhold - 1.03}] [expr {$ywide - 3.5}] [expr {$xhold - 0.43}] [expr {$ywide + 3.5}]
 rect locali [expr {$xtrip - 1.04}] [expr {$ytrip_p - 0.8}] [expr {$xtrip - 0.44}] [expr {$ytrip_p + 0.8}]
-stack 10.0 $yrail 3
 
 # d3 reaches the pmos ring in metal2 over the vss rail
 rect metal1 8.87 -0.805 9.13 -0.485
@@ -185,10 +181,22 @@ via 8.0 -8.71
 hline metal2 -8.71 8.0 [expr {$xdet + 1.31}]
 via [expr {$xdet + 1.18}] -8.71
 
-# cap top plate down to the hold track
-stack 10.9 $yhold_track 4
-rect metal4 8.5 1.7 11.09 2.1
-rect metal4 8.5 1.7 8.975 3.2
+# hold capacitor above the vdd5 rail, its n-well 2 um clear of the load stack's
+# the channel and the ring's top go to the rail by the left side, and the gate down to the hold track
+set xcap 4.0
+set ycap [expr {$yrail + 0.475 + 2.05 + 8.81}]
+place pfet_g5v0d10v5 hold_c $xcap $ycap w 15 l 15 topc 0
+set ycap_ring [expr {$ycap + 8.335}]
+foreach x [list [expr {$xcap - 7.645}] [expr {$xcap + 7.645}]] {
+    vline metal1 $x [expr {$ycap + 7.5}] $ycap_ring 0.23
+}
+rect viali [expr {$xcap - 8.0}] [expr {$ycap_ring - 0.085}] [expr {$xcap + 8.0}] [expr {$ycap_ring + 0.085}]
+hline metal1 $ycap_ring [expr {$xcap - 9.6}] [expr {$xcap + 8.2}] 0.44
+vline metal1 [expr {$xcap - 9.4}] $yrail $ycap_ring 0.4
+set ycap_gate [expr {$ycap - 7.64}]
+stack 10.9 $yhold_track 3
+stack 10.9 $ycap_gate 3
+vline metal3 10.9 $yhold_track $ycap_gate 0.3
 
 # trip
 hline metal1 $ytrip_track [expr {$xgate - 0.13}] [expr {$xinv - 0.32}]

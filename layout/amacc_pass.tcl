@@ -11,6 +11,7 @@ set track_w 10
 set track_l 1
 set track_nf 16
 set replica_nf 8
+set sink_nf 4
 set bias_w 0.42
 set bias_l 20
 set bias_count 4
@@ -21,6 +22,13 @@ set fall_nf 4
 set cap_w 20
 set cap_l 20
 set clamp_w 25
+set gate_clamp_w 8
+set gate_clamp_l 1
+set gate_clamp_nf 20
+set clamp_ref_w 2
+set clamp_ref_l 1
+set clamp_cap_w 30
+set clamp_cap_l 11.5
 
 # generator geometry: source/drain strip pitch, ring offsets and diode ring
 set switch_pitch [expr {$switch_l + 0.29}]
@@ -106,9 +114,17 @@ set yd [expr {$ys + 23.69}]
 set xs 70.85
 set track_x [expr {$track_nf / 2.0 * $track_pitch + 0.67}]
 set replica_x [expr {$replica_nf / 2.0 * $track_pitch + 0.67}]
+set sink_x [expr {$sink_nf / 2.0 * $track_pitch + 0.67}]
 set xt [expr {26.5 + $track_x + 0.33}]
 # the pair's rings overlap 20 nm short of sharing a strip, for the 0.7 um hvntm spacing
 set xr [expr {$xt + $track_x + $replica_x + 0.02}]
+set xk [expr {$xr + $replica_x + $sink_x + 0.02}]
+# the gate clamp's n-well stays 1.8 um clear of the pair's tap ring, and its reference stands to its
+# right, each n-well 2 um from the other and from the switch's n-well ring
+set clamp_pitch_x [expr {$gate_clamp_l + 0.29}]
+set xc [expr {$xk + $sink_x + 16.0}]
+set xq [expr {$xc + 18.0}]
+set yrow [expr {$ypair - 0.2}]
 set xb 13.3
 set xg 25.9
 set yr 4.0
@@ -131,9 +147,14 @@ for {set k 0} {$k < 4} {incr k} {
 # switch, gate contacts on the top only
 place nfet_g5v0d10v5 switch $xs $ys w $switch_w l $switch_l nf $switch_nf botc 0
 
-# tracker pair on shared rings, gate contacts on the bottom only
+# tracker pair and the clamp bias sink on shared rings, gate contacts on the bottom only
 place nfet_g5v0d10v5 track $xt $ypair w $track_w l $track_l nf $track_nf topc 0
 place nfet_g5v0d10v5 replica $xr $ypair w $track_w l $track_l nf $replica_nf topc 0
+place nfet_g5v0d10v5 sink $xk $ypair w $track_w l $track_l nf $sink_nf topc 0
+
+# gate clamp and its reference, gate contacts on the bottom only
+place pfet_g5v0d10v5 gate_clamp $xc $yrow w $gate_clamp_w l $gate_clamp_l nf $gate_clamp_nf topc 0
+place pfet_g5v0d10v5 clamp_ref $xq $yrow w $clamp_ref_w l $clamp_ref_l topc 0
 
 # bias chain on shared well rings, bias1 at the bottom
 for {set k 1} {$k <= $bias_count} {incr k} {
@@ -198,7 +219,7 @@ set pair_y [expr {$track_w / 2.0 + 0.81}]
 set pair_top [expr {$ypair + $pair_y}]
 set pair_bottom [expr {$ypair - $pair_y}]
 set pair_x1 [expr {$xt - $track_x}]
-set pair_x2 [expr {$xr + $replica_x}]
+set pair_x2 [expr {$xk + $sink_x}]
 foreach y [list $pair_top $pair_bottom] {
     rect viali [expr {$pair_x1 + 0.2}] [expr {$y - 0.085}] [expr {$pair_x2 - 0.2}] [expr {$y + 0.085}]
     hline metal1 $y [expr {$pair_x1 + 0.1}] [expr {$pair_x2 - 0.1}] 0.44
@@ -214,12 +235,16 @@ lassign [strip_strap $xt $track_nf $track_pitch 0 $yt1 $yt2] tx1 tx2
 lassign [strip_strap $xt $track_nf $track_pitch 1 $yb1 $yb2] tdx1 tdx2
 lassign [strip_strap $xr $replica_nf $track_pitch 0 $yt1 $yt2] rx1 rx2
 lassign [strip_strap $xr $replica_nf $track_pitch 1 $yb1 $yb2] rdx1 rdx2
+lassign [strip_strap $xk $sink_nf $track_pitch 0 $yt1 $yt2] kx1 kx2
+lassign [strip_strap $xk $sink_nf $track_pitch 1 $yb1 $yb2] kdx1 kdx2
 
-# vss: replica source and the pair's top ring up to the switch's p+ ring
+# vss: replica and sink sources and the pair's top ring up to the switch's p+ ring
 set yswitch_ring [expr {$ys - $switch_w / 2.0 - 0.81}]
-rect metal2 $rx1 $yt2 $rx2 [expr {$yswitch_ring + 0.16}]
-foreach y [list $pair_top $yswitch_ring] {
-    rect via1 [expr {$rx1 + 0.2}] [expr {$y - 0.13}] [expr {$rx2 - 0.2}] [expr {$y + 0.13}]
+foreach {x1 x2} [list $rx1 $rx2 $kx1 $kx2] {
+    rect metal2 $x1 $yt2 $x2 [expr {$yswitch_ring + 0.16}]
+    foreach y [list $pair_top $yswitch_ring] {
+        rect via1 [expr {$x1 + 0.2}] [expr {$y - 0.13}] [expr {$x2 - 0.2}] [expr {$y + 0.13}]
+    }
 }
 foreach dx {-6.0 0.0 6.0} {
     set x [expr {$xt + $dx}]
@@ -234,10 +259,10 @@ set xpad_channel 26.6
 upper_vias $tx1 [expr {$yt1 - 0.03}] $tx2 [expr {$yt2 + 0.03}] 3
 rect metal3 $xpad_channel [expr {$yt1 - 0.03}] [expr {$xpad_channel + 4.2}] [expr {$ys + 0.4}]
 
-# bias: gate strap under both devices, replica drain joined to it
+# bias: gate strap under the tracker, replica and sink, replica drain joined to it
 set ybias_gate [expr {$ypair - $track_w / 2.0 - 0.15}]
 set xbias0 [expr {[strip_x $xt $track_nf $track_pitch 0] + $track_pitch / 2.0}]
-set xbias1 [expr {[strip_x $xr $replica_nf $track_pitch $replica_nf] - $track_pitch / 2.0}]
+set xbias1 [expr {[strip_x $xk $sink_nf $track_pitch $sink_nf] - $track_pitch / 2.0}]
 rect metal1 [expr {$xbias0 - 0.23}] [expr {$ybias_gate - 0.145}] [expr {$xbias1 + 0.23}] [expr {$ybias_gate + 0.145}]
 rect metal2 $rdx1 [expr {$ybias_gate - 0.145}] $rdx2 $yb2
 foreach i {1 3 5} {
@@ -342,6 +367,80 @@ rect locali [expr {$xf - 5.835}] [expr {$fall_ring_y - 0.145}] [expr {$xf + 5.83
 rect viali [expr {$xf - 5.6}] [expr {$fall_ring_y - 0.085}] [expr {$xf + 5.6}] [expr {$fall_ring_y + 0.085}]
 hline metal1 $fall_ring_y [expr {$xf - 5.7}] [expr {$xf + 5.7}] 0.29
 vline metal1 $xf $fall_ring_y $yvdd 0.4
+
+# gate clamp
+# the clamp's gate strap runs under it, as the pair's does, at the same height from the row's centre
+proc clamp_strip {i} { return [strip_x $::xc $::gate_clamp_nf $::clamp_pitch_x $i] }
+set yclamp_gate [expr {$yrow - $gate_clamp_w / 2.0 - 0.15}]
+set yclamp_ring [expr {$yrow + $gate_clamp_w / 2.0 + 0.835}]
+set xcg0 [expr {[clamp_strip 0] + $clamp_pitch_x / 2.0}]
+set xcg1 [expr {[clamp_strip $gate_clamp_nf] - $clamp_pitch_x / 2.0}]
+rect metal1 [expr {$xcg0 - 0.23}] [expr {$yclamp_gate - 0.145}] [expr {$xcg1 + 0.23}] [expr {$yclamp_gate + 0.145}]
+
+# gate clamp straps: drains (vss) in the top half, sources (gate) in the bottom half
+set yc1 [expr {$yrow + 0.3}]
+set yc2 [expr {$yrow + $gate_clamp_w / 2.0 + 0.08}]
+set yc3 [expr {$yrow - $gate_clamp_w / 2.0 + 0.28}]
+set yc4 [expr {$yrow - 0.3}]
+lassign [strip_strap $xc $gate_clamp_nf $clamp_pitch_x 0 $yc1 $yc2] csx1 csx2
+lassign [strip_strap $xc $gate_clamp_nf $clamp_pitch_x 1 $yc3 $yc4] cdx1 cdx2
+
+# vss: the clamp's drains up over the switch's n-well ring to its p+ ring
+foreach dx {-8.0 0.0 8.0} {
+    set x [expr {$xc + $dx}]
+    rect metal2 [expr {$x - 1.0}] [expr {$yc2 - 0.2}] [expr {$x + 1.0}] [expr {$yswitch_ring + 0.16}]
+    rect via1 [expr {$x - 0.9}] [expr {$yswitch_ring - 0.13}] [expr {$x + 0.9}] [expr {$yswitch_ring + 0.13}]
+}
+
+# vdd5: the clamp's well ring up to the switch's n-well ring between the vss columns
+set ywell_ring [expr {$ys - $well_y}]
+set ring_half [expr {$gate_clamp_nf / 2.0 * $clamp_pitch_x + 0.67}]
+rect viali [expr {$xc - $ring_half + 0.2}] [expr {$yclamp_ring - 0.085}] [expr {$xc + $ring_half - 0.2}] [expr {$yclamp_ring + 0.085}]
+hline metal1 $yclamp_ring [expr {$xc - $ring_half + 0.1}] [expr {$xc + $ring_half - 0.1}] 0.44
+foreach dx {-12.0 -4.0 4.0 12.0} {
+    vline metal1 [expr {$xc + $dx}] $yclamp_ring $ywell_ring 0.4
+}
+
+# gate: tracker drains across to the clamp's sources in third metal
+set ygate_link [expr {$yrow - 2.04}]
+upper_vias [expr {$tdx2 - 3.0}] [expr {$ygate_link - 0.5}] [expr {$tdx2 - 0.1}] [expr {$ygate_link + 0.5}] 3
+upper_vias [expr {$cdx1 + 0.1}] [expr {$ygate_link - 0.5}] [expr {$cdx1 + 8.0}] [expr {$ygate_link + 0.5}] 3
+rect metal3 [expr {$tdx2 - 3.0}] [expr {$ygate_link - 0.5}] [expr {$cdx1 + 8.0}] [expr {$ygate_link + 0.5}]
+
+# clamp bias: sink drains across to the clamp's gate strap in metal2
+set yclamp_bias [expr {$yclamp_gate + 0.01}]
+hline metal2 $yclamp_bias [expr {$kdx1 + 0.1}] [expr {$xcg0 + 0.13}] 0.32
+via $xcg0 $yclamp_bias
+
+# clamp reference: drain joined to its gate pad, gate pad down to the clamp's gate strap
+set yq_pad [expr {$yrow - $clamp_ref_w / 2.0 - 0.14}]
+set yq_ring [expr {$yrow + $clamp_ref_w / 2.0 + 0.835}]
+set xq_drain [expr {$xq + 0.645}]
+set xq_source [expr {$xq - 0.645}]
+rect metal1 [expr {$xq + 0.3}] [expr {$yq_pad - 0.115}] [expr {$xq_drain + 0.115}] [expr {$yrow - $clamp_ref_w / 2.0 + 0.5}]
+vline metal1 [expr {$xq - 0.2}] $yclamp_gate $yq_pad
+hline metal1 $yclamp_gate [expr {$xcg1 + 0.1}] [expr {$xq - 0.07}] 0.29
+
+# clamp reference: source and well ring up to the switch's n-well ring
+vline metal1 $xq_source [expr {$yrow + $clamp_ref_w / 2.0}] $yq_ring 0.23
+rect viali [expr {$xq - 1.1}] [expr {$yq_ring - 0.085}] [expr {$xq + 1.1}] [expr {$yq_ring + 0.085}]
+hline metal1 $yq_ring [expr {$xq - 1.215}] [expr {$xq + 1.215}] 0.44
+vline metal1 $xq $yq_ring $ywell_ring 0.4
+
+# clamp capacitor over the clamp and its reference, 1.34 um from the clamp bias stack below it and from
+# the cc plate above it. the bottom plate takes vdd5 from the switch's n-well ring beside the top
+# plate, the top plate the clamp bias from a stack on the reference's gate line
+set xcc [expr {$xq - 3.11}]
+set ycc [expr {$yclamp_gate + 7.58}]
+place cap_mim_m3_1 clamp_c $xcc $ycc w $clamp_cap_w l $clamp_cap_l
+set xcb [expr {$xq - 3.11}]
+upper_stack $xcb $yclamp_gate
+via $xcb $yclamp_gate
+rect metal4 [expr {$xcb - 0.3}] [expr {$yclamp_gate - 0.3}] [expr {$xcb + 0.3}] [expr {$ycc - 4.0}]
+set xcv [expr {$xcc + 14.85}]
+via $xcv $ywell_ring
+rect metal2 [expr {$xcv - 0.2}] [expr {$ywell_ring - 0.2}] [expr {$xcv + 0.2}] [expr {$ywell_ring + 0.2}]
+rect via2 [expr {$xcv - 0.14}] [expr {$ywell_ring - 0.14}] [expr {$xcv + 0.14}] [expr {$ywell_ring + 0.14}]
 
 # clamp rings tied to vss in first and second metal, joined between the clamps
 for {set k 0} {$k < 4} {incr k} {

@@ -37,23 +37,23 @@ def test_read_codes_keeps_corners_apart():
 
 
 def test_read_codes_skips_log_lines():
-    figures = plots.read_figures(CASES / "codes/spec/codes/tt/run.log")
-    assert "temp" not in figures and "total" not in figures
+    figures = plots.read_figures(CASES / "codes/spec/codes/tt/command.log")
+    assert "temp" not in figures and "total" not in figures and "trip4" not in figures
     assert figures["range_v"] == "1.5e+00"
 
 
 @pytest.mark.parametrize(
     "folder, message",
     [
-        ("codes_failed", "no line 'trip3 = ...'"),
-        ("codes_garbled", "trip5 is '8.733046e\\+00x', not a number"),
+        ("codes_failed", "no line 'trip3_v = ...'"),
+        ("codes_garbled", "trip5_v is '8.733046e\\+00x', not a number"),
         ("missing", "cannot read"),
     ],
 )
 def test_read_codes_rejects(folder, message):
     with pytest.raises(PlotError, match=message) as error:
         plots.read_codes(CASES / folder)
-    assert str(plots.shown(CASES / folder / "run.log")) in str(error.value)
+    assert str(plots.shown(CASES / folder / "command.log")) in str(error.value)
 
 
 def test_figure_rejects_non_finite(tmp_path):

@@ -33,7 +33,8 @@ A companion cell on the same pad, `amacc_vconn`, switches the VCONN supply
 onto the CC pin that the cable's CC wire does not reach (USB Type-C Cable and
 Connector Specification, section 4.4.3 and Table 4-4), up to 1 W at 5 V. Two
 pfet_g5v0d10v5 of 13,000 um each sit back to back on a common source and
-well (mid). A Miller integrator slews the turn-on, a current limit holds the
+well (mid). A hold keeps the off switch at mid through every pad edge, a
+pad-sense junction slews the turn-on, a current limit holds the
 switch at 0.3 to 0.6 A, and a reverse comparator opens it while the pad is
 above vconn. A VCONN controller in the logic, beside the reset timer, turns
 the switch on while vconn_en is high and the guard is not tripped, and
@@ -43,7 +44,7 @@ latches a fault when the limit has held for 50 clock periods.
  vconn ──┬── Mv1 ──┬── Mv2 ──┬── pad (shared with the guard)
          │      mid (wells)  │
          │        gv         │
-         │  gate driver: R_gs, Miller sink, kick pull-up    enable (no memory) <── on_lv ──┐
+         │  gate driver: hold, release, edge kick, sink     enable (no memory) <── on_lv ──┐
          │  reverse comparator (mid above vconn) ── opens                                  │
          │  current limit (Mv1 against its replica) ── regulates gv, raises limit          │
          │                                  limit ── ls_down ── limit_n_lv ──────> VCONN controller (1.8 V)
@@ -201,10 +202,10 @@ design is worked on.
 | reset_timer | clk rst_n trip_n count[7:0] released | two-stage synchronizer on trip_n, release after count periods (0 means 256) |
 | amacc_vconn_switch | vconn pad mid gv vss | Mv1 and Mv2, pfet_g5v0d10v5 of 13,000 um in 520 fingers of 25 um each, L 0.5 um, drains at vconn and the pad, common source and wells on mid |
 | amacc_vconn_enable | on_lv on_hv vconn vdd5 vss | an nfet gated by on_lv against a long pfet, and an inverter, with no memory, and a weak nfet gated by vconn that holds on_hv low while vdd5 is down |
-| amacc_vconn_gate | gv mid pad on_hv vdd5 vss | R_gs of 3.3 Mohm, a sink of about 2 uA from on_hv with a cascode on vdd5, a 46 pF Miller capacitor from gv to the pad, 40 pF from mid to vss, and the kick mirror of 80 that pulls gv to mid on turn-off and while the pad falls |
+| amacc_vconn_gate | gv mid pad on_hv vdd5 vss | R_gs of 3.3 Mohm; the hold, a 200 um pfet from mid to gv whose gate a 12 to 20 nA sink keeps 1.7 V below mid while on_hv is low, and its release while on; the turn-off edge from on_hv through a 1 pF MIM and a cascode; the kick mirror of 80 that pulls gv to mid while vdd5 is absent; a sink of about 2 uA from on_hv with a cascode on vdd5, slewed by a 3000 um2 pad-sense junction 100 times over |
 | amacc_vconn_reverse | vconn pad mid gv on_hv vdd5 vss | a common-gate pair that compares mid with vconn and pulls gv to mid about 25 mV above vconn |
-| amacc_vconn_limit | vconn pad mid gv on_hv limit vdd5 vss | a self-biased reference of about 2 uA, a replica of 64 of Mv1's fingers in series, a common-gate comparator, a pull-up of 40 times its current into gv, and the delayed limit flag |
-| amacc_vconn | vconn pad on_lv limit_n_lv vdd5 vlogic vss | the VCONN cell, which wires its leaves and one amacc_ls_down; after its `* not drawn` line it carries the switch's well junction |
+| amacc_vconn_limit | vconn pad mid gv on_hv limit vdd5 vss | a self-biased reference of about 2 uA, a replica of 64 of Mv1's fingers in series, a common-gate comparator, a pull-up of 40 times its current into gv, a 44 pF pfet capacitor from gv to mid that compensates the loop, and the delayed limit flag |
+| amacc_vconn | vconn pad on_lv limit_n_lv vdd5 vlogic vss | the VCONN cell, which wires its leaves and one amacc_ls_down; after its `* not drawn` line it carries the switch's well junction, the pad-sense plate's well junction and the vertical pnps of both switch drains |
 | vconn_ctl | clk rst_n vconn_en trip_n_lv limit_n_lv on_lv vconn_fault_n_lv | two-stage synchronizers, on_lv = vconn_en AND trip_n_lv AND NOT fault, the fault after 50 periods of limit, cleared by vconn_en low |
 | amacc_logic | the timer's and the controller's ports | the top that the stock flow routes, holding reset_timer and vconn_ctl |
 
