@@ -392,9 +392,10 @@ def bench_vconn_short():
         "",
         "* at ff and 85 C the step into the short stalls the solver inside mv1 at reltol 1e-6, with trapezoidal",
         "* and with gear steps alike, and with the controller's bridges also at 1e-5 unless abstol and vntol are",
-        "* eased. nothing read here is finer than 10 uA or 10 mV",
+        "* eased. nothing read here is finer than 10 uA or 10 mV. with the limit's capacitor's well in mid's",
+        "* junction it stalled there again 0.3 us after the short at a largest step of 0.1 us, and runs at 0.05 us",
         ".options reltol=1e-5 abstol=1e-10 vntol=1e-5 method=gear",
-        f".tran 0.02u {SHORT_AT + 300e-6} 0 0.1u",
+        f".tran 0.02u {SHORT_AT + 300e-6} 0 0.05u",
     ]
     wave = run("vconn_short", deck("\n".join(body), controller=True),
                ["i(vpad_short)", "v(pad_short)", "v(limit_n_short)", "v(on_short)", "v(fault_n)", "v(xvc_short.gv)"])

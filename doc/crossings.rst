@@ -560,8 +560,10 @@ The vconn bench was run at ss, 85 C, 4.5 V with passives high
 (ss_hot_low_supply), where the switch's resistance is highest, and at ff,
 -40 C, 5.5 V with passives low (ff_cold_high_supply), where the slew and
 inrush are highest, with ``signoff sim`` on the scratch configuration on the
-circuit of commit 262659d, the VCONN cell as a schematic. The off-state
-leakage row also ran at 85 C at both, and its worst is given.
+circuit of commit 52ab746, with the hold, edge kick and pad-sense soft start
+in the gate driver and the limit loop's capacitor on gv, the VCONN cell as a
+schematic. The off-state pad current comes from its own bench, vconn_leak, at
+85 C at both, with vconn at 0 V, 4.5 V and 5.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -572,32 +574,36 @@ leakage row also ran at 85 C at both, and its worst is given.
      - ff_cold_high_supply
    * - vconn drop_v, 200 mA at 4.5 V
      - at most 0.25 V
-     - 0.205 V
+     - 0.206 V
      - 0.133 V
    * - vconn on_time_us
      - at most 300 us
-     - 265.1 us
-     - 120.4 us
+     - 274.7 us
+     - 113.0 us
    * - vconn inrush_peak_a
      - at most 0.3 A
      - 0.172 A
-     - 0.232 A
+     - 0.229 A
    * - vconn limit_free_ratio
      - at least 0.9
      - 1.000
      - 1.000
    * - vconn on_supply_ua
      - at most 50 uA
-     - 15.57 uA
-     - 22.34 uA
-   * - vconn off_pad_ua, at 85 C
+     - 16.01 uA
+     - 23.61 uA
+   * - vconn_leak off_pad_ua, at 85 C
      - at most 0.4 uA
-     - 0.021 uA
-     - 0.040 uA
+     - 0.032 uA
+     - 0.061 uA
    * - vconn vlogic_loss_ma
      - at most 0.01 mA
-     - 0.0068 mA
-     - 0.0068 mA
+     - 0.0008 mA
+     - 0.0009 mA
+   * - vconn vdd5_loss_ma
+     - at most 0.01 mA
+     - 0.0007 mA
+     - 0.0008 mA
 
 The short bench was run at the same two crossings on the same circuit,
 although the specification asks the crossings only of the vconn bench,
@@ -612,28 +618,30 @@ because the limit's peak is highest with fast devices at the cold supply.
      - ff_cold_high_supply
    * - vconn_short limit_a, 10 to 40 us after the short
      - 0.3 to 0.6 A
-     - 0.425 A
+     - 0.425 to 0.426 A
      - 0.510 A
    * - vconn_short peak_a, within 2 us
      - at most 2.0 A
-     - 1.337 A
-     - **2.008 A**
+     - 0.981 A
+     - 1.933 A
    * - vconn_short phase_margin_deg, short and 5 ohm with 1 uF
      - at least 45
-     - 52.5 and 79.7
-     - 71.1 and 80.4
+     - 50.1 and 57.1
+     - 65.3 and 68.0
+   * - vconn_short crossover, short and 5 ohm with 1 uF
+     -
+     - 165 and 143 kHz
+     - 339 and 299 kHz
    * - vconn_short fault_us
      - 45 to 60 us
-     - 54.58 us
-     - 53.54 us
+     - 56.89 us
+     - 53.67 us
    * - vconn_short retry_ma
      - at most 1 mA
-     - 0.0071 mA
-     - 0.0057 mA
+     - 0.0007 mA
+     - 0.0007 mA
 
-The peak at ff, -40 C, 5.5 V misses by 8 mA and is listed in
-``signoff/pending``. The short finds gv near 0 V and Mv2 at its full
-saturation current until the limit's pull-up, which grows exponentially with
-the comparator's input, lifts gv, and at ff and cold that current is
-highest.
-
+On the circuit of commit 262659d, before the gate driver had its hold and the
+limit loop its capacitor on gv, the short's peak at ff_cold_high_supply was
+2.008 A, 8 mA over its limit. The loop's pull-up now takes its gain of 40 in
+two mirrors and carries the capacitor's charge, and the peak is 1.933 A.

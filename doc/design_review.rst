@@ -21,7 +21,11 @@ pass switch was drawn, and its bench was added then. Rows 32 to 40 came from
 one reviewer who read the plan of the VCONN path against the specification,
 the netlists and the datasheet before any of it was built, working cases by
 hand from the kit's pfet_g5v0d10v5 model card, with the R_on spread of row 40
-run as single-device operating points.
+run as single-device operating points. Rows 41 to 50 came from a review of the landed
+VCONN path, read against the plan, its netlists, the surge and hold benches,
+the pending list and the waves of the surge bench at ff_hot, with the
+device ranges as the kit states them; rows 47 to 50 came from one more
+reviewer of the fixed plan, who worked by hand from the kit's model cards.
 
 .. list-table::
    :header-rows: 1
@@ -358,3 +362,90 @@ run as single-device operating points.
        switch is 13,000 um each, and ss at 85 C and 4.5 V is a crossing.
      - the vconn bench (vconn_drop) at every corner in CI; the crossings
        table
+   * - 41
+     - The off switch turned on after a pad fall. With VCONN off and the
+       guard holding a trip, the hold bench's 10.5 V pad falling in 2 us
+       pulled gv 1.1 V under mid through the 46 pF Miller capacitor, and the
+       switch carried 50 to 60 mA from vconn into the pad; a +10 V surge's
+       tail carried 2.5 to 7.9 mA.
+     - serious
+     - A static hold of gv at mid while on_hv is low, a pfet from mid that
+       conducts both ways, and no Miller capacitor.
+     - vconn_surge (vconn_off_hold, the hold pulse and both surges with
+       VCONN off) and the hold bench with both cells on the pad, at every
+       corner in CI
+   * - 42
+     - The plan's oxide figure read a blocking drain as gate oxide, and no
+       gv kept Mv2 both off and within 5.5 V of its drain in a -10 V surge.
+     - serious
+     - The kit's ratings: 5.5 V from gate to electrical source and to body,
+       10.5 V from gate to drain, drain to source and drain or source to
+       body, 5.0 V across a MIM, over every device of both cells.
+     - vconn_surge (stress_gate, stress_drain, stress_mim) at every corner
+       in CI
+   * - 43
+     - The gate driver's MIMs sat far outside 5.0 V (10.3 V on the mid
+       capacitor), and the reverse comparator's bias chain reached 5.63 V.
+     - serious
+     - No MIM from mid or gv to the pad or vss. The gate driver keeps one
+       MIM, the turn-off edge's, which a cascode and a clamp hold within
+       about 3 V, and the bias chains of the limit and the comparator run
+       unswitched from vdd5 to vss, so no node of them is lifted above its
+       rail.
+     - vconn_surge (stress_mim, stress_gate) at every corner in CI; the
+       planted fault that ties the edge's MIM to the hold's gate
+   * - 44
+     - The limit's level had never run under mismatch.
+     - minor
+     - A regulation-only bench at tt with 30 fixed-seed samples.
+     - vconn_limit (vconn_limit_mismatch) at tt in CI
+   * - 45
+     - CI outgrew the 30 minute aim, 2051 s on a clean clone.
+     - minor
+     - The trip ramps run slowly only around the model's expected level and
+       stop at the trip, the codes bench runs as such ramps with the VCONN
+       cell on each pad, and the off-state leakage has its own short bench
+       at 85 C.
+     - the CI wall time, printed by ``.ci/run``
+   * - 46
+     - The VCONN cell had no planted fault that one of its own rows
+       catches, and joined_set caught nothing.
+     - minor
+     - A fault that ties the gate driver's turn-off MIM to the hold's gate,
+       and joined_set aimed at the guard's own pad-pin current.
+     - the faults of the whole-circuit configuration
+   * - 47
+     - Each switch drain is the emitter of a vertical pnp, so every nA that
+       mid draws while the pad feeds it costs about 18 nA at the pad.
+     - serious
+     - Both drains' pnps in the parent from the kit's pnp_05v5, 163 emitters
+       each, the drains' bottom junction left out of the switch, and the
+       hold's sink from mid held to 12 to 20 nA.
+     - vconn_leak (vconn_off_leak at vconn 0, 4.5 and 5.5 V, 85 C) at every
+       corner in CI
+   * - 48
+     - Nothing released the hold, so VCONN would not turn on.
+     - serious
+     - A 0.5 uA mirror pulls the hold's gate back to mid while on, and
+       on_hv shorts the hold's reference.
+     - vconn (vconn_turn_on) at every corner in CI
+   * - 49
+     - Without vdd5 the hold has no bias, and R_gs alone cannot hold the
+       switch as vconn ramps, nor open it when vdd5 collapses while on.
+     - serious
+     - An edge kick beside the hold: the mirror of 80 from mid answers a
+       rising mid, and the turn-off edge's cascode keeps its gate on a
+       charged node.
+     - startup (vconn_startup, vconn ramps of 10 and 100 us) and vconn
+       (vconn_vdd5_loss) at every corner in CI
+   * - 50
+     - Series capacitors do not make the gate driver's capacitors safe, and
+       a capacitor from mid to vss follows the pad to 10.5 V.
+     - serious
+     - No capacitor from mid to vss. The soft start comes from a 3000 um2
+       p+ plate in the pad's n-well, about 1.6 pF, into the sink's mirror,
+       and the limit loop's compensation is a pfet capacitor from gv to mid,
+       which holds no more than Mv1's own gate.
+     - vconn_surge (stress rows) and vconn (vconn_turn_on, vconn_inrush) at
+       every corner in CI; the drawn macro's guard rings come with the
+       VCONN cell's layout

@@ -550,3 +550,26 @@ of vdd5 while the monitor is on: 5.01 V at tt and about 5.5 V at ff_hot,
 against the MIM's 5.0 V. It is now a pfet capacitor of 15 um by 15 um with
 its channel and well on vdd5, about 290 fF near zero bias against the MIM's
 295 fF, and the driver grew from 25.7 um to 45.5 um in height.
+
+Pass switch at the hold pulse's 10.5 V
+--------------------------------------
+
+The hold bench's pulse holds the pad at the 10.5 V drain rating itself, and
+with the 42 ohm source's drop the pad sits at 10.4989 V. At tt the pass
+switch read 10.504 V from drain to source at 32.01 us, the instant the pad
+arrived there: the driver's fast-fall pfet takes the pass gate down to about
+one threshold, and the last volt falls through the pass leaf's 40 kohm gate
+resistor, still coupling cc 5.2 mV below vss through the channel's
+capacitance once the pad's own rise, which had coupled cc upward, has
+stopped. Attempts at tt in a scratch copy of the pulse run, as the largest
+drain-to-source voltage:
+
+- the driver's pull-down at a quarter and at four times its width: 10.5043
+  and 10.5040 V, because the gate's tail is set by the resistor;
+- the gate resistor halved: 10.5011 V;
+- the gate resistor quartered: 10.4999 V, but cc then dips 25 mV below vss
+  as the pad falls, and the tracker, which pulls the gate below vss against
+  the driver through that resistor in a negative surge, would need four
+  times its current, so it was not kept.
+
+The row stays listed in ``signoff/pending``.
