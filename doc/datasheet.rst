@@ -173,6 +173,99 @@ The n-well junctions of the three diodes are simulated with the kit's
 ps2nw model at its typical area and perimeter multipliers at every corner,
 so the wells' capacitance and leakage do not follow the process corner.
 
+Absolute maximum ratings
+------------------------
+
+Beyond these figures a device of either cell leaves the kit's rating. Within
+them and outside the operating conditions the part is not specified to work,
+only not to be harmed. The pad's figures hold with the VCONN cell on the pad,
+switched on or off, and every device of both cells is read against the kit's
+ratings in the stress rows below (run Z, the vconn_surge bench: the 9 V
+reverse drive, the +10 V and -10 V surges with VCONN on and off, and the hold
+bench's 10.5 V pulse).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Note
+   * - Pad voltage, steady
+     - -0.3
+     - 10.5
+     - V
+     - 10.5 V is the 5 V devices' drain rating, on which the pass switch rests with its gate at 0 V
+   * - Pad surge, 1.2/50 us open circuit through 42 ohm
+     - -10
+     - 10
+     - V
+     - both polarities, VCONN on and off
+   * - vdd5
+     - 0
+     - 5.5
+     - V
+     - the gate rating itself: gates at vdd5 have no headroom above 5.5 V (stress_gate, below)
+   * - vconn
+     - 0
+     - 5.5
+     - V
+     - Mv1's gate rests at mid, so vconn reaches its gate only through the switch's drop
+   * - vlogic
+     - 0
+     - 1.98
+     - V
+     - the 1.8 V devices' rating
+   * - Temperature
+     - -40
+     - 85
+     - C
+     - the simulated range; no figure is given beyond it
+
+.. list-table:: Device ratings and the largest stress on any device of both cells (run Z)
+   :header-rows: 1
+
+   * - Rating
+     - Max
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst device and case
+   * - 5 V MOSFET, gate to electrical source or to body (stress_gate)
+     - 5.5 V
+     - 5.041
+     - 4.543
+     - 5.538 (not met)
+     - the trigger's tap switch x28 in the hold bench's pulse, whose gate is at vdd5 while a tap dips below vss; the VCONN cell's worst 5.505 V at ff_hot, the limit flag's inverter nfet with its gate at vdd5, in the 9 V drive
+   * - 5 V MOSFET, gate to drain, drain to source, drain or source to body (stress_drain)
+     - 10.5 V
+     - 10.504 (not met)
+     - 10.504 (not met)
+     - 10.499
+     - the pass switch from drain to source as the hold bench's pulse reaches 10.5 V at the pad; the VCONN cell's worst 10.33 V at ff_hot, the gate driver's sink cascode from gv to its source in that pulse
+   * - MIM capacitor, across it (stress_mim)
+     - 5.0 V
+     - 4.678
+     - 4.832
+     - 4.581
+     - the limit's sense capacitor, at ss_cold in the 9 V drive and at tt and ff_hot in the hold bench's pulse
+   * - 1.8 V MOSFET, between any two terminals (stress_thin)
+     - 1.98 V
+     - 1.80
+     - 1.62
+     - 1.98
+     - the release shifter's 1.8 V devices at vlogic, whose own value is the worst
+
+At ff_hot vdd5 sits at 5.5 V, the gate rating itself, so every nfet whose
+gate rests at vdd5 reads a few mV over it once its source dips below vss or
+its gate is coupled above vdd5; the pass gate reads 5.508 V on a +10 V
+surge's front with VCONN off. The hold bench's pulse holds the pad at
+10.5 V, the drain rating itself, and the pass switch reads 4 mV over it at tt
+and ss_cold as cc dips below vss. Both rows stay open in ``signoff/pending``
+with their recorded attempts (``doc/failures.rst``). The MIM capacitors of
+both cells stay within 5.0 V at every corner.
+
 Sources of the figures
 ----------------------
 
@@ -196,6 +289,12 @@ Every figure below names its source and its run.
    * - W
      - ``signoff sim signoff/amacc.toml vconn_surge`` and ``startup`` at tt, ss_cold and ff_hot, on the circuit and benches of the commit that carries this datasheet
      - as run V, after the VCONN-off surges moved to the guard's own wiring of the idle cell and the VCONN power-up ramps to 100 us
+   * - Y
+     - ``.ci/run`` on a clean clone of commit 2170f23, which runs ``signoff run`` on ``signoff/amacc.toml`` and on every block configuration
+     - as run V, with the VCONN gate driver's hold, release, edge kick and pad-sense soft start, the limit loop's capacitor on gv, the switch drains' pnps, the VCONN cell on every guard bench's pad, the codes bench's windowed ramps included, and the stress of every device of both cells; the driver and pass leaves as redrawn there
+   * - Z
+     - ``signoff sim signoff/amacc.toml vconn_surge`` at tt and at ss_cold and ff_hot, on the circuit and benches of the commit that carries this datasheet
+     - as run Y, after the surge bench's steps were held fine only over each pad edge; the stress, off-hold and reverse rows
    * - S
      - ``make sweep`` on commit b5f63d6, whose circuit is that of run A
      - the trip-level model fitted from block simulations (trigger path and latch extracted) at -40, 0, 27, 50 and 85 C and 4.5, 5.0 and 5.5 V at each corner's process, and 30 mismatch samples of production trim at each corner
@@ -465,6 +564,16 @@ the tracker, the pad reached about -3.7 V, cc about -3.6 V, and the oxide
 The gate rests about 0.1 V under vdd5, from the tracker's rest current of
 about 2 uA across the gate resistor, which is also the 7 V surge's gate droop
 in the electrical characteristics.
+
+While the switch conducts, a fast pad edge lifts the pass gate through the
+channel faster than the gate resistor returns it to the driver. A one-way
+clamp, a 160 um pfet from the gate to vss whose own gate sits one threshold
+under vdd5 on a diode-connected reference of a 0.5 uA sink, with a 0.7 pF
+MIM that holds that level to vdd5 through the edge, sinks the charge once the
+gate passes about vdd5, and stays off below it, so the gate still rests
+under vdd5 by the tracker's drop. On a +10 V surge's front with VCONN off
+the gate reaches 5.508 V from cc at ff_hot, where vdd5 is 5.5 V (run Z,
+stress rows under Absolute maximum ratings).
 
 Trip level and trim
 -------------------
@@ -822,13 +931,14 @@ and takes no bias from the pad.
      -
      - substrate and ground
 
-The figures come from run V, the reverse, oxide and power-up rows from run
-W. vconn is fed from the corner's supply through 0.1 ohm with 10 uF at the
+The figures come from run Y, and the reverse and off-hold rows from run Z.
+vconn is fed from the corner's supply through 0.1 ohm with 10 uF at the
 pin, and the pad carries 25 ohm with 1 uF, unless a row says otherwise. The
-off-state pad current is the worst of its two vconn levels. The turn-on peak
-lies below the limit's lowest level (0.421 A at ss_cold), so the limit never
-acts in a turn-on, and the 50 periods of blanking only have to ride out a
-load step.
+turn-on peak lies below the limit's lowest level (0.421 A at ss_cold), so the
+limit never acts in a turn-on, and the 50 periods of blanking only have to
+ride out a load step. The stress of every device of both cells, the 5 V
+devices' gate and drain, the MIM capacitors and the 1.8 V devices, is given
+under Absolute maximum ratings.
 
 .. list-table::
    :header-rows: 1
@@ -843,22 +953,22 @@ load step.
    * - Drop, vconn minus pad
      - 200 mA, vconn at 4.5 V
      - 0.170
-     - 0.145
+     - 0.146
      - 0.187
      - V
      - at most 0.25
    * - Turn-on time
      - on_lv rising to the pad at 90 % of vconn, 25 ohm with 1 uF
-     - 180.4
-     - 254.3
-     - 130.9
+     - 180.2
+     - 272.0
+     - 128.9
      - us
      - at most 300
    * - Inrush peak
      - switch current during that turn-on
-     - 0.195
+     - 0.193
      - 0.174
-     - 0.223
+     - 0.220
      - A
      - at most 0.3
    * - limit_n_lv, lowest
@@ -866,105 +976,119 @@ load step.
      - 1.000
      - 1.000
      - 1.000
-     -
+     - 
      - at least 0.9
    * - Quiescent current
      - from vconn while on, load excluded
-     - 18.1
-     - 16.5
-     - 20.8
+     - 18.9
+     - 17.1
+     - 21.9
      - uA
      - at most 50
    * - Off-state pad current
-     - pad at 5.5 V, vconn at 0 V and 5.5 V, 85 C
-     - 0.027
-     - 0.021
-     - 0.040
+     - pad at 5.5 V, 85 C, with the drains' pnps, vconn at 0 / 4.5 / 5.5 V (vconn_leak bench)
+     - 0.042 / 0.019 / 0.006
+     - 0.032 / 0.014 / 0.005
+     - 0.061 / 0.026 / 0.012
      - uA
      - at most 0.4
    * - Switch current after vlogic falls
      - 10 us after vlogic reaches 0 V, VCONN on
-     - 0.0068
-     - 0.0068
-     - 0.0068
+     - 0.0009
+     - 0.0007
+     - 0.0009
+     - mA
+     - at most 0.01
+   * - Switch current after vdd5 falls
+     - 10 us after vdd5 falls to 0 V in 10 us, VCONN on, vconn still up
+     - 0.0008
+     - 0.0007
+     - 0.0008
      - mA
      - at most 0.01
    * - Limit
      - into 0.5 ohm, 10 to 40 us after the short
-     - 0.459
+     - 0.460
      - 0.421
-     - 0.523 to 0.524
+     - 0.525
+     - A
+     - 0.3 to 0.6
+   * - Limit under mismatch
+     - as above, 30 fixed-seed samples at tt, regulation only (vconn_limit bench): mean 0.463 A, sigma 0.0143 A
+     - 0.438 to 0.493
+     - 
+     - 
      - A
      - 0.3 to 0.6
    * - Short peak
      - within 2 us of the short
-     - 1.692
-     - 1.368
-     - 1.860
+     - 1.477
+     - 0.997
+     - 1.783
      - A
      - at most 2.0
    * - Phase margin
      - limit loop, 0.5 ohm short / 5 ohm with 1 uF
-     - 61.9 / 79.0
-     - 68.5 / 94.3
-     - 54.4 / 65.6
+     - 58.2 / 62.8
+     - 57.6 / 62.6
+     - 57.6 / 61.9
      - deg
      - at least 45
    * - Crossover
      - limit loop, 0.5 ohm short / 5 ohm with 1 uF
-     - 171 / 154
-     - 135 / 110
-     - 215 / 198
+     - 232 / 204
+     - 215 / 189
+     - 253 / 222
      - kHz
-     -
+     - 
    * - Fault time
      - short to switch current below 1 mA, controller co-simulated
-     - 53.56
-     - 54.55
-     - 53.56
+     - 54.76
+     - 56.77
+     - 53.74
      - us
      - 45 to 60
    * - No retry
      - largest switch current over the next 200 us, vconn_en high
-     - 0.0063
-     - 0.0062
-     - 0.0065
+     - 0.0007
+     - 0.0005
+     - 0.0008
      - mA
      - at most 1
    * - Reverse turn-off
-     - pad to 9 V through 2 ohm, pad crossing vconn to reverse current below 1 mA (run W)
-     - 0.411
-     - 0.357
-     - 0.465
+     - pad to 9 V through 2 ohm, pad crossing vconn to reverse current below 1 mA (run Z)
+     - 0.402
+     - 0.348
+     - 0.467
      - us
      - at most 1
    * - Reverse charge
-     - back into vconn over that event (run W)
-     - 0.051
-     - 0.041
-     - 0.057
+     - back into vconn over that event (run Z)
+     - 0.050
+     - 0.040
+     - 0.059
      - uC
      - at most 0.5
-   * - Oxide
-     - largest V_GS, V_GD or V_GB of any device, 9 V drive and both surges with VCONN on and off (run W)
-     - 5.403
-     - 5.195
-     - 5.989
-     - V
-     - at most 5.5 (not met)
+   * - Off hold
+     - largest current from vconn into the off cell from 5 us after each pad edge: the hold pulse's 10.5 V falling in 2 us, the +10 V surge's tail and the -10 V surge (run Z)
+     - 0.30
+     - 0.30
+     - 0.31
+     - uA
+     - at most 10
    * - Power-up
-     - largest switch current over every order of vdd5, vlogic and vconn (run W)
-     - 0.0038
-     - 0.0036
-     - 0.0058
+     - largest switch current over every order of vdd5, vlogic and vconn, vconn ramps of 10 and 100 us
+     - 0.0028
+     - 0.0026
+     - 0.0030
      - mA
      - at most 0.01
    * - Power-up flags
-     - lowest limit_n_lv and vconn_fault_n_lv over vlogic, vconn at 0 V included (run W)
+     - lowest limit_n_lv and vconn_fault_n_lv over those orders, vconn at 0 V included
      - 0.990
      - 0.990
      - 0.990
-     -
+     - 
      - at least 0.9
 
 The limit loop is broken in ``.ac`` at the gate of the pull-up mirror, whose
@@ -975,24 +1099,29 @@ The operating point starts from an on switch, because the off switch is also
 a DC solution of the broken loop. The return ratio has one crossover in every
 case.
 
-In the 9 V drive the reverse current peaks at 0.20 to 0.21 A. With VCONN off
-in the -10 V surge the guard's clamp holds the pad at -0.69 to -0.78 V, and
-with gv at mid near 5.5 V Mv2's gate-drain voltage reaches 5.99 V at ff_hot,
-which is why the oxide row is open. With VCONN off, a fast fall of the pad
-pulls gv under mid through the Miller capacitor, and the switch then conducts
-from vconn into the pad until R_gs brings gv back (tens of mA for hundreds of
-us after the hold bench's 10.5 V pulse). Both are listed in ``signoff/pending``.
+In the 9 V drive the reverse current peaks at 0.199 to 0.217 A (run Z). With
+VCONN off, the hold keeps gv at mid through every pad edge: the -10 V surge,
+in which the guard's clamp holds the pad at -0.69 to -0.78 V, the tail of
+the +10 V surge, and the hold bench's 10.5 V pulse falling in 2 us, after
+which the off switch carries at most 0.31 uA from vconn (off-hold row). A
+gate driver with a Miller capacitor from the pad to gv and no hold let that
+fall turn the switch on, and it carried 50 to 60 mA for hundreds of us
+(``doc/failures.rst``). With the idle VCONN cell on the pad the guard's held
+trip draws 9.6 to 13.4 uA from vdd5 (run Y), and the guard's own pad pin
+carries at most 0.13 nA; the off switch's own leakage into the grounded pad
+is 30 to 33 nA, which the latched_pad_current row reads and
+``signoff/pending`` lists.
 
 .. figure:: figures/vconn_drop.png
 
    Drop against switch current with vconn at 4.5 V (the vconn_curves bench,
-   ``make plots``, on the circuit of run V).
+   ``make plots``, on the circuit of run Y).
 
 .. figure:: figures/vconn_short.png
 
    Switch current and gv through a short of the pad to vss through 0.5 ohm
    and the fault 50 periods later (the vconn_short bench, ``make plots``, on
-   the circuit of run V).
+   the circuit of run Y).
 
 The switch's area is estimated in the area table below. The VCONN cell is
 not drawn yet.
@@ -1171,8 +1300,8 @@ Area
      - 1257.9
      - drawn, signoff's area_um2 (run N)
    * - amacc_driver
-     - 794.8
-     - drawn, signoff's area_um2 (run N)
+     - 1402.3
+     - drawn, signoff's area_um2 (run Y)
    * - amacc_ls_up
      - 348.6
      - drawn, signoff's area_um2 (run N)
@@ -1186,10 +1315,10 @@ Area
      - 3600
      - routed die of the stock flow, 60 um by 60 um, 137 cells of 1285 um2 (run V)
    * - amacc_vconn
-     - about 50,000
-     - estimate, not drawn: the switch's well of about 190 um by 230 um (43,700 um2), 46,200 um2 of MIM capacitors (the 46 pF Miller and the 40 pF mid capacitor), which can sit over the switch, and about 5,000 um2 of gate driver, limit and comparator
+     - about 72,000
+     - estimate, not drawn: the switch's well of about 190 um by 230 um (43,700 um2), the limit's 44 pF pfet capacitor in the same well, about 100 um by 200 um (20,000 um2), the pad-sense plate's own well of about 60 um by 60 um (3,600 um2), and about 5,000 um2 of gate driver, limit and comparator; the gate driver's 1 pF turn-off MIM can sit over the switch
 
-The six leaves take 13430.6 um2. The macro adds the routes between them, the
+The six leaves take 14038.1 um2 (run N, the driver's from run Y). The macro adds the routes between them, the
 supply rails and room for the wide pad and cc metal.
 
 The macro's pins lie on its edges, on the metal of the LEF
@@ -1246,8 +1375,9 @@ Positions are in um from the macro's lower left corner.
 
    Pass switch: the four clamp diodes above the switch's 100 fingers, inside
    a p+ ring on vss and an n-well ring on vdd5, the tracker pair below the
-   switch's left end, and at the lower left the bias chain, gate resistor
-   and fall pfet under the MIM capacitor.
+   switch's left end with the gate's one-way clamp to vdd5 and its
+   reference to their right, and at the lower left the bias chain, gate
+   resistor and fall pfet under the MIM capacitor.
 
 .. figure:: figures/amacc_trigger.png
 

@@ -405,7 +405,11 @@ reviewer of the fixed plan, who worked by hand from the kit's model cards.
      - The trip ramps run slowly only around the model's expected level and
        stop at the trip, the codes bench runs as such ramps with the VCONN
        cell on each pad, and the off-state leakage has its own short bench
-       at 85 C.
+       at 85 C. The surge bench steps finely only over each edge, where a
+       grid of breakpoints holds its step at 0.05 us (0.01 us for a
+       negative surge), and at up to 0.5 us between the edges: its figures
+       moved by at most 0.1 mV and 2 % of the off-hold current, and its
+       runs took a third of the time.
      - the CI wall time, printed by ``.ci/run``
    * - 46
      - The VCONN cell had no planted fault that one of its own rows

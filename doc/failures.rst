@@ -573,3 +573,28 @@ drain-to-source voltage:
   times its current, so it was not kept.
 
 The row stays listed in ``signoff/pending``.
+
+VCONN short at ff_hot
+---------------------
+
+With the limit's compensation capacitor's well added to mid's junction, the
+short bench at ff_hot stopped with 'timestep too small' 0.3 us after the
+short at a largest step of 0.1 us (clean-clone ``.ci/run`` on commit
+52ab746). The bench now runs at a largest step of 0.05 us, and ends at
+every corner (peak 1.7832 A and limit 0.5253 A at ff_hot, run Y of the
+datasheet).
+
+CI time with the stress scan
+----------------------------
+
+The clean-clone ``.ci/run`` on commit 2170f23 took 2249 s against the
+specification's 30 minute aim. The faults stage alone took 1170 s: a fault
+aimed at a row simulates the row's bench at its corners one after the
+other, and the surge bench, which records every device of both cells, took
+about 390 s a corner, because its runs held a largest step of 0.05 us, and
+0.01 us in the negative surges, over the whole 600 us (60,000 steps in the
+negative surge with VCONN on, 150 s at tt). The edges now have a grid of
+breakpoints at those steps over 10 us from their start, and the run's
+largest step is 0.5 us between them: the bench takes about 116 s at tt, its
+figures moved by at most 0.1 mV, and the off-hold current, read over the
+surge's tail, by 2 %.

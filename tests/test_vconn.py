@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from amacc import vconn
-from amacc.spice import SimulationError
+from amacc.spice import SimulationError, run
 
 CASES = Path(__file__).parent / "cases" / "vconn"
 
@@ -118,3 +118,16 @@ def test_loop_break_renames_the_cells_and_moves_the_mirror_gate():
 def test_loop_break_needs_the_mirror():
     with pytest.raises(SimulationError, match="mirror"):
         vconn.loop_cells((CASES / "leaves_no_mirror.spice").read_text())
+
+
+# edge grid of the surge bench
+
+def test_edge_grid_steps_no_coarser_than_its_spacing_on_the_edge(tmp_path):
+    grid = vconn.edge_grid("a", [(2e-6, 3e-6, 0.05e-6)])
+    deck = "\n".join(["vin in 0 pwl(0 0 1n 1)", "r1 in out 1k", "c1 out 0 1n", *grid, ".tran 10n 10u 0 1u"])
+    time = run("grid", deck, ["v(out)"], folder=tmp_path)["time"]
+    edge = time[(time >= 2e-6) & (time <= 3e-6)]
+    assert edge[0] == pytest.approx(2e-6) and edge[-1] == pytest.approx(3e-6)
+    assert np.diff(edge).max() <= 0.05e-6 * 1.001
+    # and the largest step holds away from it
+    assert np.diff(time[time >= 4e-6]).max() > 0.5e-6

@@ -57,43 +57,43 @@ The datasheet (`doc/datasheet.rst`) gives the characteristics at each corner,
 the model, the trim procedure, the timer and the area.
 
 The first table is `spec/table.md` of `signoff run signoff/amacc.toml`
-(signoff 1.6c) on commit f77e396 (run V of the datasheet), at the corners tt
-(5 V, 27 C), ss_cold (4.5 V, -40 C, resistance and capacitance high) and
-ff_hot (5.5 V, 85 C, low), with 30 mismatch samples where a row asks for
-them. Every whole-circuit bench simulates the guard's six leaves extracted
-from their layout (capacitance only), with the VCONN cell, off and with its
-vconn on vdd5, on the pad of every guard bench but the codes bench. The VCONN
-cell's leaves and the fixture's kit logic cells are simulated from their
-netlists, so signoff reports the rows as "on the schematic". The rows of the
-vconn_surge and startup benches come from `signoff sim signoff/amacc.toml
-vconn_surge` and `startup` at the three corners on the commit that carries
-this README (run W), because run V's negative surge with VCONN off stalled at
-ss_cold and its power-up ramps read the switch's displacement current
-(`doc/failures.rst`). The timer and flow rows come from Icarus and OpenROAD.
-The rows that are missed are listed in `signoff/pending` with their reasons.
+(signoff 1.6c), as `.ci/run` ran it on a clean clone of commit 2170f23 (run Y
+of the datasheet), at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C,
+resistance and capacitance high) and ff_hot (5.5 V, 85 C, low), with 30
+mismatch samples where a row asks for them. Every whole-circuit bench
+simulates the guard's six leaves extracted from their layout (capacitance
+only), with the VCONN cell, off and with its vconn on vdd5, on the pad of
+every guard bench, the codes bench's included. The VCONN cell's leaves and
+the fixture's kit logic cells are simulated from their netlists, so signoff
+reports the rows as "on the schematic". The surge bench (the reverse,
+off-hold and stress rows) now steps finely only over each pad edge; run at
+the three corners on the commit that carries this README (run Z), its
+figures differ from the table's by at most 0.1 mV and 2 % of the off-hold
+current. The timer and flow rows come from Icarus and OpenROAD. The rows
+that are missed are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.2372 | V | ff_hot | 3.1199 | 4.2372 | met on the schematic |
-| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0022402 | V | ss_cold | 0.001508 | 0.0022402 | met on the schematic |
-| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.1249 | V | ff_hot | 0.097414 | 0.1249 | met on the schematic |
-| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.34961 | us | tt | 0.33491 | 0.34961 | met on the schematic |
-| 10 V surge, peak voltage at Rd | at most 5 | 4.708 | V | ff_hot | 3.8043 | 4.708 | met on the schematic |
-| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 0.045394 | V | ff_hot | 0.036303 | 0.045394 | met on the schematic |
-| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.55 | us | tt | 201.55 | 201.55 | met on the schematic |
-| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.62 | us | ss_cold | 201.55 | 201.62 | met on the schematic |
-| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.3825 | V | tt sample 8 | 8.3825 | 8.6049 | met on the schematic |
-| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.3983 | V | ss_cold | 8.3983 | 8.59 | met on the schematic |
-| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.3983 | V | ss_cold | 8.3983 | 8.59 | met on the schematic (stretch) |
-| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.59 | V | tt | 8.5747 | 8.6927 | measured on the schematic (stretch) |
-| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.017531 | V | tt, sigma of 30 samples | 0.017531 | 0.017531 | measured on the schematic (stretch) |
-| trip level span over the eight trim codes | at least 1.4 | 1.524 | V | ss_cold | 1.524 | 1.6479 | met on the schematic |
-| smallest trip level step between adjacent trim codes | at least 0.15 | 0.2078 | V | ss_cold | 0.2078 | 0.22296 | met on the schematic |
-| largest trip level step between adjacent trim codes | at most 0.25 | 0.2449 | V | ff_hot | 0.22916 | 0.2449 | met on the schematic |
-| quiescent current from the 5 V supply | at most 20 | 4.9544 | uA | tt | 4.9544 | 4.9544 | met on the schematic |
-| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.43579 | uA | ff_hot temp=85 | 0.34413 | 0.43579 | met on the schematic |
-| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 0.12526 | V | ff_hot | 0.097715 | 0.12526 | met on the schematic |
-| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.030459 | V | ff_hot | 0.0093001 | 0.030459 | met on the schematic |
+| 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.124 | V | ff_hot | 3.0389 | 4.124 | met on the schematic |
+| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0022695 | V | ss_cold | 0.0015392 | 0.0022695 | met on the schematic |
+| 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.17108 | V | ff_hot | 0.12125 | 0.17108 | met on the schematic |
+| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.35659 | us | tt | 0.34221 | 0.35659 | met on the schematic |
+| 10 V surge, peak voltage at Rd | at most 5 | 4.2193 | V | ff_hot | 3.0844 | 4.2193 | met on the schematic |
+| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 0.045397 | V | ff_hot | 0.036302 | 0.045397 | met on the schematic |
+| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.57 | us | tt | 201.57 | 201.57 | met on the schematic |
+| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.64 | us | ss_cold | 201.57 | 201.64 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.3841 | V | tt sample 20 | 8.3841 | 8.612 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.4027 | V | ss_cold | 8.4027 | 8.5916 | met on the schematic |
+| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.4027 | V | ss_cold | 8.4027 | 8.5916 | met on the schematic (stretch) |
+| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5916 | V | tt | 8.5752 | 8.6955 | measured on the schematic (stretch) |
+| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.011773 | V | tt, sigma of 30 samples | 0.011773 | 0.011773 | measured on the schematic (stretch) |
+| trip level span over the eight trim codes | at least 1.4 | 1.5231 | V | ss_cold | 1.5231 | 1.6476 | met on the schematic |
+| smallest trip level step between adjacent trim codes | at least 0.15 | 0.20762 | V | ss_cold | 0.20762 | 0.22291 | met on the schematic |
+| largest trip level step between adjacent trim codes | at most 0.25 | 0.24473 | V | ff_hot | 0.22882 | 0.24473 | met on the schematic |
+| quiescent current from the 5 V supply | at most 20 | 8.9785 | uA | tt | 8.9785 | 8.9785 | met on the schematic |
+| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.44379 | uA | ff_hot temp=85 | 0.35135 | 0.44379 | met on the schematic |
+| pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 0.17132 | V | ff_hot | 0.12145 | 0.17132 | met on the schematic |
+| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.030657 | V | ff_hot | 0.010119 | 0.030657 | met on the schematic |
 | self-checking timer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | timer reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | timer setup slack, slow corner | at least 0 | 9.1391 | ns | tt | 9.1391 | 9.1391 | met |
@@ -101,69 +101,84 @@ The rows that are missed are listed in `signoff/pending` with their reasons.
 | timer setup slack, fast corner | at least 0 | 9.6273 | ns | tt | 9.6273 | 9.6273 | met |
 | timer hold slack, fast corner | at least 0 | 0.1611 | ns | tt | 0.1611 | 0.1611 | met |
 | timer detailed-route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0018453 | V | ff_hot | 0.00028848 | 0.0018453 | met on the schematic |
-| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0018494 | V | ff_hot | 0.00038978 | 0.0018494 | met on the schematic |
-| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0095132 | V | ff_hot | 0.00032023 | 0.0095132 | met on the schematic |
+| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0018534 | V | ff_hot | 0.00026975 | 0.0018534 | met on the schematic |
+| highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0019026 | V | ff_hot | 0.00065574 | 0.0019026 | met on the schematic |
+| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.010745 | V | ff_hot | 0.00030339 | 0.010745 | met on the schematic |
 | lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99997 |  | ss_cold | 0.99997 | 0.99998 | met on the schematic |
-| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.7259 | V | ss_cold | 2.8074 | 3.7259 | met on the schematic |
-| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3865 | V | ss_cold temp=85 | 8.3865 | 8.5011 | met on the schematic |
-| vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 60320 | uA | ff_hot | 50478 | 60320 | missed on the schematic |
-| current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 60309 | uA | ff_hot | 50470 | 60309 | missed on the schematic |
-| -10 V surge, largest voltage from the pass gate to either end of the switch's channel | at most 5.5 | 5.3836 | V | ff_hot | 4.4082 | 5.3836 | met on the schematic |
-| -10 V surge, lowest cc | at least -0.5 | -0.67419 | V | ss_cold | -0.67419 | -0.53539 | missed on the schematic |
-| -10 V surge, lowest trip_n_lv as a share of vlogic | at least 0.9 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| -10 V surge, pass gate below the 5 V supply 100 us after the surge | at most 0.2 | 0.13121 | V | ff_hot | 0.10501 | 0.13121 | met on the schematic |
-| VCONN on, vconn minus pad at 200 mA with vconn at 4.5 V | at most 0.25 | 0.18731 | V | ff_hot | 0.14506 | 0.18731 | met on the schematic |
-| on_lv rising to the pad at 90 % of vconn, into 25 ohm with 1 uF | at most 300 | 254.26 | us | ss_cold | 130.91 | 254.26 | met on the schematic |
-| peak switch current during that turn-on | at most 0.3 | 0.22325 | A | ff_hot | 0.17422 | 0.22325 | met on the schematic |
-| lowest limit_n_lv as a share of vlogic during that turn-on and with a steady 250 mA load | at least 0.9 | 0.99999 |  | ff_hot | 0.99999 | 1 | met on the schematic |
-| vconn current while on, load excluded | at most 50 | 20.846 | uA | ff_hot | 16.534 | 20.846 | met on the schematic |
-| pad current with VCONN off, pad at 5.5 V, vconn at 0 V and at 5.5 V | at most 0.4 | 0.040306 | uA | ff_hot temp=85 | 0.0015441 | 0.040306 | met on the schematic |
-| switch current 10 us after vlogic falls to 0 V with VCONN on | at most 0.01 | 0.0068146 | mA | tt | 0.0067512 | 0.0068146 | met on the schematic |
-| regulated current into 0.5 ohm to vss, lowest and highest from 10 to 40 us after the short | at least 0.3, at most 0.6 | 0.5237 | A | ff_hot | 0.42125 | 0.5237 | met on the schematic |
-| peak switch current within 2 us of the short | at most 2 | 1.8605 | A | ff_hot | 1.368 | 1.8605 | met on the schematic |
-| limit loop while it regulates, into the 0.5 ohm short and into 5 ohm with 1 uF | at least 45 | 54.375 | deg | ff_hot | 54.375 | 94.289 | met on the schematic |
-| short to switch current below 1 mA, controller co-simulated | at least 45, at most 60 | 54.554 | us | ss_cold | 53.556 | 54.554 | met on the schematic |
-| largest switch current over the 200 us after the fault, vconn_en still high | at most 1 | 0.0065134 | mA | ff_hot | 0.0061796 | 0.0065134 | met on the schematic |
-| pad driven to 9 V through 2 ohm with a 1 us rise, pad crossing vconn to reverse current below 1 mA | at most 1 | 0.46548 | us | ff_hot | 0.35685 | 0.46548 | met on the schematic |
-| charge back into vconn over that event | at most 0.5 | 0.056512 | uC | ff_hot | 0.040654 | 0.056512 | met on the schematic |
-| largest V_GS, V_GD or V_GB of any device of amacc_vconn over the 9 V drive and the 10 V and -10 V surges, VCONN on and off | at most 5.5 | 5.9888 | V | ff_hot | 5.1948 | 5.9888 | missed on the schematic |
-| largest switch current over every power-up order of vdd5, vlogic and vconn, vconn_en low | at most 0.01 | 0.0058195 | mA | ff_hot | 0.0036219 | 0.0058195 | met on the schematic |
+| vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.734 | V | ss_cold | 2.8363 | 3.734 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3907 | V | ss_cold temp=85 | 8.3907 | 8.5009 | met on the schematic |
+| vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 13.356 | uA | ff_hot | 9.6191 | 13.356 | met on the schematic |
+| current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 0.033083 | uA | ff_hot | 0.029797 | 0.033083 | missed on the schematic |
+| the same, read at the guard's own pad pin, without the off VCONN switch's own current into the pad | at least -0.01, at most 0.01 | 0.00012977 | uA | ff_hot | 7.4054e-05 | 0.00012977 | met on the schematic |
+| -10 V surge, largest voltage from the pass gate to either end of the switch's channel | at most 5.5 | 5.3424 | V | ff_hot | 4.3859 | 5.3424 | met on the schematic |
+| -10 V surge, lowest cc | at least -0.5 | -0.67074 | V | ss_cold | -0.67074 | -0.52896 | missed on the schematic |
+| -10 V surge, lowest trip_n_lv as a share of vlogic | at least 0.9 | 1 |  | tt | 1 | 1 | met on the schematic |
+| -10 V surge, pass gate below the 5 V supply 100 us after the surge | at most 0.2 | 0.17415 | V | ff_hot | 0.12549 | 0.17415 | met on the schematic |
+| VCONN on, vconn minus pad at 200 mA with vconn at 4.5 V | at most 0.25 | 0.18738 | V | ff_hot | 0.14576 | 0.18738 | met on the schematic |
+| on_lv rising to the pad at 90 % of vconn, into 25 ohm with 1 uF | at most 300 | 271.99 | us | ss_cold | 128.89 | 271.99 | met on the schematic |
+| peak switch current during that turn-on | at most 0.3 | 0.22025 | A | ff_hot | 0.17413 | 0.22025 | met on the schematic |
+| lowest limit_n_lv as a share of vlogic during that turn-on and with a steady 250 mA load | at least 0.9 | 1 |  | tt | 1 | 1 | met on the schematic |
+| vconn current while on, load excluded | at most 50 | 21.862 | uA | ff_hot | 17.055 | 21.862 | met on the schematic |
+| pad current with VCONN off, pad at 5.5 V, vconn at 0 V, 4.5 V and 5.5 V, with the switch drains' pnps | at most 0.4 | 0.061102 | uA | ff_hot temp=85 | 0.031741 | 0.061102 | met on the schematic |
+| switch current 10 us after vlogic falls to 0 V with VCONN on | at most 0.01 | 0.0009485 | mA | ff_hot | 0.00070039 | 0.0009485 | met on the schematic |
+| switch current 10 us after vdd5 falls to 0 V in 10 us with VCONN on and vconn still up | at most 0.01 | 0.00077709 | mA | ff_hot | 0.00070796 | 0.00077709 | met on the schematic |
+| regulated current into 0.5 ohm to vss, lowest and highest from 10 to 40 us after the short | at least 0.3, at most 0.6 | 0.52528 | A | ff_hot | 0.4207 | 0.52528 | met on the schematic |
+| peak switch current within 2 us of the short | at most 2 | 1.7832 | A | ff_hot | 0.99737 | 1.7832 | met on the schematic |
+| limit loop while it regulates, into the 0.5 ohm short and into 5 ohm with 1 uF | at least 45 | 57.574 | deg | ss_cold | 57.574 | 62.841 | met on the schematic |
+| short to switch current below 1 mA, controller co-simulated | at least 45, at most 60 | 56.773 | us | ss_cold | 53.739 | 56.773 | met on the schematic |
+| largest switch current over the 200 us after the fault, vconn_en still high | at most 1 | 0.00082245 | mA | ff_hot | 0.00050077 | 0.00082245 | met on the schematic |
+| the limit's regulated current into a 0.5 ohm short at tt, over 30 fixed-seed mismatch samples, on a bench that runs only the regulation | at least 0.3, at most 0.6 | 0.49302 | A | tt sample 2 | 0.43779 | 0.49302 | met on the schematic |
+| pad driven to 9 V through 2 ohm with a 1 us rise, pad crossing vconn to reverse current below 1 mA | at most 1 | 0.46681 | us | ff_hot | 0.34831 | 0.46681 | met on the schematic |
+| charge back into vconn over that event | at most 0.5 | 0.058887 | uC | ff_hot | 0.039621 | 0.058887 | met on the schematic |
+| largest current from vconn into the off cell from 5 us after each pad edge, over the hold pulse and both surges with VCONN off | at most 0.01 | 0.00032268 | mA | ff_hot | 0.00030196 | 0.00032268 | met on the schematic |
+| largest gate to electrical source or to body of any 5 V MOSFET of both cells, over the 9 V drive, both surges with VCONN on and off, and the hold pulse | at most 5.5 | 5.538 | V | ff_hot | 4.5432 | 5.538 | missed on the schematic |
+| largest gate to drain, drain to source, or drain or source to body of any 5 V MOSFET of both cells, over the same runs | at most 10.5 | 10.504 | V | tt | 10.499 | 10.504 | missed on the schematic |
+| largest voltage across any MIM capacitor of both cells, over the same runs | at most 5 | 4.8319 | V | ss_cold | 4.5809 | 4.8319 | met on the schematic |
+| largest voltage between any two terminals of a 1.8 V MOSFET of both cells, over the same runs | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met on the schematic |
+| largest switch current over every power-up order of vdd5, vlogic and vconn, with vconn ramps of 10 and 100 us, vconn_en low | at most 0.01 | 0.0029559 | mA | ff_hot | 0.0025744 | 0.0029559 | met on the schematic |
 | lowest limit_n_lv and vconn_fault_n_lv as a share of vlogic over those orders, vconn at 0 V included | at least 0.9 | 0.98995 |  | ss_cold | 0.98995 | 0.99 | met on the schematic |
 | self-checking VCONN controller bench, failed checks at RTL and on the routed netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | VCONN controller reset test, outputs unknown through and after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 
-`signoff/pending` holds the misses at the crossings that were run once
+Four rows are missed and listed in `signoff/pending` with the attempts made
+(`doc/failures.rst`):
+
+- -10 V surge, lowest cc: -0.671 V at ss_cold against -0.5 V.
+- The latched pad current with the idle VCONN cell on the pad: 30 to 33 nA
+  against 10 nA, the off switch's own gate-induced drain leakage into the
+  grounded pad after the 10.5 V pulse. The guard's own pad pin carries at
+  most 0.13 nA.
+- The 5 V devices' gate rating: 5.538 V at ff_hot, where vdd5 is 5.5 V,
+  the rating itself, and a gate at vdd5 reads a few mV over it once its
+  source dips below vss.
+- The 5 V devices' drain rating: 10.504 V at tt and ss_cold, the pass
+  switch from drain to source as the hold bench's pulse, itself at the
+  10.5 V rating, reaches the pad.
+
+`signoff/pending` also holds the misses at the crossings that were run once
 outside CI (`doc/crossings.rst`). At ss, 27 C, 5 V with passives low the
 largest trim step is 0.275 V against the 0.25 V of trim_step_max. At ff,
 85 C, 5.5 V with passives high the trimmed level is 8.173 V against the
-project's 8.25 V. At ff, -40 C, 5.5 V the VCONN short's peak is 2.008 A
-against 2.0 A. The startup bench now runs its pad-high cases at the corner's
-production code, and its power-cycle case holds at the crossings.
-
-With the VCONN cell on the pad, its switch conducts after a fast fall of the
-pad while VCONN is off, so the hold bench's latched rows read tens of mA
-(run V). The VCONN oxide row misses at ff_hot in the -10 V surge with VCONN
-off. Both are listed in `signoff/pending` with the attempts made.
+project's 8.25 V. The VCONN path holds every row at ss, 85 C, 4.5 V and at
+ff, -40 C, 5.5 V, the short's peak 1.933 A there among them.
 
 Each drawn block also passes its own configuration (`signoff run
-signoff/amacc_pass.toml` and so on, on the circuit of commit 151d3b8, the
-latch with the bench of the commit that carries this README), with
-DRC, LVS and extraction passed and one or two rows on the block alone, and
-the macro passes `signoff/amacc_macro.toml` with DRC, LVS, extraction and
-the LEF check. All seven end in SIGNOFF PASS.
+signoff/amacc_pass.toml` and so on, in the same run Y), with DRC, LVS and
+extraction passed and one or two rows on the block alone, and the macro
+passes `signoff/amacc_macro.toml` with DRC, LVS, extraction and the LEF
+check. All seven end in SIGNOFF PASS.
 
 | Block | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
 | amacc_pass | pad minus cc with 0.5 mA at 2.5 V and the gate at 4.5 V | at most 0.05 | 0.002519 | V | ff_hot | met, extracted |
 | amacc_trigger | current from a 5.5 V pad into the trigger path at 85 C, code 4 | at most 0.5 | 0.43997 | uA | ff_hot temp=85 | met, extracted |
-| amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 9.6028 | uA | ff_hot | met, extracted |
-| amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.074043 | us | ss_cold | met, extracted |
+| amacc_latch | current from the 5 V supply while the latch holds a trip, sense loaded by the code-4 tap | at most 20 | 10.360 | uA | ff_hot | met, extracted |
+| amacc_driver | from trip_n falling through half of vdd5 to the pass gate below 0.3 V, pass switch as the load | at most 0.2 | 0.078223 | us | ss_cold | met, extracted |
 | amacc_ls_up | from release_lv rising through half of vlogic to reset_hv through half of vdd5 | at most 1 | 0.003737 | us | ss_cold | met, extracted |
 | amacc_ls_up | reset_hv after power-up with release_lv low | at most 0.5 | 0.1064 | V | ss_cold | met, extracted |
 | amacc_ls_down | trip_n_lv while tripped, as a share of vlogic | at most 0.1 | 7.3e-09 |  | ss_cold | met, extracted |
 | amacc_ls_down | trip_n_lv while idle, as a share of vlogic | at least 0.9 | 0.999998 |  | ff_hot | met, extracted |
-| amacc (macro) | whole extracted macro, 10 V surge, pad crossing 8.5 V to the pass gate below 0.3 V | at most 1 | 0.3438 | us | ss_cold | met, extracted |
+| amacc (macro) | whole extracted macro, 10 V surge, pad crossing 8.5 V to the pass gate below 0.3 V | at most 1 | 0.3522 | us | ss_cold | met, extracted |
 
 ## Set-up and use
 
