@@ -169,6 +169,11 @@ def bench_startup():
     for figure, node in (("cc_max_v", "v(cc_c)"), ("cc_fast_max_v", "v(cc_d)"), ("cc_cycle_max_v", "v(cc_e)")):
         print(f"{figure} = {waveform.peak(time, wave[node]):.6g}")
 
+
+def bench_vconn_startup():
+    """The VCONN cell and its controller over every power-up order. It needs nothing of the guard's trim, so
+    it runs as a bench of its own, beside the guard's power-up cases rather than after them."""
+    vdd, vlogic = corner_vdd(), float(setting("VLOGIC"))
     # d_cosim runs one Icarus simulation a process, so every order of the VCONN path is its own run
     link_logic(setting("DIR"), "vconn_ctl")
     cases = [(order, vdd, ramp) for ramp in VCONN_RAMPS for order in ORDERS] + [(ORDERS[0], 0.0, VCONN_RAMPS[-1])]

@@ -281,13 +281,13 @@ Every figure below names its source and its run.
      - ``signoff run`` on ``signoff/amacc.toml`` and on the three block configurations, on the circuit and benches of commit b5aa684
      - the whole circuit at tt, ss_cold and ff_hot, with the trigger path, latch and driver extracted from their layout (capacitance only) and the pass switch and level shifters as schematics, 30 mismatch samples at tt where a row asks for them, and each drawn block alone
    * - N
-     - ``signoff run`` on ``signoff/amacc.toml``, on the pass, level shifter and macro configurations, on the circuit and benches of commit 151d3b8, and ``signoff sim signoff/amacc.toml neg_surge --corner tt,ss_cold,ff_hot`` on the commit that carries this datasheet
+     - ``signoff run`` on ``signoff/amacc.toml``, on the pass, level shifter and macro configurations, on the circuit and benches of commit 151d3b8, and ``signoff sim signoff/amacc.toml neg_surge --corner tt,ss_cold,ff_hot`` on commit 87c66b7
      - the whole circuit at tt, ss_cold and ff_hot with all six leaves extracted from their layout (capacitance only), each drawn block alone, and the macro extracted whole
    * - V
      - ``signoff run`` on ``signoff/amacc.toml`` on the circuit and benches of commit f77e396
      - the whole circuit at tt, ss_cold and ff_hot with the guard's six leaves extracted and the VCONN cell, off, on every guard bench's pad but the codes bench's, the VCONN cell's leaves as schematics, the controller co-simulated where a bench needs it, and the logic routed as amacc_logic
    * - W
-     - ``signoff sim signoff/amacc.toml vconn_surge`` and ``startup`` at tt, ss_cold and ff_hot, on the circuit and benches of the commit that carries this datasheet
+     - ``signoff sim signoff/amacc.toml vconn_surge`` and ``startup`` at tt, ss_cold and ff_hot, on the circuit and benches of commit f04d7c5
      - as run V, after the VCONN-off surges moved to the guard's own wiring of the idle cell and the VCONN power-up ramps to 100 us
    * - Y
      - ``.ci/run`` on a clean clone of commit 2170f23, which runs ``signoff run`` on ``signoff/amacc.toml`` and on every block configuration

@@ -330,7 +330,7 @@ reviewer of the fixed plan, who worked by hand from the kit's model cards.
      - limit is active high in the 5 V domain and limit_n_lv active low after
        ls_down, and the fault itself is held in the controller, whose output
        resets high.
-     - the startup bench (vconn_startup_flags) over every power-up order,
+     - the vconn_startup bench (vconn_startup_flags) over every power-up order,
        vconn at 0 V included, at every corner in CI
    * - 37
      - A 1 uA off-state budget for the VCONN cell with the guard's 0.432 uA
@@ -339,7 +339,7 @@ reviewer of the fixed plan, who worked by hand from the kit's model cards.
      - The cell's own pad current is at most 0.4 uA at 5.5 V and 85 C, with
        no bias drawn from the pad while off, and the guard's leak bench now
        carries both cells.
-     - the vconn bench (vconn_off_leak) and the leak bench, at 85 C at every
+     - the vconn_leak bench (vconn_off_leak) and the leak bench, at 85 C at every
        corner in CI
    * - 38
      - A trip of the guard cleared a latched VCONN fault.
@@ -409,7 +409,9 @@ reviewer of the fixed plan, who worked by hand from the kit's model cards.
        grid of breakpoints holds its step at 0.05 us (0.01 us for a
        negative surge), and at up to 0.5 us between the edges: its figures
        moved by at most 0.1 mV and 2 % of the off-hold current, and its
-       runs took a third of the time.
+       runs took a third of the time. The VCONN power-up orders run as a
+       bench of their own, vconn_startup, beside the guard's power-up cases
+       rather than after them in one worker.
      - the CI wall time, printed by ``.ci/run``
    * - 46
      - The VCONN cell had no planted fault that one of its own rows
@@ -440,7 +442,7 @@ reviewer of the fixed plan, who worked by hand from the kit's model cards.
      - An edge kick beside the hold: the mirror of 80 from mid answers a
        rising mid, and the turn-off edge's cascode keeps its gate on a
        charged node.
-     - startup (vconn_startup, vconn ramps of 10 and 100 us) and vconn
+     - vconn_startup (vconn_startup, vconn ramps of 10 and 100 us) and vconn
        (vconn_vdd5_loss) at every corner in CI
    * - 50
      - Series capacitors do not make the gate driver's capacitors safe, and

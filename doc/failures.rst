@@ -598,3 +598,10 @@ breakpoints at those steps over 10 us from their start, and the run's
 largest step is 0.5 us between them: the bench takes about 116 s at tt, its
 figures moved by at most 0.1 mV, and the off-hold current, read over the
 surge's tail, by 2 %.
+
+The next clean-clone ``.ci/run``, on commit e7112b9, took 1770 s: its faults
+stage fell to 544 s, and the whole-circuit rows now waited on the startup
+bench, which ran the guard's power-up cases and then the VCONN cell's 13
+power-up orders in one worker, 600 to 756 s a corner while at most three
+runs were left beside it. The VCONN orders, which need nothing of the
+guard's trim, now run as their own bench, vconn_startup.

@@ -296,10 +296,17 @@ which trims first and then measures at the production code.
 | sweep | command, outside CI | the model's levels over -40 to 85 C and 4.5 to 5.5 V at every code, in levels.csv |
 | timer | command, no corners | failures of the self-checking timer bench on the RTL and the routed netlist, unknown_outputs of the reset test, cases |
 | flow | command, no corners | setup and hold slack at the slow and fast corners with a 5% derate, route_violations |
-| codes | deck | range_v, step_min_v, step_max_v |
+| codes | command | the trip level at each of the eight codes from trip ramps run slowly only around the model's level, with the VCONN cell on each pad: range_v, step_min_v, step_max_v |
 | iq | deck | vdd5_current_ua |
 | leak | command | pad_current_ua |
-| startup | deck | gate_droop_v, the worse of the two supply orders with the pad low; cc_max_v, with the pad at 9.5 V while vdd5 ramps over 100 us; hold_release_v, the monitor's threshold; flag_min_ratio, the lowest trip_n_lv over vlogic while vdd5 follows vlogic up |
+| startup | command | at the corner's production code for the pad-high cases: gate_droop_v, the worse of the two supply orders with the pad low; cc_max_v, with the pad at 9.5 V while vdd5 ramps over 100 us; hold_release_v, the monitor's threshold; flag_min_ratio, the lowest trip_n_lv over vlogic while vdd5 follows vlogic up |
+| vconn | command | the VCONN cell into 25 ohm with 1 uF: drop_v at 200 mA with vconn at 4.5 V, on_time_us, inrush_peak_a, limit_free_ratio, on_supply_ua, vlogic_loss_ma, vdd5_loss_ma |
+| vconn_leak | command | the off cell at 85 C with the pad at 5.5 V and vconn at 0, 4.5 and 5.5 V: off_pad_ua |
+| vconn_short | command | a short of the pad through 0.5 ohm, the controller co-simulated: peak_a, limit_a, fault_us, retry_ma, and the limit loop's phase_margin_deg in .ac |
+| vconn_limit | command | the limit's regulation alone into the short, per mismatch sample: limit_a |
+| vconn_surge | command | both cells on one pad in the 9 V reverse drive, both surges with VCONN on and off and the hold bench's pulse: reverse_off_us, reverse_charge_uc, off_hold_ma, and the stress of every device of both cells (stress_gate_v, stress_drain_v, stress_mim_v, stress_thin_v, each with its device and run, and every device in stress.csv) |
+| vconn_startup | command | the VCONN cell and its controller over every power-up order, vconn ramps of 10 and 100 us: vconn_max_ma, vconn_flag_min_ratio |
+| vconn_curves | command, outside CI | the drop against switch current, for the datasheet's plot |
 | trigger | deck, trigger path alone | pad_current_ua at 5.5 V and 85 C, code 4, with the latch as the sense load |
 | latch | deck, latch alone | tripped_current_ua, set_v, released_v, with the driver and pass switch as the load |
 | driver | deck, driver alone | fall_us into the pass switch, gate_high_v, hold_release_v |
