@@ -472,11 +472,18 @@ def off_case(name):
 # the off switch is judged from 5 us after each pad edge, and the open-circuit surge peaks about 2.1 us
 # after its start
 EDGE_SETTLE = 5e-6
-# steps no coarser than 0.05 us (0.01 us for a negative surge) over each edge, EDGE_SPAN from its start,
-# and COARSE between the edges
+# steps no coarser than EDGE_STEP (NEGATIVE_EDGE_STEP in a negative surge) from 1 us before each edge to
+# EDGE_SPAN after it, and COARSE between the edges
+EDGE_STEP = 0.05e-6
+NEGATIVE_EDGE_STEP = 0.01e-6
 EDGE_SPAN = 10e-6
 COARSE = "0.5u"
 SURGE_PEAK = SURGE_FRONT * SURGE_TAIL / (SURGE_TAIL - SURGE_FRONT) * math.log(SURGE_TAIL / SURGE_FRONT)
+
+
+def edge_window(at, spacing):
+    """The fine window of edge_grid around an edge that starts at at."""
+    return (at - 1e-6, at + EDGE_SPAN, spacing)
 
 
 def edge_grid(name, windows):
@@ -503,7 +510,7 @@ def bench_vconn_surge():
         f"vdrive drive 0 pwl(0 0 10u {{vdd}} {DRIVE_AT} {{vdd}} {DRIVE_AT + 1e-6} 9 {DRIVE_AT + 30e-6} 9 {DRIVE_AT + 31e-6} 0)",
         "sdrive drive pad_rev drive pad_rev drive_switch",
         ".model drive_switch sw(vt=0 vh=0.01 ron=2 roff=1e9)",
-        *edge_grid("rev", [(DRIVE_AT - 1e-6, DRIVE_AT + 10e-6, 0.05e-6), (DRIVE_AT + 29e-6, DRIVE_AT + 40e-6, 0.05e-6)]),
+        *edge_grid("rev", [edge_window(DRIVE_AT, EDGE_STEP), edge_window(DRIVE_AT + 30e-6, EDGE_STEP)]),
         f".tran 0.01u {DRIVE_AT + 150e-6} 0 {COARSE}",
     ]
     wave = stress_run("rev", drive, ["v(pad_rev)", "v(vconn_rev)", "i(vpad_rev)", "i(vpin_rev)"], worst)
@@ -527,7 +534,7 @@ def bench_vconn_surge():
     # run is at reltol 1e-3 with gear steps and a 0.01 us step on the edge, as in the guard's own bench
     negative = ".options reltol=1e-3 method=gear"
     for polarity, peak in (("pos", 10.0), ("neg", -10.0)):
-        step, largest = ("0.002u", 0.01e-6) if peak < 0 else ("0.01u", 0.05e-6)
+        step, fine = ("0.002u", NEGATIVE_EDGE_STEP) if peak < 0 else ("0.01u", EDGE_STEP)
         on = f"{polarity}_on"
         body = [
             *vconn_case(on, "{vdd}", ON_AT),
@@ -535,7 +542,7 @@ def bench_vconn_surge():
             f"bsource_{on} source_{on} 0 v = {surge_expression(peak, SURGE_AT)}",
             f"rsource_{on} source_{on} coupled_{on} 42",
             f"ccouple_{on} coupled_{on} pad_{on} 0.5u",
-            *edge_grid(on, [(SURGE_AT - 1e-6, SURGE_AT + EDGE_SPAN, largest)]),
+            *edge_grid(on, [edge_window(SURGE_AT, fine)]),
             f".tran {step} {SURGE_AT + 200e-6} 0 {COARSE}",
         ]
         wave = stress_run(on, body, [f"v(pad_{on})", f"i(vpin_{on})"], worst, negative if peak < 0 else "")
@@ -550,7 +557,7 @@ def bench_vconn_surge():
             *guard_case(off),
             f"bsource_{off} source_{off} 0 v = {surge_expression(peak, SURGE_START)}",
             f"rsource_{off} source_{off} pad_{off} 42",
-            *edge_grid(off, [(SURGE_START - 1e-6, SURGE_START + EDGE_SPAN, largest)]),
+            *edge_grid(off, [edge_window(SURGE_START, fine)]),
             f".tran {step} {SURGE_START + 200e-6} 0 {COARSE}",
         ]
         wave = stress_run(off, body, [f"v(pad_{off})", f"i(vpin_{off})"], worst, negative if peak < 0 else "")
