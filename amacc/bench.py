@@ -128,6 +128,58 @@ def bench_cycle():
         print("release_us is withheld: release came before the surge, or the second surge did not trip", file=sys.stderr)
 
 
+# a pad held above the trip level from before the trip to well past the timer's release, then back at 0 V
+SUSTAINED_LEVELS = (9.0, 9.5)
+SUSTAINED_RISE = 40e-6
+SUSTAINED_FALL = 400e-6
+SUSTAINED_STOP = 470e-6
+SUSTAINED_EDGE = 1e-6
+
+
+def sustained_source(level):
+    points = [(0, 0), (SUSTAINED_RISE, 0), (SUSTAINED_RISE + SUSTAINED_EDGE, level), (SUSTAINED_FALL, level),
+              (SUSTAINED_FALL + SUSTAINED_EDGE, 0)]
+    return f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})"
+
+
+def sustained_figures(time, gate, release, flag, vdd, vlogic):
+    """Highest gate from the trip to the pad's fall, and the gate's and flag's lowest once the pad is back at 0 V.
+    A run whose timer never released while the pad was high proves nothing, so it raises."""
+    tripped = waveform.crossing(time, gate, vdd / 2, "fall", SUSTAINED_RISE)
+    if waveform.peak(time, release, tripped, SUSTAINED_FALL) < vlogic / 2:
+        raise waveform.MeasureError("release never rose while the pad was held high")
+    # the surge10 row gives the gate 1 us to fall, so the window opens there
+    held = waveform.peak(time, gate, tripped + 1e-6, SUSTAINED_FALL)
+    settled = (SUSTAINED_STOP - 10e-6, SUSTAINED_STOP)
+    return {
+        "trip_us": (tripped - SUSTAINED_RISE) * 1e6,
+        "release_us": (waveform.crossing(time, release, vlogic / 2, "rise", tripped) - tripped) * 1e6,
+        "gate_max_v": held,
+        "rearm_droop_v": vdd - waveform.trough(time, gate, *settled),
+        "rearm_flag_ratio": waveform.trough(time, flag, *settled) / vlogic,
+    }
+
+
+def bench_sustained():
+    _, code = production_trim()
+    vdd, vlogic = corner_vdd(), float(setting("VLOGIC"))
+    link_timer(setting("DIR"))
+
+    worst = {}
+    for level in SUSTAINED_LEVELS:
+        name = f"sustained_{level:g}v".replace(".", "p")
+        wave = run(name, deck(code, sustained_source(level), f".tran 0.1u {SUSTAINED_STOP:g} 0 0.2u", timer=200),
+                   ["v(pad)", "v(xdut.gate)", "v(release_lv)", "v(trip_n_lv)"])
+        figures = sustained_figures(wave["time"], wave["v(xdut.gate)"], wave["v(release_lv)"], wave["v(trip_n_lv)"],
+                                    vdd, vlogic)
+        for figure, value in figures.items():
+            print(f"{name}_{figure} = {value:.6g}")
+            worst.setdefault(figure, []).append(value)
+    print(f"gate_max_v = {waveform.worst(worst['gate_max_v']):.6g}")
+    print(f"rearm_droop_v = {waveform.worst(worst['rearm_droop_v']):.6g}")
+    print(f"rearm_flag_ratio = {waveform.worst(worst['rearm_flag_ratio'], key='min'):.6g}")
+
+
 # the supplies rise one after another in every order, vdd5 and vlogic over 100 us and vconn over 10 us
 # and over 100 us, and once with vconn left at 0 V
 STARTS = (10e-6, 130e-6, 250e-6)
