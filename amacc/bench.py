@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from amacc import model, waveform
-from amacc.circuit import SURGE_START, deck, production_trim, surge_source, trim_with_prediction, trip_ramp
+from amacc.circuit import RAMP_SLEW, SURGE_START, deck, production_trim, surge_source, trim_with_prediction, trip_ramp
 from amacc.spice import KIT_CELLS, ROOT, SimulationError, corner_vdd, run, setting
 
 
@@ -128,36 +128,47 @@ def bench_cycle():
         print("release_us is withheld: release came before the surge, or the second surge did not trip", file=sys.stderr)
 
 
-# a pad held above the trip level from before the trip to well past the timer's release, then back at 0 V
-SUSTAINED_LEVELS = (9.0, 9.5)
+# a pad held above the trip level from before the trip to well past the timer's release. the 9.5 V pad then
+# steps back to 0 V; the 9.0 V pad first falls at 10 mV/us to 7 V with release still high, which finds the
+# level at which the held guard lets go, then steps to 0 V
 SUSTAINED_RISE = 40e-6
 SUSTAINED_FALL = 400e-6
-SUSTAINED_STOP = 470e-6
 SUSTAINED_EDGE = 1e-6
+SUSTAINED_SETTLE = 70e-6
+SUSTAINED_RUNS = ((9.0, 7.0), (9.5, None))
 
 
-def sustained_source(level):
-    points = [(0, 0), (SUSTAINED_RISE, 0), (SUSTAINED_RISE + SUSTAINED_EDGE, level), (SUSTAINED_FALL, level),
-              (SUSTAINED_FALL + SUSTAINED_EDGE, 0)]
-    return f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})"
+def sustained_source(level, ramp_to=None):
+    points = [(0, 0), (SUSTAINED_RISE, 0), (SUSTAINED_RISE + SUSTAINED_EDGE, level), (SUSTAINED_FALL, level)]
+    if ramp_to is not None:
+        points.append((SUSTAINED_FALL + (level - ramp_to) / RAMP_SLEW, ramp_to))
+    points.append((points[-1][0] + SUSTAINED_EDGE, 0))
+    source = f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})"
+    return source, points[-1][0]
 
 
-def sustained_figures(time, gate, release, flag, vdd, vlogic):
-    """Highest gate from the trip to the pad's fall, and the gate's and flag's lowest once the pad is back at 0 V.
-    A run whose timer never released while the pad was high proves nothing, so it raises."""
+def sustained_figures(time, pad, gate, release, flag, vdd, vlogic, low_at):
+    """Highest gate from the trip until the pad starts to fall, the pad level where the gate rises again while
+    release is high, and the gate's and flag's lowest 60 to 70 us after the pad is back at 0 V, which it
+    reached at low_at. A run whose timer never released while the pad was high proves nothing, so it raises."""
     tripped = waveform.crossing(time, gate, vdd / 2, "fall", SUSTAINED_RISE)
     if waveform.peak(time, release, tripped, SUSTAINED_FALL) < vlogic / 2:
         raise waveform.MeasureError("release never rose while the pad was held high")
     # the surge10 row gives the gate 1 us to fall, so the window opens there
-    held = waveform.peak(time, gate, tripped + 1e-6, SUSTAINED_FALL)
-    settled = (SUSTAINED_STOP - 10e-6, SUSTAINED_STOP)
-    return {
+    figures = {
         "trip_us": (tripped - SUSTAINED_RISE) * 1e6,
         "release_us": (waveform.crossing(time, release, vlogic / 2, "rise", tripped) - tripped) * 1e6,
-        "gate_max_v": held,
-        "rearm_droop_v": vdd - waveform.trough(time, gate, *settled),
-        "rearm_flag_ratio": waveform.trough(time, flag, *settled) / vlogic,
+        "gate_max_v": waveform.peak(time, gate, tripped + 1e-6, SUSTAINED_FALL),
     }
+    let_go = waveform.crossing(time, gate, vdd / 2, "rise", SUSTAINED_FALL)
+    if let_go < low_at - SUSTAINED_EDGE:
+        if waveform.value_at(time, release, let_go) < vlogic / 2:
+            raise waveform.MeasureError("the guard let go after release had fallen, so the level is not the held guard's")
+        figures["release_level_v"] = waveform.value_at(time, pad, let_go)
+    settled = (low_at + SUSTAINED_SETTLE - 10e-6, low_at + SUSTAINED_SETTLE)
+    figures["rearm_droop_v"] = vdd - waveform.trough(time, gate, *settled)
+    figures["rearm_flag_ratio"] = waveform.trough(time, flag, *settled) / vlogic
+    return figures
 
 
 def bench_sustained():
@@ -166,16 +177,22 @@ def bench_sustained():
     link_timer(setting("DIR"))
 
     worst = {}
-    for level in SUSTAINED_LEVELS:
+    for level, ramp_to in SUSTAINED_RUNS:
         name = f"sustained_{level:g}v".replace(".", "p")
-        wave = run(name, deck(code, sustained_source(level), f".tran 0.1u {SUSTAINED_STOP:g} 0 0.2u", timer=200),
+        source, low_at = sustained_source(level, ramp_to)
+        # the run goes 1 us past the settled window, so the window's end is inside the record
+        analysis = f".tran 0.1u {low_at + SUSTAINED_SETTLE + 1e-6:.9g} 0 0.2u"
+        wave = run(name, deck(code, source, analysis, timer=200),
                    ["v(pad)", "v(xdut.gate)", "v(release_lv)", "v(trip_n_lv)"])
-        figures = sustained_figures(wave["time"], wave["v(xdut.gate)"], wave["v(release_lv)"], wave["v(trip_n_lv)"],
-                                    vdd, vlogic)
+        figures = sustained_figures(wave["time"], wave["v(pad)"], wave["v(xdut.gate)"], wave["v(release_lv)"],
+                                    wave["v(trip_n_lv)"], vdd, vlogic, low_at)
+        if ramp_to is not None and "release_level_v" not in figures:
+            raise waveform.MeasureError(f"{name}: the guard still held when the pad reached {ramp_to:g} V")
         for figure, value in figures.items():
             print(f"{name}_{figure} = {value:.6g}")
             worst.setdefault(figure, []).append(value)
     print(f"gate_max_v = {waveform.worst(worst['gate_max_v']):.6g}")
+    print(f"release_level_v = {waveform.worst(worst['release_level_v']):.6g}")
     print(f"rearm_droop_v = {waveform.worst(worst['rearm_droop_v']):.6g}")
     print(f"rearm_flag_ratio = {waveform.worst(worst['rearm_flag_ratio'], key='min'):.6g}")
 

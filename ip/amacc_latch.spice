@@ -45,7 +45,20 @@ xmpr hold reset_hv vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.5
 * while tripped both are off, so the feedback never drives the ladder and the diode wells stay reverse biased.
 * armed: on while trip_n is high. sense stays below 1.5 V there, so an nmos passes it.
 xjoin_armed set trip_n sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* release: on while reset_hv is high, so a pad still above the trip level keeps mn0 on through the release
+* release: on while reset_hv is high, so sense alone decides whether the latch lets go
 xjoin_reset set reset_hv sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* release pull-down, switched in by reset_hv
+* with the feedback cut, mn0 alone sinks too little against r_b to hold trip_n below the driver's threshold
+* until the pad is 1 to 1.6 V over the trip level. 16 times mn0's w/l holds trip_n low down to about 0.5 V
+* under the trip level instead.
+xmn1 trip_n set release1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrelease1 release1 reset_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* once trip_n climbs past an nfet threshold this drains set, so trip_n snaps high instead of crossing the
+* driver's and ls_down's thresholds slowly at different pad levels. small, because its gate on trip_n and
+* channel on set form a miller capacitor across mn0 that delays the armed trip.
+xmn2 set trip_n release2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a switch of its own, since a shared one would join set to trip_n through mn2 and mn1 while armed
+xmrelease2 release2 reset_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends amacc_latch

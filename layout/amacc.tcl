@@ -150,7 +150,7 @@ lassign [at xtrigger 1.0 3.635] xt yt
 hline metal1 $yt [expr {$rail - 0.5}] [expr {$xt - 0.4}] 0.3
 
 # latch vss rail sits on the bottom rail
-lassign [at xlatch 0 -27.15] xl yl
+lassign [at xlatch 0 -33.35] xl yl
 rect metal1 [expr {$xl - 1.5}] [expr {$rail - 0.5}] [expr {$xl + 1.5}] [expr {$yl + 0.2}]
 
 # driver vss from the left end of its rail

@@ -89,3 +89,79 @@ def test_bench_rejects_an_unknown_name():
     done = subprocess.run([sys.executable, "-m", "amacc.bench", "nobench"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2
     assert "usage" in done.stderr
+
+
+# sustained over-voltage
+
+from amacc import bench
+from amacc.waveform import MeasureError
+
+VDD, VLOGIC = 5.0, 1.8
+
+
+def sustained_record(let_go_v=7.9, release_fall_us=515.0, ramp=True, gate_held=0.04):
+    """Pad, gate, release and flag of a held guard that lets go once the falling pad reaches let_go_v."""
+    _, low_at = bench.sustained_source(9.0, 7.0 if ramp else None)
+    time = np.linspace(0.0, low_at + bench.SUSTAINED_SETTLE, 6711)
+    pad = np.where(time < 40e-6, 0.0, 9.0)
+    if ramp:
+        pad = np.where(time > 400e-6, np.maximum(9.0 - (time - 400e-6) * 1e4, 7.0), pad)
+    pad = np.where(time > low_at - 1e-6, 0.0, pad)
+    let_go = 400e-6 + (9.0 - let_go_v) / 1e4 if ramp else low_at - 0.5e-6
+    gate = np.where((time > 41.2e-6) & (time < let_go), gate_held, VDD - 0.15)
+    release = np.where((time > 242e-6) & (time < release_fall_us * 1e-6), VLOGIC, 0.0)
+    flag = np.where((time > 41.5e-6) & (time < let_go), 0.0, VLOGIC)
+    return time, pad, gate, release, flag, low_at
+
+
+def test_sustained_figures_known_ramp():
+    time, pad, gate, release, flag, low_at = sustained_record()
+    figures = bench.sustained_figures(time, pad, gate, release, flag, VDD, VLOGIC, low_at)
+    assert figures["trip_us"] == pytest.approx(1.2, abs=0.1)
+    assert figures["release_us"] == pytest.approx(200.8, abs=0.1)
+    assert figures["gate_max_v"] == pytest.approx(0.04)
+    assert figures["release_level_v"] == pytest.approx(7.9, abs=0.002)
+    assert figures["rearm_droop_v"] == pytest.approx(0.15)
+    assert figures["rearm_flag_ratio"] == pytest.approx(1.0)
+
+
+def test_sustained_figures_step_has_no_level():
+    time, pad, gate, release, flag, low_at = sustained_record(ramp=False, release_fall_us=1e6)
+    figures = bench.sustained_figures(time, pad, gate, release, flag, VDD, VLOGIC, low_at)
+    assert "release_level_v" not in figures
+    assert figures["gate_max_v"] == pytest.approx(0.04)
+
+
+def test_sustained_figures_read_a_gate_lifted_through_the_release():
+    time, pad, gate, release, flag, low_at = sustained_record()
+    gate = np.where((time > 250e-6) & (time < 260e-6), 3.3, gate)
+    figures = bench.sustained_figures(time, pad, gate, release, flag, VDD, VLOGIC, low_at)
+    assert figures["gate_max_v"] == pytest.approx(3.3)
+    # the lifted gate is not a let-go, which is read only once the pad falls
+    assert figures["release_level_v"] == pytest.approx(7.9, abs=0.002)
+
+
+def test_sustained_figures_need_a_release():
+    time, pad, gate, release, flag, low_at = sustained_record()
+    with pytest.raises(MeasureError, match="release never rose"):
+        bench.sustained_figures(time, pad, gate, release * 0, flag, VDD, VLOGIC, low_at)
+
+
+def test_sustained_figures_reject_a_level_read_after_release():
+    time, pad, gate, release, flag, low_at = sustained_record(release_fall_us=450.0)
+    with pytest.raises(MeasureError, match="after release had fallen"):
+        bench.sustained_figures(time, pad, gate, release, flag, VDD, VLOGIC, low_at)
+
+
+def test_sustained_figures_reject_a_garbled_record():
+    time, pad, gate, release, flag, low_at = sustained_record()
+    gate[5000] = np.nan
+    with pytest.raises(MeasureError):
+        bench.sustained_figures(time, pad, gate, release, flag, VDD, VLOGIC, low_at)
+
+
+def test_sustained_source_ramps_at_the_trip_slew():
+    source, low_at = bench.sustained_source(9.0, 7.0)
+    assert source.startswith("vsource source 0 pwl(")
+    assert low_at == pytest.approx(400e-6 + 200e-6 + 1e-6)
+    assert bench.sustained_source(9.5)[1] == pytest.approx(401e-6)
