@@ -4,7 +4,7 @@ CONFIG := signoff/amacc.toml
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 NGSPICE_LIB := /usr/local/lib/ngspice
 
-.PHONY: all setup rtl layout flow pictures plots sweep test check signoff main clean
+.PHONY: all setup rtl layout flow pictures plots sweep held test check signoff main clean
 
 all: rtl layout flow
 
@@ -80,6 +80,10 @@ sweep: setup all
 	@# the report reads the untrimmed samples alone and fails if any is missing
 	for corner in $(SWEEP_CORNERS); do $(SIGNOFF) sim $(CONFIG) trim --samples 30 --corner $$corner -j 2 --out build/sweep_trim/$$corner || echo "trim rows missed at $$corner"; done
 	python3 -m amacc.model report build/sweep $(SWEEP_CORNERS:%=build/sweep_trim/%)
+
+# the guard with release held high, as when the timer's clock stops, outside CI
+held: setup all
+	$(SIGNOFF) sim $(CONFIG) release_held --corner tt,ss_cold,ff_hot -j 3 --out build/held
 
 # datasheet plots, committed under doc/figures; run folders stay in build/plots
 # make sweep first for the model's curves, or PLOTS_FLAGS=--without-model until the model exists

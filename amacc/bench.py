@@ -197,6 +197,28 @@ def bench_sustained():
     print(f"rearm_flag_ratio = {waveform.worst(worst['rearm_flag_ratio'], key='min'):.6g}")
 
 
+# the pad rises from 6 V to 10.5 V and falls back to 6 V at 10 mV/us with release held high throughout, as when
+# the timer's clock stops or vlogic falls while release is high
+HELD_LOW_V = 6.0
+HELD_HIGH_V = 10.5
+
+
+def bench_release_held():
+    _, code = production_trim()
+    vdd = corner_vdd()
+    top = SURGE_START + 20e-6 + (HELD_HIGH_V - HELD_LOW_V) / RAMP_SLEW
+    points = [(0, 0), (SURGE_START, 0), (SURGE_START + 20e-6, HELD_LOW_V), (top, HELD_HIGH_V),
+              (top + (HELD_HIGH_V - HELD_LOW_V) / RAMP_SLEW, HELD_LOW_V)]
+    source = f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})"
+    wave = run("release_held", deck(code, source, f".tran 0.1u {points[-1][0]:.9g} 0 0.2u", release=True),
+               ["v(pad)", "v(xdut.gate)"])
+    time, pad, gate = wave["time"], wave["v(pad)"], wave["v(xdut.gate)"]
+    off = waveform.crossing(time, gate, vdd / 2, "fall", SURGE_START + 20e-6)
+    on = waveform.crossing(time, gate, vdd / 2, "rise", off)
+    print(f"rise_level_v = {waveform.value_at(time, pad, off):.6g}")
+    print(f"fall_level_v = {waveform.value_at(time, pad, on):.6g}")
+
+
 # the supplies rise one after another in every order, vdd5 and vlogic over 100 us and vconn over 10 us
 # and over 100 us, and once with vconn left at 0 V
 STARTS = (10e-6, 130e-6, 250e-6)

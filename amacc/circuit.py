@@ -50,8 +50,9 @@ def ramp_source(slow_from=RAMP_START_V, slow_to=RAMP_STOP_V):
     return f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})", points[-1][0]
 
 
-def deck(code, source, analysis, production=False, vlogic=True, timer=None):
-    """Header, circuit and bench fixtures around one amacc instance."""
+def deck(code, source, analysis, production=False, vlogic=True, timer=None, release=False):
+    """Header, circuit and bench fixtures around one amacc instance. Without a timer a kit inverter holds
+    release low, or high with release set."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     lines = [f'.include "{setting("HEADER")}"']
 
@@ -86,8 +87,8 @@ def deck(code, source, analysis, production=False, vlogic=True, timer=None):
     ]
     if timer is None:
         lines += [
-            "* release held low by a kit inverter",
-            "xrelease vlogic 0 0 vlogic vlogic release_lv sky130_fd_sc_hd__inv_1",
+            f"* release held {'high' if release else 'low'} by a kit inverter",
+            f"xrelease {'0' if release else 'vlogic'} 0 0 vlogic vlogic release_lv sky130_fd_sc_hd__inv_1",
         ]
     else:
         lines += [f'.include "{ROOT / "benches/timer.spice"}"', f"xtimer trip_n_lv release_lv vlogic 0 amacc_timer_bench count={timer}"]

@@ -52,13 +52,18 @@ xjoin_reset set reset_hv sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.
 * with the feedback cut, mn0 alone sinks too little against r_b to hold trip_n below the driver's threshold
 * until the pad is 1 to 1.6 V over the trip level. 16 times mn0's w/l holds trip_n low down to about 0.5 V
 * under the trip level instead.
-xmn1 trip_n set release1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrelease1 release1 reset_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* once trip_n climbs past an nfet threshold this drains set, so trip_n snaps high instead of crossing the
-* driver's and ls_down's thresholds slowly at different pad levels. small, because its gate on trip_n and
-* channel on set form a miller capacitor across mn0 that delays the armed trip.
-xmn2 set trip_n release2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* a switch of its own, since a shared one would join set to trip_n through mn2 and mn1 while armed
-xmrelease2 release2 reset_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn1 trip_n set release vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrelease release reset_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* snap: once trip_n climbs past an nfet threshold, a diode from set sinks about a fifth of mn1's current, so
+* trip_n jumps high instead of crossing the driver's and ls_down's thresholds slowly at different pad levels.
+* it must lift trip_n well above vdd5 less mp0's threshold before release falls, because mpr turns on before
+* mn1's switch turns off, and a trip_n left near 4 V at ff_hot sets the latch again. a sink that scales with
+* mn1's own current still leaves a comparator with hysteresis if release stays high, where a bare nfet to vss
+* would hold sense down at any pad.
+* the diode sits next to set, so mn2's channel is no miller capacitor across mn0 while armed, and it blocks
+* any path from set through mn2 and mn1 to trip_n.
+xmsnap set set snap vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn2 snap trip_n release vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends amacc_latch

@@ -154,17 +154,17 @@ rect metal1 [expr {$x - 0.15}] [expr {$y0 + 1.3}] [expr {$x + 0.15}] -18.0
 rect metal1 [expr {$xj - 0.15}] -19.9 [expr {$x + 0.15}] -19.6
 rect metal1 [expr {$xj - 0.15}] [expr {$reset_y + 0.37}] [expr {$xj + 0.15}] -19.6
 
-# release row under the vss rail: mn2, its switch, mn1's switch and mn1
+# release row under the vss rail: the snap diode, mn2, the release switch and mn1
 # the rings stand 0.4 um apart, because shared rings put the devices' hvntm 0.68 um apart
 set yr -30.4
 set xa 3.305
-set xr1 [expr {$xa - 1.4 - 0.4 - 1.15}]
-set xr2 [expr {$xr1 - 1.15 - 0.4 - 1.15}]
-set xb [expr {$xr2 - 1.15 - 0.4 - 1.4}]
+set xr [expr {$xa - 1.4 - 0.4 - 1.15}]
+set xb [expr {$xr - 1.15 - 0.4 - 1.4}]
+set xd [expr {$xb - 1.4 - 0.4 - 1.4}]
 place mn1 sky130_fd_pr__nfet_g5v0d10v5 $xa $yr {w 2 l 1 nf 1 guard 1}
-place mrelease1 sky130_fd_pr__nfet_g5v0d10v5 $xr1 $yr {w 1 l 0.5 nf 1 guard 1}
-place mrelease2 sky130_fd_pr__nfet_g5v0d10v5 $xr2 $yr {w 1 l 0.5 nf 1 guard 1}
+place mrelease sky130_fd_pr__nfet_g5v0d10v5 $xr $yr {w 1 l 0.5 nf 1 guard 1}
 place mn2 sky130_fd_pr__nfet_g5v0d10v5 $xb $yr {w 0.42 l 1 nf 1 guard 1}
+place msnap sky130_fd_pr__nfet_g5v0d10v5 $xd $yr {w 0.42 l 1 nf 1 guard 1}
 
 # via from metal1 to metal2 centred on x y
 proc via12 {x y} {
@@ -172,35 +172,37 @@ proc via12 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# vss: rail along the bottom, rings down to it, switch sources to their rings, both ends up to the old rail
+# vss: rail along the bottom, rings down to it, the switch's source to its ring, both ends up to the old rail
 set rail -33.6
 rect locali -14.53 $rail 14.53 [expr {$rail + 0.5}]
 rect metal1 -14.53 $rail 14.53 [expr {$rail + 0.5}]
 rect viali -14.2 [expr {$rail + 0.06}] 14.2 [expr {$rail + 0.44}]
-foreach x [list $xa $xr1 $xr2 $xb] ring {2.05 1.55 1.55 1.26} {
+foreach x [list $xa $xr $xb $xd] ring {2.05 1.55 1.26 1.26} {
     rect locali [expr {$x - 0.275}] [expr {$rail + 0.45}] [expr {$x + 0.275}] [expr {$yr - $ring + 0.15}]
 }
-rect locali [expr {$xr1 - 1.0}] [expr {$yr - 0.25}] [expr {$xr1 - 0.4}] [expr {$yr + 0.25}]
-rect locali [expr {$xr2 + 0.4}] [expr {$yr - 0.25}] [expr {$xr2 + 1.0}] [expr {$yr + 0.25}]
+rect locali [expr {$xr + 0.4}] [expr {$yr - 0.25}] [expr {$xr + 1.0}] [expr {$yr + 0.25}]
 rect metal1 -14.53 $rail -14.03 -26.9
 rect metal1 14.03 $rail 14.53 -26.9
 
-# release1 and release2: each switch's drain to its pull-down's source, in metal2
-set y [expr {$yr - 0.25}]
-via12 [expr {$xr1 + 0.395}] $y
-via12 [expr {$xa - 0.645}] $y
-rect metal2 [expr {$xr1 + 0.265}] [expr {$y - 0.16}] [expr {$xa - 0.515}] [expr {$y + 0.16}]
-via12 [expr {$xb + 0.645}] $yr
-via12 [expr {$xr2 - 0.395}] $yr
-rect metal2 [expr {$xb + 0.515}] [expr {$yr - 0.16}] [expr {$xr2 - 0.265}] [expr {$yr + 0.16}]
+# snap diode: gate contact to its set side in local interconnect
+rect locali [expr {$xd - 0.73}] [expr {$yr + 0.1}] [expr {$xd - 0.4}] [expr {$yr + 0.57}]
 
-# set: from the metal2 wire above, down to the mn1 gate and the mn2 drain
+# snap: diode to mn2, and release: mn2, the switch and mn1, both in metal2 along the row
+via12 [expr {$xd + 0.645}] $yr
+via12 [expr {$xb - 0.645}] $yr
+rect metal2 [expr {$xd + 0.515}] [expr {$yr - 0.16}] [expr {$xb - 0.515}] [expr {$yr + 0.16}]
+via12 [expr {$xb + 0.645}] $yr
+via12 [expr {$xr - 0.395}] $yr
+via12 [expr {$xa - 0.645}] $yr
+rect metal2 [expr {$xb + 0.515}] [expr {$yr - 0.16}] [expr {$xa - 0.515}] [expr {$yr + 0.16}]
+
+# set: from the metal2 wire above, down to the mn1 gate and the snap diode
 set x 3.1
 set y [expr {$yr + 1.275}]
 rect metal2 2.17 -21.465 [expr {$x + 0.13}] -21.145
 rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] -21.145
 via12 $x $y
-set x [expr {$xb - 0.645}]
+set x [expr {$xd - 0.645}]
 rect metal2 [expr {$x - 0.13}] [expr {$yr - 0.16}] [expr {$x + 0.13}] -21.145
 via12 $x $yr
 
@@ -213,15 +215,14 @@ rect via1 3.82 -28.08 4.08 -27.82
 rect metal1 [expr {$xb - 0.15}] -28.1 4.1 -27.8
 rect metal1 [expr {$xb - 0.15}] [expr {$yr + 0.48}] [expr {$xb + 0.15}] -27.8
 
-# reset_hv: from the mpr gate's lower contact, down and across to the switch gates
+# reset_hv: from the mpr gate's lower contact, down and across to the switch gate
 set x [expr {$xp - 2.63}]
 via12 $x [expr {$y0 - 1.32}]
 rect metal2 [expr {$x - 0.13}] -28.76 [expr {$x + 0.13}] [expr {$y0 - 1.16}]
-rect metal2 [expr {$x - 0.13}] -28.76 [expr {$xr2 + 0.13}] -28.44
+rect metal2 [expr {$x - 0.13}] -28.76 [expr {$xr + 0.13}] -28.44
 set y [expr {$yr + 0.775}]
-rect metal2 [expr {$xr2 - 0.13}] [expr {$y - 0.16}] [expr {$xr2 + 0.13}] -28.44
-via12 $xr2 $y
-rect metal1 [expr {$xr2 - 0.23}] [expr {$y - 0.115}] [expr {$xr1 + 0.23}] [expr {$y + 0.115}]
+rect metal2 [expr {$xr - 0.13}] [expr {$y - 0.16}] [expr {$xr + 0.13}] -28.44
+via12 $xr $y
 
 # ports
 pin sense metal1 [expr {$xj - 1.1}] [expr {$y0 - 0.3}] [expr {$xj - 0.85}] [expr {$y0 + 0.3}] 1
