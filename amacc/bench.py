@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 from amacc import model, waveform
-from amacc.circuit import RAMP_SLEW, SURGE_START, deck, production_trim, surge_source, trim_with_prediction, trip_ramp
+from amacc.circuit import RAMP_SLEW, SURGE_START, deck, pwl_source, production_trim, surge_source, trim_with_prediction, trip_ramp
 from amacc.spice import KIT_CELLS, ROOT, SimulationError, corner_vdd, run, setting
 
 
@@ -143,8 +143,7 @@ def sustained_source(level, ramp_to=None):
     if ramp_to is not None:
         points.append((SUSTAINED_FALL + (level - ramp_to) / RAMP_SLEW, ramp_to))
     points.append((points[-1][0] + SUSTAINED_EDGE, 0))
-    source = f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})"
-    return source, points[-1][0]
+    return pwl_source(points), points[-1][0]
 
 
 def sustained_figures(time, pad, gate, release, flag, vdd, vlogic, low_at):
@@ -209,8 +208,7 @@ def bench_release_held():
     top = SURGE_START + 20e-6 + (HELD_HIGH_V - HELD_LOW_V) / RAMP_SLEW
     points = [(0, 0), (SURGE_START, 0), (SURGE_START + 20e-6, HELD_LOW_V), (top, HELD_HIGH_V),
               (top + (HELD_HIGH_V - HELD_LOW_V) / RAMP_SLEW, HELD_LOW_V)]
-    source = f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})"
-    wave = run("release_held", deck(code, source, f".tran 0.1u {points[-1][0]:.9g} 0 0.2u", release=True),
+    wave = run("release_held", deck(code, pwl_source(points), f".tran 0.1u {points[-1][0]:.9g} 0 0.2u", release=True),
                ["v(pad)", "v(xdut.gate)"])
     time, pad, gate = wave["time"], wave["v(pad)"], wave["v(xdut.gate)"]
     off = waveform.crossing(time, gate, vdd / 2, "fall", SURGE_START + 20e-6)

@@ -43,11 +43,16 @@ def surge_source(*starts, peak):
     return "bsource source 0 v = " + " + ".join(surge_expression(peak, start) for start in starts)
 
 
+def pwl_source(points):
+    """Pad source through the given (time, volts) corners."""
+    return f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})"
+
+
 def ramp_source(slow_from=RAMP_START_V, slow_to=RAMP_STOP_V):
     """Pad source that rises from 0 V at 30 us to slow_from as fast as the bench's edge to 6 V, then at 10 mV/us."""
     points = [(0.0, 0.0), (SURGE_START, 0.0), (SURGE_START + slow_from / FAST_SLEW, slow_from)]
     points.append((points[-1][0] + (slow_to - slow_from) / RAMP_SLEW, slow_to))
-    return f"vsource source 0 pwl({' '.join(f'{time:.9g} {volts:.9g}' for time, volts in points)})", points[-1][0]
+    return pwl_source(points), points[-1][0]
 
 
 def deck(code, source, analysis, production=False, vlogic=True, timer=None, release=False):

@@ -9,9 +9,11 @@ three diode-connected pfet_g5v0d10v5 devices and a tapped res_high_po ladder
 sets a resistor-coupled cross-coupled latch, and a two-inverter gate driver
 pulls the pass gate low within 1 us. The switch stays off through a 1.2/50 us
 surge until a reset timer on sky130_fd_sc_hd releases the latch a programmed
-number of 1 MHz clock periods after the trip. The latch rearms once the pad
-is below the trip level again. A supply monitor in the driver holds the
-switch off while vdd5 is too low for the latch to work.
+number of 1 MHz clock periods after the trip. While the release lasts, a pad
+that is still above the trip level keeps the switch off, and the guard lets
+go and rearms once the pad falls below its let-go level, about 0.5 V under
+the trip level. A supply monitor in the driver holds the switch off while
+vdd5 is too low for the latch to work.
 
 The latch follows the resistor-coupled scheme of Ke and Ker, "On-Chip
 Over-Voltage Protection Design Against Surge Events on the CC Pin of USB
@@ -153,7 +155,10 @@ once outside CI on the circuit of commit bff7a9a).
 The timer's clock must run whenever vdd5 is up. The timer holds release high
 from the end of its count until trip_n_lv returns high, and a clock that
 stops while release is high leaves the reset device off, so the latch no
-longer holds and the guard works as a comparator.
+longer holds a trip once the pad has fallen. The guard then works as a
+comparator with hysteresis: the switch turns off when the pad rises past
+8.96 V at tt, 8.59 V at ss_cold and 9.18 V at ff_hot, and on again when it
+falls below 7.90, 7.75 and 7.87 V (release_held bench, run H).
 
 Below vss the pad is clamped by four n+ to p-well diodes in the pass
 switch, and a gate tracker takes the pass gate down toward the pad, so a
@@ -165,9 +170,8 @@ indefinitely, and the clamp diodes start to carry current below about
 
 The release shifter (amacc_ls_up) is cross-coupled, so it keeps its last
 state while vlogic is down. If vlogic falls while the timer holds release
-high, reset_hv stays high, and the guard still trips on an over-voltage but
-does not hold the trip until vlogic returns. The pass switch then follows the
-pad as a comparator would.
+high, reset_hv stays high, and until vlogic returns the guard works as the
+same comparator with hysteresis as with a stopped clock.
 
 The n-well junctions of the three diodes are simulated with the kit's
 ps2nw model at its typical area and perimeter multipliers at every corner,
@@ -223,7 +227,7 @@ bench's 10.5 V pulse).
      - C
      - the simulated range; no figure is given beyond it
 
-.. list-table:: Device ratings and the largest stress on any device of both cells (run Z)
+.. list-table:: Device ratings and the largest stress on any device of both cells (run Z, the drain row from run R)
    :header-rows: 1
 
    * - Rating
@@ -240,8 +244,8 @@ bench's 10.5 V pulse).
      - the trigger's tap switch x28 in the hold bench's pulse, whose gate is at vdd5 while a tap dips below vss; the VCONN cell's worst 5.505 V at ff_hot, the limit flag's inverter nfet with its gate at vdd5, in the 9 V drive
    * - 5 V MOSFET, gate to drain, drain to source, drain or source to body (stress_drain)
      - 10.5 V
-     - 10.504 (not met)
-     - 10.504 (not met)
+     - 10.505 (not met)
+     - 10.505 (not met)
      - 10.499
      - the pass switch from drain to source as the hold bench's pulse reaches 10.5 V at the pad; the VCONN cell's worst 10.33 V at ff_hot, the gate driver's sink cascode from gv to its source in that pulse
    * - MIM capacitor, across it (stress_mim)
@@ -304,6 +308,12 @@ Every figure below names its source and its run.
    * - O
      - ``signoff sim signoff/amacc.toml trim --at temp=-40,27,85`` on the circuit of commit 499dac7, before the three-diode trigger path and the latch's set node
      - the previous circuit, extracted as in run A, for the trimmed level before and after
+   * - R
+     - ``signoff run`` on ``signoff/amacc.toml``, ``signoff/amacc_latch.toml`` and ``signoff/amacc_macro.toml`` on a clean clone of commit 2744752
+     - as run Y, with the latch's release pull-down and snap drawn, the macro redrawn around it, and the sustained bench: the pad held at 9.0 V and 9.5 V through the timer's release
+   * - H
+     - ``signoff sim signoff/amacc.toml sustained release_held --corner tt,ss_cold,ff_hot`` on the circuit and benches of commit 2744752
+     - as run R, and the release_held bench, with release held high while the pad rises to 10.5 V and falls back at 10 mV/us
    * - X
      - ``signoff sim`` of trim, codes, hold, startup, surge10 and leak on a scratch configuration with the crossings as corners, and of trim at 27 C at ss_cold and ff_hot, on the circuit of commit b5aa684
      - the crossings of process, passives, supply and temperature (``doc/crossings.rst``), and the 27 C level of the two extreme corners, extracted as in run A
@@ -396,10 +406,10 @@ and driver).
      - V
      - below 10.5
    * - Surge response
-     - 10 V surge, pad at the trip level to pass gate below 0.3 V (run N)
-     - 0.348
-     - 0.333
-     - 0.341
+     - 10 V surge, pad at the trip level to pass gate below 0.3 V (run R)
+     - 0.374
+     - 0.358
+     - 0.366
      - us
      - at most 1
    * - Rd peak, 10 V surge
@@ -437,6 +447,20 @@ and driver).
      - 45.4
      - mV
      - at most 300 mV
+   * - Pass gate through the release
+     - pad held at 9.0 V and 9.5 V, timer at 200 periods, highest from the trip until the pad falls (run R)
+     - 40.0
+     - 35.3
+     - 44.4
+     - mV
+     - at most 300 (project)
+   * - Let-go level
+     - release high, pad falling at 10 mV/us, pad level at which the switch turns on again (run R)
+     - 7.896
+     - 7.751
+     - 7.868
+     - V
+     - 5.5 to 8.25 (project)
    * - Release time
      - timer at 200 periods of 1 MHz, trip to release
      - 201.53
@@ -506,10 +530,9 @@ threshold are the project's own, and the others are the specification's. The
 quiescent current is held at tt alone, and the 30 mismatch samples of the
 trimmed level at 27 C are run at tt. The model row gives the lowest and
 highest trimmed level over the sweep's grid at the corner's process. The
-surge response is slower than before (0.214 to 0.226 us in the previous
-circuit). On the schematic the tt figure rose from 0.154 to 0.184 us with
-the long diodes and the latch's joins, and the drawn routes of the larger
-trigger path add the rest.
+surge response is set mostly by the capacitance on sense, set and trip_n:
+the long diodes, the latch's joins, its release pull-down and snap, and the
+drawn routes of the trigger path.
 
 Negative surge
 --------------
@@ -1108,7 +1131,7 @@ gate driver with a Miller capacitor from the pad to gv and no hold let that
 fall turn the switch on, and it carried 50 to 60 mA for hundreds of us
 (``doc/failures.rst``). With the idle VCONN cell on the pad the guard's held
 trip draws 9.6 to 13.4 uA from vdd5 (run Y), and the guard's own pad pin
-carries at most 0.13 nA; the off switch's own leakage into the grounded pad
+carries at most 0.08 nA (run R); the off switch's own leakage into the grounded pad
 is 30 to 33 nA, which the latched_pad_current row reads and
 ``signoff/pending`` lists.
 
@@ -1135,6 +1158,16 @@ released until the synchronized trip_n returns high. rst_n clears it
 asynchronously and holds released low, so the latch stays armed. In the
 whole-circuit benches it runs in Icarus through ngspice's d_cosim, fed through
 kit cells at transistor level.
+
+While release is high, Mpr cuts the latch's feedback, and a release
+pull-down of 16 times Mn0's W/L, switched in by reset_hv, holds trip_n low as
+long as the pad stays above the let-go level: 7.90 V at tt, 7.75 V at ss_cold
+and 7.87 V at ff_hot (run R), about 0.5 V under the trimmed trip level. As the
+pad falls through it, a diode from set in series with an nfet on trip_n sinks
+part of the pull-down's current, so trip_n snaps high and the switch turns on
+and trip_n_lv returns high together. The timer drops release two to three
+clock periods later, and the latch is armed again. A CC wire shorted to a 9 V
+VBUS therefore keeps the switch off for as long as the short lasts.
 
 Its own testbench (``rtl/tb/reset_timer_tb.sv``) compares released with a
 reference model cycle by cycle, over directed cases (counts 0, 1, 2, 200 and
@@ -1297,8 +1330,8 @@ Area
      - 3691.4
      - drawn, signoff's area_um2 (run N)
    * - amacc_latch
-     - 1257.9
-     - drawn, signoff's area_um2 (run N)
+     - 1440.3
+     - drawn, signoff's area_um2 (run R)
    * - amacc_driver
      - 1402.3
      - drawn, signoff's area_um2 (run Y)
@@ -1309,8 +1342,8 @@ Area
      - 47.7
      - drawn, signoff's area_um2 (run N)
    * - amacc
-     - 23577.7
-     - the macro, 185.09 um by 127.385 um, signoff's area_um2 (run N)
+     - 24725
+     - the macro, 185.09 um by 133.585 um, signoff's area_um2 (run R)
    * - amacc_logic (reset_timer and vconn_ctl)
      - 3600
      - routed die of the stock flow, 60 um by 60 um, 137 cells of 1285 um2 (run V)
@@ -1318,7 +1351,7 @@ Area
      - about 72,000
      - estimate, not drawn: the switch's well of about 190 um by 230 um (43,700 um2), the limit's 44 pF pfet capacitor in the same well, about 100 um by 200 um (20,000 um2), the pad-sense plate's own well of about 60 um by 60 um (3,600 um2), and about 5,000 um2 of gate driver, limit and comparator; the gate driver's 1 pF turn-off MIM can sit over the switch
 
-The six leaves take 14038.1 um2 (run N, the driver's from run Y). The macro adds the routes between them, the
+The six leaves take 14220.5 um2 (run N, the driver's from run Y and the latch's from run R). The macro adds the routes between them, the
 supply rails and room for the wide pad and cc metal.
 
 The macro's pins lie on its edges, on the metal of the LEF
@@ -1335,11 +1368,11 @@ Positions are in um from the macro's lower left corner.
    * - pad
      - left
      - metal3, 10 um wide
-     - y 100.65 to 110.65
+     - y 106.85 to 116.85
    * - cc
      - right
      - metal3, 10 um wide
-     - y 73.86 to 83.86
+     - y 80.06 to 90.06
    * - trim0, trim1, trim2
      - bottom
      - metal3
@@ -1359,7 +1392,7 @@ Positions are in um from the macro's lower left corner.
    * - vdd5
      - right
      - metal4
-     - y 52.76 to 55.76
+     - y 58.96 to 61.96
    * - vss
      - left
      - metal2
@@ -1386,8 +1419,9 @@ Positions are in um from the macro's lower left corner.
 
 .. figure:: figures/amacc_latch.png
 
-   Latch: R_b, Mpr and Mp0 in one well, Mn0 between dummies, and the two
-   joins from sense to the set node.
+   Latch: R_b, Mpr and Mp0 in one well, Mn0 between dummies, the two joins
+   from sense to the set node, and in a row under the vss rail the snap
+   diode, Mn2, the release switch and the release pull-down Mn1.
 
 .. figure:: figures/amacc_driver.png
 

@@ -455,3 +455,10 @@ reviewer of the fixed plan, who worked by hand from the kit's model cards.
      - vconn_surge (stress rows) and vconn (vconn_turn_on, vconn_inrush) at
        every corner in CI; the drawn macro's guard rings come with the
        VCONN cell's layout
+   * - 51
+     - A pad held above the trip level through the release turned the
+       switch back on: Mn0 alone, its feedback cut, could not hold trip_n low.
+     - serious
+     - A release pull-down switched in by reset_hv, and a snap; let-go 0.5 V
+       under the trip level.
+     - sustained at every corner in CI

@@ -605,3 +605,57 @@ bench, which ran the guard's power-up cases and then the VCONN cell's 13
 power-up orders in one worker, 600 to 756 s a corner while at most three
 runs were left beside it. The VCONN orders, which need nothing of the
 guard's trim, now run as their own bench, vconn_startup.
+
+Switch back on through the release with the pad high
+-----------------------------------------------------
+
+With the timer at 200 periods and the pad held at 9.5 V through 42 ohm, the
+pass gate rose to 4.54 V at tt and 5.35 V at ff_hot after the release, and to
+4.88 V at tt with the pad at 9.0 V (sustained bench, ``signoff sim`` at the
+three corners on commit 2d7f77f). While reset_hv is high, Mpr cuts Mp0's
+feedback and Mn0, its gate joined to sense, is the only pull on trip_n. At
+the set point Mn0 sinks about Mp0's threshold over R_b, but the driver reads
+the guard as tripped only with trip_n 2 to 3 V under vdd5, which takes three
+to four times that current and a pad 1 to 1.6 V over the trip level. In
+between, ls_down and the gate inverter read the same trip_n differently, so
+the switch could be on while release stayed high.
+
+A release pull-down Mn1 of 16 times Mn0's W/L, switched in by reset_hv, holds
+trip_n low down to a pad about 0.5 V under the trip level. Alone it leaves
+trip_n to cross the driver's and ls_down's thresholds slowly as the pad
+falls, with up to 1 mA through the driver over 0.2 to 0.4 V of pad, so a
+snap was added that drains set once trip_n climbs past an nfet threshold.
+Three attempts at the snap failed before the kept one.
+
+- An nfet on trip_n from set to vss, sharing Mn1's switch. The set level on
+  the model's latch ramp (a scratch copy of its deck) moved up by 1.8 mV at
+  tt, because the nfet's gate on trip_n and its channel on set made a Miller
+  capacitor across Mn0 (0.3 mV with the nfet at W 0.42 um, L 1 um and a
+  switch of its own).
+  With release held high from power-up the guard then never tripped below
+  10.5 V at any corner (release_held bench, ``signoff sim`` at the three
+  corners), because the nfet held sense down at any pad.
+- A diode from set of W 0.42 um, L 2 um in series with the nfet, a sink that
+  scales with Mn1's current. With release held high the guard turned off at
+  8.13 to 8.27 V and on at 7.75 to 7.90 V, but at ff_hot trip_n rose only to
+  3.97 V after the let-go. When release fell, Mpr turned on before Mn1's
+  switch turned off, Mp0 conducted, and the latch set again with the pad at
+  7.86 V, so the switch stayed off after the pad had fallen to 0 V (sustained
+  bench at ff_hot).
+- The same diode at L 0.5 um lifted trip_n to 5.23 V at ff_hot, but with
+  release held high the guard then never tripped below 10.5 V at tt and
+  ff_hot (scratch decks of the sustained and release_held benches).
+
+The diode is kept at L 1 um. trip_n reaches 4.65 V at ff_hot before release
+falls, and the latch rearms at every corner. With release held high the
+guard turns off at 8.59 to 9.18 V and on again at 7.75 to 7.90 V (run H of
+the datasheet).
+
+Hvntm spacing, met again
+------------------------
+
+The release row was first drawn with shared guard rings, which put the
+devices' hvntm 0.68 um apart against 0.7 um, as in the earlier case above,
+and rings that overlapped by less than a ring's width split the tap
+contacts into shapes that are not rectangles. The row's rings now stand
+0.4 um apart.

@@ -49,20 +49,17 @@ xjoin_armed set trip_n sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12
 xjoin_reset set reset_hv sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * release pull-down, switched in by reset_hv
-* with the feedback cut, mn0 alone sinks too little against r_b to hold trip_n below the driver's threshold
-* until the pad is 1 to 1.6 V over the trip level. 16 times mn0's w/l holds trip_n low down to about 0.5 V
-* under the trip level instead.
+* with the feedback cut, mn0 alone sinks too little against r_b to hold trip_n under the driver's threshold
+* until the pad is 1 to 1.6 V over the trip level. 16 times mn0's w/l holds it down to about 0.5 V under.
 xmn1 trip_n set release vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrelease release reset_hv vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* snap: once trip_n climbs past an nfet threshold, a diode from set sinks about a fifth of mn1's current, so
-* trip_n jumps high instead of crossing the driver's and ls_down's thresholds slowly at different pad levels.
-* it must lift trip_n well above vdd5 less mp0's threshold before release falls, because mpr turns on before
-* mn1's switch turns off, and a trip_n left near 4 V at ff_hot sets the latch again. a sink that scales with
-* mn1's own current still leaves a comparator with hysteresis if release stays high, where a bare nfet to vss
-* would hold sense down at any pad.
-* the diode sits next to set, so mn2's channel is no miller capacitor across mn0 while armed, and it blocks
-* any path from set through mn2 and mn1 to trip_n.
+* snap
+* once trip_n climbs past an nfet threshold, the diode sinks about a fifth of mn1's current from set, so trip_n
+* jumps clear of the driver's and ls_down's thresholds. it must lift trip_n above vdd5 less mp0's threshold
+* before release falls, because mpr turns on before mn1's switch turns off. a sink that scales with mn1's
+* current leaves a comparator with hysteresis if release stays high, where a bare nfet would hold sense down.
+* the diode sits next to set, so mn2's channel is no miller capacitor across mn0 while armed.
 xmsnap set set snap vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn2 snap trip_n release vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -1,16 +1,18 @@
 # AMACC
 
-AMACC is a latched over-voltage guard for the CC pin of a USB Type-C
-power-delivery controller, built in SKY130. A wide nfet_g5v0d10v5 pass switch
-joins the CC pad to the internal CC node and passes normal signalling. When
-the pad rises through a trimmed trip level of 8.5 V, a trigger path of three
-diode-connected pfet_g5v0d10v5 devices and a tapped res_high_po ladder sets a
-cross-coupled latch, and a gate driver holds the switch off through a
-1.2/50 us surge. A reset timer in SystemVerilog releases the latch a
-programmed number of 1 MHz clock periods after the trip, and the latch rearms
-once the pad is below the trip level. A supply monitor in the driver holds the
-switch off while vdd5 is too low for the latch to work, so a pad that is
-already high at power-up never finds the switch half on.
+AMACC is a latched over-voltage guard for the CC pin of a USB Type-C power-
+delivery controller, built in SKY130. A wide nfet_g5v0d10v5 pass switch joins
+the CC pad to the internal CC node and passes normal signalling. When the pad
+rises through a trimmed trip level of 8.5 V, a trigger path of three diode-
+connected pfet_g5v0d10v5 devices and a tapped res_high_po ladder sets a cross-
+coupled latch, and a gate driver holds the switch off through a 1.2/50 us
+surge. A reset timer in SystemVerilog releases the latch a programmed number
+of 1 MHz clock periods after the trip. While the release lasts, a pad that is
+still above the trip level keeps the switch off, and the guard lets go and
+rearms once the pad falls below its let-go level, 7.75 to 7.90 V over the
+corners, about 0.5 V under the trip level. A supply monitor in the driver
+holds the switch off while vdd5 is too low for the latch to work, so a pad
+that is already high at power-up never finds the switch half on.
 
 ```
  pad ──┬──────────────── pass switch ─────────────── cc ── Rd, PHY
@@ -57,43 +59,39 @@ The datasheet (`doc/datasheet.rst`) gives the characteristics at each corner,
 the model, the trim procedure, the timer and the area.
 
 The first table is `spec/table.md` of `signoff run signoff/amacc.toml`
-(signoff 1.6c), as `.ci/run` ran it on a clean clone of commit 2170f23 (run Y
-of the datasheet), at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C,
-resistance and capacitance high) and ff_hot (5.5 V, 85 C, low), with 30
-mismatch samples where a row asks for them. Every whole-circuit bench
-simulates the guard's six leaves extracted from their layout (capacitance
-only), with the VCONN cell, off and with its vconn on vdd5, on the pad of
-every guard bench, the codes bench's included. The VCONN cell's leaves and
-the fixture's kit logic cells are simulated from their netlists, so signoff
-reports the rows as "on the schematic". The surge bench (the reverse,
-off-hold and stress rows) now steps finely only over each pad edge; run at
-the three corners on the commit that carries this README (run Z), its
-figures differ from the table's by at most 0.1 mV and 2 % of the off-hold
-current. The timer and flow rows come from Icarus and OpenROAD. The rows
+(signoff 1.6c), run on a clean clone of commit 2744752 (run R of the
+datasheet), at the corners tt (5 V, 27 C), ss_cold (4.5 V, -40 C, resistance
+and capacitance high) and ff_hot (5.5 V, 85 C, low), with 30 mismatch samples
+where a row asks for them. Every whole-circuit bench simulates the guard's six
+leaves extracted from their layout (capacitance only), with the VCONN cell,
+off and with its vconn on vdd5, on the pad of every guard bench, the codes
+bench's included. The VCONN cell's leaves and the fixture's kit logic cells
+are simulated from their netlists, so signoff reports the rows as "on the
+schematic". The timer and flow rows come from Icarus and OpenROAD. The rows
 that are missed are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 5 V peak sine at the pad, peak voltage at Rd | at most 5 | 4.124 | V | ff_hot | 3.0389 | 4.124 | met on the schematic |
-| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0022695 | V | ss_cold | 0.0015392 | 0.0022695 | met on the schematic |
+| 5 V peak sine, pad minus Rd while the pad is at most 2.5 V | at most 0.2 | 0.0021892 | V | ss_cold | 0.0015231 | 0.0021892 | met on the schematic |
 | 7 V surge, pass gate below the 5 V supply | at most 0.2 | 0.17108 | V | ff_hot | 0.12125 | 0.17108 | met on the schematic |
-| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.35659 | us | tt | 0.34221 | 0.35659 | met on the schematic |
-| 10 V surge, peak voltage at Rd | at most 5 | 4.2193 | V | ff_hot | 3.0844 | 4.2193 | met on the schematic |
-| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 0.045397 | V | ff_hot | 0.036302 | 0.045397 | met on the schematic |
-| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.57 | us | tt | 201.57 | 201.57 | met on the schematic |
-| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.64 | us | ss_cold | 201.57 | 201.64 | met on the schematic |
-| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.3841 | V | tt sample 20 | 8.3841 | 8.612 | met on the schematic |
-| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.4027 | V | ss_cold | 8.4027 | 8.5916 | met on the schematic |
-| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.4027 | V | ss_cold | 8.4027 | 8.5916 | met on the schematic (stretch) |
-| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5916 | V | tt | 8.5752 | 8.6955 | measured on the schematic (stretch) |
-| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.011773 | V | tt, sigma of 30 samples | 0.011773 | 0.011773 | measured on the schematic (stretch) |
-| trip level span over the eight trim codes | at least 1.4 | 1.5231 | V | ss_cold | 1.5231 | 1.6476 | met on the schematic |
-| smallest trip level step between adjacent trim codes | at least 0.15 | 0.20762 | V | ss_cold | 0.20762 | 0.22291 | met on the schematic |
-| largest trip level step between adjacent trim codes | at most 0.25 | 0.24473 | V | ff_hot | 0.22882 | 0.24473 | met on the schematic |
+| 10 V surge, from the pad crossing the trip level to the pass gate below 0.3 V | at most 1 | 0.37397 | us | tt | 0.35842 | 0.37397 | met on the schematic |
+| 10 V surge, peak voltage at Rd | at most 5 | 4.2196 | V | ff_hot | 3.0845 | 4.2196 | met on the schematic |
+| no reset, highest pass gate voltage in the 100 us after a trip | at most 0.3 | 0.045397 | V | ff_hot | 0.036236 | 0.045397 | met on the schematic |
+| whole circuit at typical, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.63 | us | tt | 201.63 | 201.63 | met on the schematic |
+| whole circuit, timer set to 200 periods, trip to release | at least 180, at most 220 | 201.69 | us | ff_hot | 201.63 | 201.69 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, every mismatch sample | at least 8.25, at most 8.75 | 8.3867 | V | tt sample 3 | 8.3867 | 8.609 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, measured at the corner | at least 7.5, at most 9.5 | 8.4039 | V | ss_cold | 8.4039 | 8.5933 | met on the schematic |
+| trip level after production trim, measured at the corner (stretch) | at least 7.8, at most 9.2 | 8.4039 | V | ss_cold | 8.4039 | 8.5933 | met on the schematic (stretch) |
+| untrimmed trip level at 27 C and 5 V, recorded | no limit | 8.5933 | V | tt | 8.5769 | 8.6971 | measured on the schematic (stretch) |
+| untrimmed trip level at 27 C and 5 V, one sigma of mismatch, recorded | no limit | 0.012623 | V | tt, sigma of 30 samples | 0.012623 | 0.012623 | measured on the schematic (stretch) |
+| trip level span over the eight trim codes | at least 1.4 | 1.5228 | V | ss_cold | 1.5228 | 1.6472 | met on the schematic |
+| smallest trip level step between adjacent trim codes | at least 0.15 | 0.20747 | V | ss_cold | 0.20747 | 0.22281 | met on the schematic |
+| largest trip level step between adjacent trim codes | at most 0.25 | 0.24467 | V | ff_hot | 0.22887 | 0.24467 | met on the schematic |
 | quiescent current from the 5 V supply | at most 20 | 8.9785 | uA | tt | 8.9785 | 8.9785 | met on the schematic |
-| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.44379 | uA | ff_hot temp=85 | 0.35135 | 0.44379 | met on the schematic |
+| current from a 5.5 V pad into the trigger path and latch at 85 C | at most 1 | 0.44379 | uA | ff_hot temp=85 | 0.35136 | 0.44379 | met on the schematic |
 | pass gate below the 5 V supply after power-up with the pad low | at most 0.2 | 0.17132 | V | ff_hot | 0.12145 | 0.17132 | met on the schematic |
-| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.030657 | V | ff_hot | 0.010119 | 0.030657 | met on the schematic |
+| largest difference between model and transistor trip levels over the trim codes | at most 0.15 | 0.029532 | V | ff_hot | 0.010045 | 0.029532 | met on the schematic |
 | self-checking timer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | timer reset test, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | timer setup slack, slow corner | at least 0 | 9.1391 | ns | tt | 9.1391 | 9.1391 | met |
@@ -101,15 +99,19 @@ that are missed are listed in `signoff/pending` with their reasons.
 | timer setup slack, fast corner | at least 0 | 9.6273 | ns | tt | 9.6273 | 9.6273 | met |
 | timer hold slack, fast corner | at least 0 | 0.1611 | ns | tt | 0.1611 | 0.1611 | met |
 | timer detailed-route violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0018534 | V | ff_hot | 0.00026975 | 0.0018534 | met on the schematic |
+| highest cc while vdd5 ramps from 0 V over 100 us with the pad held at 9.5 V | at most 0.5 | 0.0018534 | V | ff_hot | 0.00025647 | 0.0018534 | met on the schematic |
 | highest cc while vdd5 ramps from 0 V in 1 us with the pad held at 9.5 V | at most 0.5 | 0.0019026 | V | ff_hot | 0.00065574 | 0.0019026 | met on the schematic |
-| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.010745 | V | ff_hot | 0.00030339 | 0.010745 | met on the schematic |
+| highest cc while vdd5 falls over 100 us, stays off for 20 us and returns in 10 us, pad held at 9.5 V | at most 0.5 | 0.0099548 | V | ff_hot | 0.00029038 | 0.0099548 | met on the schematic |
 | lowest trip_n_lv as a share of vlogic while vdd5 powers up after vlogic, pad low | at least 0.9 | 0.99997 |  | ss_cold | 0.99997 | 0.99998 | met on the schematic |
 | vdd5 at which the power-up hold lets the pass gate go | at least 2.2, at most 4.1 | 3.734 | V | ss_cold | 2.8363 | 3.734 | met on the schematic |
-| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.3907 | V | ss_cold temp=85 | 8.3907 | 8.5009 | met on the schematic |
+| trip level after production trim at 27 C and 5 V, measured at -40 and 85 C and the corner's supply | at least 8.25, at most 8.75 | 8.392 | V | ss_cold temp=85 | 8.392 | 8.5025 | met on the schematic |
 | vdd5 current while the guard holds a trip with the pad back at 0 V, codes 0 and 7 and the production code | at most 20 | 13.356 | uA | ff_hot | 9.6191 | 13.356 | met on the schematic |
 | current out of the trigger path into the pad while the guard holds a trip with the pad back at 0 V | at least -0.01, at most 0.01 | 0.033083 | uA | ff_hot | 0.029797 | 0.033083 | missed on the schematic |
-| the same, read at the guard's own pad pin, without the off VCONN switch's own current into the pad | at least -0.01, at most 0.01 | 0.00012977 | uA | ff_hot | 7.4054e-05 | 0.00012977 | met on the schematic |
+| the same, read at the guard's own pad pin, without the off VCONN switch's own current into the pad | at least -0.01, at most 0.01 | 7.7252e-05 | uA | tt | 4.6816e-05 | 7.7252e-05 | met on the schematic |
+| pad held at 9.0 V and at 9.5 V through 42 ohm past the release of the timer at 200 periods, highest pass gate from the trip until the pad starts to fall | at most 0.3 | 0.044433 | V | ff_hot | 0.035332 | 0.044433 | met on the schematic |
+| the 9.0 V run, pad falling at 10 mV/us with release still high, pad level at which the pass gate rises through half the supply | at least 5.5, at most 8.25 | 7.8963 | V | tt | 7.7514 | 7.8963 | met on the schematic |
+| the same runs, pass gate below the 5 V supply from 60 to 70 us after the pad falls to 0 V | at most 0.2 | 0.17108 | V | ff_hot | 0.12125 | 0.17108 | met on the schematic |
+| the same runs, lowest trip_n_lv as a share of vlogic from 60 to 70 us after the pad falls to 0 V | at least 0.9 | 1 |  | tt | 1 | 1 | met on the schematic |
 | -10 V surge, largest voltage from the pass gate to either end of the switch's channel | at most 5.5 | 5.3424 | V | ff_hot | 4.3859 | 5.3424 | met on the schematic |
 | -10 V surge, lowest cc | at least -0.5 | -0.67074 | V | ss_cold | -0.67074 | -0.52896 | missed on the schematic |
 | -10 V surge, lowest trip_n_lv as a share of vlogic | at least 0.9 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -128,11 +130,11 @@ that are missed are listed in `signoff/pending` with their reasons.
 | short to switch current below 1 mA, controller co-simulated | at least 45, at most 60 | 56.773 | us | ss_cold | 53.739 | 56.773 | met on the schematic |
 | largest switch current over the 200 us after the fault, vconn_en still high | at most 1 | 0.00082245 | mA | ff_hot | 0.00050077 | 0.00082245 | met on the schematic |
 | the limit's regulated current into a 0.5 ohm short at tt, over 30 fixed-seed mismatch samples, on a bench that runs only the regulation | at least 0.3, at most 0.6 | 0.49302 | A | tt sample 2 | 0.43779 | 0.49302 | met on the schematic |
-| pad driven to 9 V through 2 ohm with a 1 us rise, pad crossing vconn to reverse current below 1 mA | at most 1 | 0.46681 | us | ff_hot | 0.34831 | 0.46681 | met on the schematic |
-| charge back into vconn over that event | at most 0.5 | 0.058887 | uC | ff_hot | 0.039621 | 0.058887 | met on the schematic |
-| largest current from vconn into the off cell from 5 us after each pad edge, over the hold pulse and both surges with VCONN off | at most 0.01 | 0.00032268 | mA | ff_hot | 0.00030196 | 0.00032268 | met on the schematic |
+| pad driven to 9 V through 2 ohm with a 1 us rise, pad crossing vconn to reverse current below 1 mA | at most 1 | 0.46684 | us | ff_hot | 0.34828 | 0.46684 | met on the schematic |
+| charge back into vconn over that event | at most 0.5 | 0.058885 | uC | ff_hot | 0.03962 | 0.058885 | met on the schematic |
+| largest current from vconn into the off cell from 5 us after each pad edge, over the hold pulse and both surges with VCONN off | at most 0.01 | 0.00031039 | mA | ff_hot | 0.00029934 | 0.00031039 | met on the schematic |
 | largest gate to electrical source or to body of any 5 V MOSFET of both cells, over the 9 V drive, both surges with VCONN on and off, and the hold pulse | at most 5.5 | 5.538 | V | ff_hot | 4.5432 | 5.538 | missed on the schematic |
-| largest gate to drain, drain to source, or drain or source to body of any 5 V MOSFET of both cells, over the same runs | at most 10.5 | 10.504 | V | tt | 10.499 | 10.504 | missed on the schematic |
+| largest gate to drain, drain to source, or drain or source to body of any 5 V MOSFET of both cells, over the same runs | at most 10.5 | 10.505 | V | ss_cold | 10.499 | 10.505 | missed on the schematic |
 | largest voltage across any MIM capacitor of both cells, over the same runs | at most 5 | 4.8319 | V | ss_cold | 4.5809 | 4.8319 | met on the schematic |
 | largest voltage between any two terminals of a 1.8 V MOSFET of both cells, over the same runs | at most 1.98 | 1.98 | V | ff_hot | 1.62 | 1.98 | met on the schematic |
 | largest switch current over every power-up order of vdd5, vlogic and vconn, with vconn ramps of 10 and 100 us, vconn_en low | at most 0.01 | 0.0029559 | mA | ff_hot | 0.0025744 | 0.0029559 | met on the schematic |
@@ -147,11 +149,11 @@ Four rows are missed and listed in `signoff/pending` with the attempts made
 - The latched pad current with the idle VCONN cell on the pad: 30 to 33 nA
   against 10 nA, the off switch's own gate-induced drain leakage into the
   grounded pad after the 10.5 V pulse. The guard's own pad pin carries at
-  most 0.13 nA.
+  most 0.08 nA.
 - The 5 V devices' gate rating: 5.538 V at ff_hot, where vdd5 is 5.5 V,
   the rating itself, and a gate at vdd5 reads a few mV over it once its
   source dips below vss.
-- The 5 V devices' drain rating: 10.504 V at tt and ss_cold, the pass
+- The 5 V devices' drain rating: 10.505 V at tt and ss_cold, the pass
   switch from drain to source as the hold bench's pulse, itself at the
   10.5 V rating, reaches the pad.
 
@@ -163,7 +165,8 @@ project's 8.25 V. The VCONN path holds every row at ss, 85 C, 4.5 V and at
 ff, -40 C, 5.5 V, the short's peak 1.933 A there among them.
 
 Each drawn block also passes its own configuration (`signoff run
-signoff/amacc_pass.toml` and so on, in the same run Y), with DRC, LVS and
+signoff/amacc_pass.toml` and so on, in run Y, and the latch's and the macro's
+again in run R), with DRC, LVS and
 extraction passed and one or two rows on the block alone, and the macro
 passes `signoff/amacc_macro.toml` with DRC, LVS, extraction and the LEF
 check. All seven end in SIGNOFF PASS.
@@ -178,7 +181,7 @@ check. All seven end in SIGNOFF PASS.
 | amacc_ls_up | reset_hv after power-up with release_lv low | at most 0.5 | 0.1064 | V | ss_cold | met, extracted |
 | amacc_ls_down | trip_n_lv while tripped, as a share of vlogic | at most 0.1 | 7.3e-09 |  | ss_cold | met, extracted |
 | amacc_ls_down | trip_n_lv while idle, as a share of vlogic | at least 0.9 | 0.999998 |  | ff_hot | met, extracted |
-| amacc (macro) | whole extracted macro, 10 V surge, pad crossing 8.5 V to the pass gate below 0.3 V | at most 1 | 0.3522 | us | ss_cold | met, extracted |
+| amacc (macro) | whole extracted macro, 10 V surge, pad crossing 8.5 V to the pass gate below 0.3 V | at most 1 | 0.37108 | us | ss_cold | met, extracted |
 
 ## Set-up and use
 
@@ -197,6 +200,7 @@ install.
 | `make flow` | runs the kit's stock OpenROAD flow on amacc_logic (the timer and the VCONN controller) into `build/flow/` |
 | `make pictures` | redraws the layout pictures in `doc/figures/` from the GDS |
 | `make sweep` | outside CI: the model's trip levels over temperature and supply at each corner, 30 mismatch samples of trim at each, and the trim yield, in `build/sweep/summary.md` (about 25 minutes) |
+| `make held` | outside CI: the release_held bench at the three corners, into `build/held/` (about 3 minutes) |
 | `make plots` | outside CI: the datasheet's plots in `doc/figures/`, the VCONN path's among them, from runs in `build/plots/` (run `make sweep` first) |
 | `make check` | builds everything, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs the tests; CI runs exactly this |
 
@@ -209,7 +213,7 @@ design is worked on.
 |---|---|---|
 | amacc_pass | pad cc gate drive vdd5 vss | the switch (nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um), four pad clamp diodes of 25 um square, a gate resistor of about 40 kohm from drive to gate with a pfet across it for the trip, and the gate tracker with its replica and bias |
 | amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 tap1 vdd5 vss | R_lim of 15 units, three pfet diodes of W 1 um and L 20 um in their own n-wells, a ladder of 190 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack2 are the wells, whose junctions to the substrate sit in the top, and tap1 is the ladder's second tap |
-| amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm) |
+| amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm), the two joins from sense to Mn0's gate (set), and behind a switch on reset_hv the release pull-down Mn1 (W 2 um, L 1 um) and the snap, a diode from set in series with an nfet on trip_n |
 | amacc_driver | trip_n trip gate ladder vdd5 vss (gate is the top's net drive) | two inverters of 5 V devices, the second sized for the pass gate, the power-up hold, and a pull-down on the pass gate driven from the ladder |
 | amacc_ls_up | release_lv reset_hv vlogic vdd5 vss | 1.8 V input inverter, cross-coupled 5 V pair that powers up with reset_hv low |
 | amacc_ls_down | trip trip_n_lv vlogic vss | one inverter of 5 V devices supplied from vlogic |
@@ -291,6 +295,8 @@ which trims first and then measures at the production code.
 | surge10 | command | trip_delay_us, rd_peak_v |
 | hold | command | a 10 V surge with vlogic held at 0 V, and a 10.5 V pulse with vlogic up and release low at codes 0 and 7 and the production code: gate_max_v, the highest pass gate in the 100 us after each trip; tripped_current_ua, during the surge; latched_supply_ua and latched_pad_ua, the vdd5 current and the current out of the trigger path into the pad once the pulse has passed and the pad is back at 0 V, printed only when every trip held |
 | cycle | command | release_us, printed only when release stays low for 225 clock periods before the surge and a second surge trips again |
+| sustained | command | the timer co-simulated at 200 periods and the pad held at 9.0 V and at 9.5 V from before the trip to past the release: gate_max_v, the highest pass gate from the trip until the pad starts to fall; release_level_v, the pad level at which the switch turns on again while release is high, as the 9.0 V pad falls at 10 mV/us; rearm_droop_v and rearm_flag_ratio, 60 to 70 us after the pad is back at 0 V |
+| release_held | command, outside CI | release held high throughout, as with a stopped clock, while the pad rises to 10.5 V and falls back at 10 mV/us: rise_level_v and fall_level_v, where the switch turns off and on |
 | trim | command | trip_untrimmed_v, trim_code, trip_trimmed_v |
 | model | command | trip_error_v (largest model minus transistor trip level over the eight codes), step_error_v (the same relative to code 4), the fitted parameters and both levels at each code |
 | sweep | command, outside CI | the model's levels over -40 to 85 C and 4.5 to 5.5 V at every code, in levels.csv |
@@ -369,11 +375,11 @@ net, from that extraction less what the leaves' extractions carry.
 |---|---|---|
 | amacc_pass | 7290.2 | the switch's 100 fingers in one array inside a p+ ring on vss and an n-well ring on vdd5, the four clamp diodes in a row above it, the tracker and replica side by side on shared rings below the switch's left end, the bias pfets, gate resistor and fall pfet at the lower left under the MIM capacitor, pad and cc on plates of metal3 and metal4 |
 | amacc_trigger | 3691.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the three diodes upright and side by side in their own wells beside the tap tree, the tap tree in one row |
-| amacc_latch | 1257.9 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own |
+| amacc_latch | 1440.3 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own, and the snap diode, Mn2, the release switch and Mn1 in a row under the vss rail |
 | amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
 | amacc_ls_up | 348.6 | an nmos row and a pmos row in five columns, the 1.8 V inverter in its own n-well on vlogic |
 | amacc_ls_down | 47.7 | one inverter, the pfet's n-well on vlogic |
-| amacc | 23577.7 | 185.09 um by 127.385 um, the trigger on the left, the latch, driver and both level shifters in a band along the bottom, the pass switch above them, vss on a rail around three sides and vdd5 on metal4 across the middle |
+| amacc | 24725 | 185.09 um by 133.585 um, the trigger on the left, the latch, driver and both level shifters in a band along the bottom, the pass switch above them, vss on a rail around three sides and vdd5 on metal4 across the middle |
 
 The areas are signoff's figures (CELL.area_um2) from `signoff run` on each
 block's configuration. The pictures in `doc/figures/` are made from the GDS
