@@ -208,8 +208,10 @@ via12 $x $yr
 
 # trip_n: its metal2 wire on down to the mn1 drain, with a metal1 branch to the mn2 gate
 rect metal2 3.8 [expr {$yr - 0.16}] 4.1 -22.715
-via12 3.95 $yr
-via12 3.95 -27.95
+rect metal1 3.82 [expr {$yr - 0.16}] 4.08 [expr {$yr + 0.16}]
+rect via1 3.82 [expr {$yr - 0.13}] 4.08 [expr {$yr + 0.13}]
+rect metal1 3.8 -28.11 4.1 -27.79
+rect via1 3.82 -28.08 4.08 -27.82
 rect metal1 [expr {$xb - 0.15}] -28.1 4.1 -27.8
 rect metal1 [expr {$xb - 0.15}] [expr {$yr + 0.48}] [expr {$xb + 0.15}] -27.8
 
