@@ -309,8 +309,11 @@ Every figure below names its source and its run.
      - ``signoff sim signoff/amacc.toml trim --at temp=-40,27,85`` on the circuit of commit 499dac7, before the three-diode trigger path and the latch's set node
      - the previous circuit, extracted as in run A, for the trimmed level before and after
    * - R
-     - ``signoff run`` on ``signoff/amacc.toml``, ``signoff/amacc_latch.toml`` and ``signoff/amacc_macro.toml`` on a clean clone of commit 2744752
+     - ``signoff run`` on ``signoff/amacc.toml``, ``signoff/amacc_latch.toml`` and ``signoff/amacc_macro.toml`` on a clean clone of commit 2744752; the per-corner figures are read from ``spec/values.csv`` and the benches' logs of the same ``signoff run`` on ``signoff/amacc.toml`` repeated on a clean clone of commit bbbc4a7, whose circuit and benches are those of 2744752 and whose table equals run R's digit for digit
      - as run Y, with the latch's release pull-down and snap drawn, the macro redrawn around it, and the sustained bench: the pad held at 9.0 V and 9.5 V through the timer's release
+   * - T
+     - ``signoff sim signoff/amacc.toml trim --at temp=27 --samples 0`` at ss_cold and at ff_hot, each alone, on the same clean clone of commit bbbc4a7
+     - as run R, the trimmed level at 27 C and the corner's supply at the two extreme corners
    * - H
      - ``signoff sim signoff/amacc.toml sustained release_held --corner tt,ss_cold,ff_hot`` on the circuit and benches of commit 2744752
      - as run R, and the release_held bench, with release held high while the pad rises to 10.5 V and falls back at 10 mV/us
@@ -322,8 +325,8 @@ Electrical characteristics
 --------------------------
 
 Unless stated otherwise each figure is measured at the corner's own supply and
-temperature, after production trim, from run A (extracted trigger path, latch
-and driver).
+temperature, after production trim, from run R (every leaf of the guard
+extracted, the idle VCONN cell on the pad with its vconn on vdd5).
 
 .. list-table::
    :header-rows: 1
@@ -337,14 +340,14 @@ and driver).
      - Limit
    * - Untrimmed trip level
      - code 4, 27 C, 5 V
-     - 8.565
-     - 8.669
-     - 8.544
+     - 8.593
+     - 8.697
+     - 8.577
      - V
      -
    * - Untrimmed trip level, mismatch
      - code 4, 27 C, 5 V, one sigma of 30 samples
-     - 19.3
+     - 12.6
      -
      -
      - mV
@@ -358,23 +361,23 @@ and driver).
      -
    * - Trimmed trip level
      - 27 C, 5 V, 30 mismatch samples
-     - 8.534 to 8.609
+     - 8.387 to 8.609
      -
      -
      - V
      - 8.25 to 8.75
    * - Trimmed trip level
      - corner's supply and temperature
-     - 8.565
-     - 8.372
-     - 8.432
+     - 8.593
+     - 8.404
+     - 8.457
      - V
      - 7.5 to 9.5 (7.8 to 9.2 stretch)
    * - Trimmed trip level
      - -40 C / 85 C at the corner's supply
-     - 8.471 / 8.477
-     - 8.372 / 8.367
-     - 8.418 / 8.432
+     - 8.503 / 8.502
+     - 8.404 / 8.392
+     - 8.451 / 8.457
      - V
      - 8.25 to 8.75 (project)
    * - Trimmed trip level, model
@@ -386,76 +389,76 @@ and driver).
      - 8.25 to 8.75 (project)
    * - Trip level span
      - code 0 to code 7
-     - 1.590
-     - 1.514
-     - 1.635
+     - 1.602
+     - 1.523
+     - 1.647
      - V
      - at least 1.4
    * - Trim step
      - adjacent codes, smallest to largest
-     - 0.215 to 0.237
-     - 0.206 to 0.227
-     - 0.221 to 0.244
+     - 0.218 to 0.239
+     - 0.207 to 0.229
+     - 0.223 to 0.245
      - V
      - 0.15 to 0.25
    * - Trip level at code 7
      - highest code
-     - 9.241
-     - 9.235
-     - 9.124
+     - 9.276
+     - 9.273
+     - 9.157
      - V
      - below 10.5
    * - Surge response
-     - 10 V surge, pad at the trip level to pass gate below 0.3 V (run R)
+     - 10 V surge, pad at the trip level to pass gate below 0.3 V
      - 0.374
      - 0.358
      - 0.366
      - us
      - at most 1
    * - Rd peak, 10 V surge
-     - 5.1 kohm on cc (run N)
-     - 4.246
-     - 3.804
-     - 4.708
+     - 5.1 kohm on cc
+     - 3.655
+     - 3.085
+     - 4.220
      - V
      - at most 5
    * - Rd peak, 5 V sine
-     - 5 V peak at the pad (run N)
-     - 3.685
-     - 3.120
-     - 4.237
+     - 5 V peak at the pad
+     - 3.589
+     - 3.039
+     - 4.124
      - V
      - at most 5
    * - Follow error, 5 V sine
-     - pad minus Rd while the pad is at most 2.5 V (run N)
+     - pad minus Rd while the pad is at most 2.5 V
      - 1.7
      - 2.2
      - 1.5
      - mV
      - at most 200
    * - Pass gate droop, 7 V surge
-     - below vdd5 (run N)
-     - 106.8
-     - 97.4
-     - 124.9
+     - below vdd5
+     - 143.8
+     - 121.3
+     - 171.1
      - mV
      - at most 200
    * - Pass gate, held
-     - no reset, highest in the 100 us after a trip (run N)
+     - no reset, highest in the 100 us after a trip
      - 40.9
-     - 36.3
+     - 36.2
      - 45.4
      - mV
      - at most 300 mV
    * - Pass gate through the release
-     - pad held at 9.0 V and 9.5 V, timer at 200 periods, highest from the trip until the pad falls (run R)
+     - pad held at 9.0 V and 9.5 V, timer at 200 periods, highest from the trip until the pad falls
      - 40.0
      - 35.3
      - 44.4
      - mV
      - at most 300 (project)
    * - Let-go level
-     - release high, pad falling at 10 mV/us, pad level at which the switch turns on again (run R)
+     - release high, pad falling at 10 mV/us, pad level at which the switch turns on again
      - 7.896
      - 7.751
      - 7.868
@@ -463,72 +466,81 @@ and driver).
      - 5.5 to 8.25 (project)
    * - Release time
      - timer at 200 periods of 1 MHz, trip to release
-     - 201.53
-     - 201.60
-     - 201.56
+     - 201.63
+     - 201.66
+     - 201.69
      - us
      - 180 to 220
    * - Supply current, tripped
      - vdd5, latch holding a trip during a 10 V surge
-     - 6.92
-     - 5.79
-     - 8.42
+     - 11.20
+     - 9.66
+     - 13.40
      - uA
      -
    * - Supply current, held
-     - vdd5, pad back at 0 V, release low, codes 0 and 7 and the production code (run N)
-     - 7.95
-     - 6.73
-     - 9.61
+     - vdd5, pad back at 0 V, release low, codes 0 and 7 and the production code
+     - 11.15
+     - 9.62
+     - 13.36
      - uA
      - at most 20 (project)
    * - Pad current, held
-     - out of the trigger path into the pad at 0 V, same cases (run N)
-     - 39
-     - 32
-     - 44
+     - out of the guard's own pad pin into the pad at 0 V, same cases
+     - 77
+     - 74
+     - 47
      - pA
      - at most 10 nA (project)
+   * - Pad current, held, both cells
+     - the same, with the off VCONN switch's own current into the pad
+     - 30.7 (not met)
+     - 29.8 (not met)
+     - 33.1 (not met)
+     - nA
+     - at most 10 (project)
    * - Quiescent current
-     - vdd5, armed, pad low (run N)
-     - 4.81
+     - vdd5, armed, pad low, idle VCONN cell on the pad, its vconn on vdd5
+     - 8.98
      -
      -
      - uA
      - at most 20
    * - Pad current
-     - 5.5 V pad, 85 C, Rd's current excluded (run N)
-     - 0.382
-     - 0.341
-     - 0.433
+     - 5.5 V pad, 85 C, Rd's current excluded
+     - 0.391
+     - 0.351
+     - 0.444
      - uA
      - at most 1
    * - Power-up hold threshold
      - vdd5 at which the hold lets the pass gate go
-     - 3.253
-     - 3.716
-     - 2.795
+     - 3.280
+     - 3.734
+     - 2.836
      - V
      - 2.2 to 4.1
    * - cc during power-up, pad at 9.5 V
      - vdd5 ramp of 100 us / 1 us
-     - 2.7 / 3.4
-     - 3.3 / 3.7
-     - 3.0 / 3.9
+     - 0.3 / 0.8
+     - 0.3 / 0.7
+     - 1.9 / 1.9
      - mV
      - at most 500
    * - cc during a power cycle, pad at 9.5 V
      - vdd5 falls over 100 us, 20 us off, 10 us rise
-     - 3.1
-     - 3.6
-     - 8.6
+     - 0.3
+     - 0.3
+     - 10.0
      - mV
      - at most 500
 
 The limits marked project and those of the power-up rows and of the hold
 threshold are the project's own, and the others are the specification's. The
 quiescent current is held at tt alone, and the 30 mismatch samples of the
-trimmed level at 27 C are run at tt. The model row gives the lowest and
+trimmed level at 27 C are run at tt. Two of those samples, untrimmed at
+8.617 and 8.621 V, lie nearer 8.5 V one code down and trim to code 3, at
+8.387 and 8.389 V; the other 28 keep code 4. The model row gives the lowest and
 highest trimmed level over the sweep's grid at the corner's process. The
 surge response is set mostly by the capacitance on sense, set and trip_n:
 the long diodes, the latch's joins, its release pull-down and snap, and the
@@ -538,7 +550,7 @@ Negative surge
 --------------
 
 A -10 V 1.2/50 us open-circuit surge is applied through 42 ohm at the pad,
-with the guard armed at code 4 and release low. The figures come from run N
+with the guard armed at code 4 and release low. The figures come from run R
 (neg_surge bench, every leaf extracted).
 
 .. list-table::
@@ -553,16 +565,16 @@ with the guard armed at code 4 and release low. The figures come from run N
      - Limit
    * - Pass oxide
      - largest voltage from the gate to either end of the channel
-     - 4.901
-     - 4.407
-     - 5.383
+     - 4.869
+     - 4.386
+     - 5.342
      - V
      - at most 5.5 (project)
    * - cc, lowest
      - on the surge's edge, for a few ns
-     - -0.612
-     - -0.672
-     - -0.533
+     - -0.617
+     - -0.671
+     - -0.529
      - V
      - at least -0.5 (project, not met)
    * - trip_n_lv, lowest
@@ -574,27 +586,31 @@ with the guard armed at code 4 and release low. The figures come from run N
      - at least 0.9 (project)
    * - Pass gate recovery
      - vdd5 minus the gate, 100 us after the wave is within 10 mV of zero
-     - 0.113
-     - 0.105
-     - 0.131
+     - 0.147
+     - 0.125
+     - 0.174
      - V
      - at most 0.2 (project)
 
-The clamp diodes hold the pad at -0.737 V at tt, -0.783 V at ss_cold and
--0.692 V at ff_hot (the bench's pad_min_v, same run). Before the clamp and
+The clamp diodes hold the pad at -0.736 V at tt, -0.783 V at ss_cold and
+-0.689 V at ff_hot (the bench's pad_min_v, same run). Before the clamp and
 the tracker, the pad reached about -3.7 V, cc about -3.6 V, and the oxide
 8.7 V at tt, 8.2 V at ss_cold and 9.1 V at ff_hot (design review row 28).
-The gate rests about 0.1 V under vdd5, from the tracker's rest current of
-about 2 uA across the gate resistor, which is also the 7 V surge's gate droop
-in the electrical characteristics.
+The gate rests about 0.12 to 0.17 V under vdd5, which is also the 7 V
+surge's gate droop in the electrical characteristics. At tt the driver's
+output sits 5 mV under vdd5, and the tracker's rest current of about 2.5 uA,
+the gate clamp's (below) of about 1 uA and about 0.2 uA more cross the gate
+resistor of about 38 kohm (a copy of run R's iq bench at tt with zero-volt
+sources in series with the tracker and the clamp, and the resistor alone,
+each run once outside CI).
 
 While the switch conducts, a fast pad edge lifts the pass gate through the
 channel faster than the gate resistor returns it to the driver. A one-way
 clamp, a 160 um pfet from the gate to vss whose own gate sits one threshold
 under vdd5 on a diode-connected reference of a 0.5 uA sink, with a 0.7 pF
 MIM that holds that level to vdd5 through the edge, sinks the charge once the
-gate passes about vdd5, and stays off below it, so the gate still rests
-under vdd5 by the tracker's drop. On a +10 V surge's front with VCONN off
+gate passes about vdd5, and below it draws only the 1 uA that its reference
+sets, so the gate still rests under vdd5. On a +10 V surge's front with VCONN off
 the gate reaches 5.508 V from cc at ff_hot, where vdd5 is 5.5 V (run Z,
 stress rows under Absolute maximum ratings).
 
@@ -618,7 +634,8 @@ resistance, R_lim and R_tap(code) from the trigger path alone with its pad
 held by a DC sweep, and V_SG(I) from its first diode, interpolated in ln I.
 The trigger path and the latch enter from their extraction. The number of
 diodes is the drawn three and is not fitted. The model bench compares the
-model with the whole circuit's converged trip ramps at every code (run A).
+model with the whole circuit's converged trip ramps at every code. The
+figures below are run R's.
 
 .. list-table::
    :header-rows: 1
@@ -651,30 +668,29 @@ model with the whole circuit's converged trip ramps at every code (run A).
    * - I_t at code 4
      - 1.242
      - 1.232
-     - 1.263
+     - 1.264
      - uA
    * - V_SG at that current
      - 2.296
      - 2.265
-     - 2.296
+     - 2.297
      - V
    * - Largest model error over the codes (trip_error_v)
-     - 39
-     - 34
-     - 49
+     - 16.6
+     - 10.0
+     - 29.5
      - mV
    * - Largest error relative to code 4 (step_error_v)
-     - 1.6
-     - 4.6
-     - 4.9
+     - 8.3
+     - 9.3
+     - 9.4
      - mV
 
 The model error limit is 0.15 V, and the project's goal for the error
-relative to code 4 is 0.08 V at tt. The model reads 34 to 49 mV high at every
-code, because the pad dips through its 42 ohm source as the pass gate
-discharges, so the whole circuit's level is read slightly below the pad
-voltage at which the latch set. The offset is common to every code and
-cancels in trim.
+relative to code 4 is 0.08 V at tt. From code 0 to code 7 the model reads
+17 to 2 mV high at tt, 5 mV high to 10 mV low at ss_cold and 30 to 11 mV
+high at ff_hot. Relative to code 4 the error moves by at most 9.4 mV, so
+most of it is common to every code and cancels in trim.
 
 .. figure:: figures/amacc_trip_codes.png
 
@@ -699,7 +715,7 @@ Trim is done once per part, at 27 C and vdd5 = 5 V:
 
 ``amacc/trim.py`` holds steps 3 and 4, and ``amacc/circuit.py`` runs the whole
 procedure in every bench that trims. The codes are 4 at tt, 3 at ss_cold and
-4 at ff_hot (run A). At the crossings of process and passives the model picks
+4 at ff_hot (run R). At the crossings of process and passives the model picks
 code 0 at ss with passives low (untrimmed 9.598 V, trimmed 8.543 V) and
 code 7 at ff with passives high (untrimmed 7.752 V, trimmed 8.350 V), both at
 27 C and 5 V (run X), so the codes' reach is used at both ends.
@@ -710,12 +726,12 @@ Trimmed level over temperature and supply
 The three diodes run at about 1.5 V of overdrive, well above their
 zero-temperature-coefficient current, so their V_SG rises with temperature by
 about as much as V_set and the resistive term fall. The trimmed level then
-peaks near 27 C and sags by about 0.09 V at each end of the range, the
-curvature of V_set. Code 4 at tt drifts +1.39 mV/K from -40 to 27 C and
--1.50 mV/K from 27 to 85 C, against -2.75 and -4.90 mV/K in the previous
-circuit of four diodes at 0.8 V of overdrive (runs A and O).
+peaks near 27 C and sags by 0.08 to 0.10 V at each end of the range, the
+curvature of V_set. Code 4 at tt drifts +1.36 mV/K from -40 to 27 C and
+-1.58 mV/K from 27 to 85 C, against -2.75 and -4.90 mV/K in the previous
+circuit of four diodes at 0.8 V of overdrive (runs R and O).
 
-.. list-table:: Trimmed trip level in V on the whole circuit at the corner's supply, before (run O) and after (run A)
+.. list-table:: Trimmed trip level in V on the whole circuit at the corner's supply, before (run O) and after (runs R and T)
    :header-rows: 1
 
    * - Temperature (C)
@@ -727,28 +743,28 @@ circuit of four diodes at 0.8 V of overdrive (runs A and O).
      - ff_hot, after
    * - -40
      - 8.690
-     - 8.471
+     - 8.503
      - 8.641
-     - 8.372
+     - 8.404
      - 8.566
-     - 8.418
+     - 8.451
    * - 27
      - 8.506
-     - 8.565
+     - 8.593
      - 8.448
-     - 8.454
+     - 8.482
      - 8.390
-     - 8.520
+     - 8.550
    * - 85
      - 8.222
-     - 8.477
+     - 8.502
      - 8.166
-     - 8.367
+     - 8.392
      - 8.105
-     - 8.432
+     - 8.457
 
-Run A measures ss_cold and ff_hot at their own temperature and at -40 and
-85 C, so their 27 C levels after the change come from run X. The project's
+Run R measures ss_cold and ff_hot at their own temperature and at -40 and
+85 C, so their 27 C levels come from run T. The project's
 row holds the level within 8.25 to 8.75 V at -40 and 85 C at every corner.
 
 Run S applies the model at each point of its grid, at the production code
@@ -796,10 +812,12 @@ beside the model below.
    the whole circuit (trim testbench, run P) and dashed lines the model
    (run S) at the production code.
 
-The model's own levels lie 34 to 49 mV above the transistors, as at 27 C.
-Anchored to the measured untrimmed level, as in the table above, the model
-agrees with these transistor points within 8 mV at tt and ss_cold and 16 mV
-at ff_hot.
+In runs S and P, on the circuit of run A, the model's own levels lie 34 to
+49 mV above the transistors. Anchored to the measured untrimmed level, as in
+the table above, the model agrees with these transistor points within 8 mV
+at tt and ss_cold and 16 mV at ff_hot. Runs S and P were not repeated on the
+present circuit, whose trimmed level lies 25 to 33 mV above run A's at the
+points that runs R and T measure (the table before this one).
 
 At the crossings of process and passives the trimmed level stays within 8.25
 to 8.75 V at -40 and 85 C except at ff, 85 C with passives high, where it is

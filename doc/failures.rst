@@ -260,9 +260,10 @@ alone), and the whole circuit of commit c3bde0f read 0.304 V on surge7_gate
 and the startup droop against 0.2 V. A smaller resistor alone cuts the droop
 but not the current, which adds to the quiescent current. The tracker now
 has L 1 um, which cuts the drain's effect, and twice the replica's width;
-four long pfets feed the replica about 1 uA, and the gate resistor is
-40 kohm. The tracker rests at about 2 uA and the gate about 0.1 V under
-vdd5 at every corner. The rest of the droop is useful, because at ff_hot the
+four long pfets feed the replica about 1 uA, and the gate resistor is about
+38 kohm. The tracker rests at about 2.5 uA at tt, and with the gate clamp's
+1 uA, added later, the gate rests 0.12 to 0.17 V under vdd5 over the corners
+(run R of the datasheet). The rest of the droop is useful, because at ff_hot the
 gate at a full 5.5 V would put the oxide over its rating as soon as the pad
 moved below vss.
 

@@ -4,8 +4,8 @@
 xswitch pad gate cc vss sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58
 
 * gate resistor
-* lets the tracker pull the gate below vss against a driver that sits at vdd5. about 40 kohm, so the
-* tracker's rest current leaves the gate about 0.1 V under vdd5, and the edge of a negative surge finds
+* lets the tracker pull the gate below vss against a driver that sits at vdd5. about 38 kohm, so the rest
+* currents of the tracker and the clamp leave the gate 0.12 to 0.17 V under vdd5, and a negative surge finds
 * the oxide below its rating
 xgate_r1 drive gate_r vss sky130_fd_pr__res_high_po_0p35 l=18
 xgate_r2 gate_r gate vss sky130_fd_pr__res_high_po_0p35 l=18
@@ -30,8 +30,8 @@ xbias_c bias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate clamp
 * while the switch conducts, a fast pad edge lifts the gate through the channel faster than the resistor
-* returns it to drive. the clamp sinks that charge to vss once the gate passes about vdd5, and its source
-* on the gate keeps it off below that, so the gate still rests under vdd5 by the tracker's drop
+* returns it to drive. the clamp sinks that charge to vss once the gate passes about vdd5, and below that
+* draws only what its reference sets, so the gate still rests under vdd5
 * 20 fingers of 8 um, so the gate peaks about 0.01 V over vdd5 on a +10 V surge's edge at ff_hot
 xclamp vss clamp_bias gate vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=160 l=1 nf=20 ad=25.52 as=23.2 pd=182.38 ps=165.8
 * an eightieth of the clamp, so the clamp draws about 1 uA from the resting gate

@@ -211,7 +211,7 @@ design is worked on.
 
 | Block | Ports | Content |
 |---|---|---|
-| amacc_pass | pad cc gate drive vdd5 vss | the switch (nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um), four pad clamp diodes of 25 um square, a gate resistor of about 40 kohm from drive to gate with a pfet across it for the trip, and the gate tracker with its replica and bias |
+| amacc_pass | pad cc gate drive vdd5 vss | the switch (nfet_g5v0d10v5, 1000 um in 100 fingers, L 0.5 um), four pad clamp diodes of 25 um square, a gate resistor of about 38 kohm from drive to gate with a pfet across it for the trip, the gate tracker with its replica and bias, and the gate's one-way clamp to vss with its reference |
 | amacc_trigger | pad sense trim0 trim1 trim2 stack0 stack1 stack2 tap1 vdd5 vss | R_lim of 15 units, three pfet diodes of W 1 um and L 20 um in their own n-wells, a ladder of 190 units of 6.75 kohm, a tree of nmos tap switches; stack0 to stack2 are the wells, whose junctions to the substrate sit in the top, and tap1 is the ladder's second tap |
 | amacc_latch | sense trip_n reset_hv vdd5 vss | Mn0 (W 1 um, L 8 um), Mp0 in series with the reset device Mpr, R_b of 32 units of 25 um (about 0.9 Mohm), the two joins from sense to Mn0's gate (set), and behind a switch on reset_hv the release pull-down Mn1 (W 2 um, L 1 um) and the snap, a diode from set in series with an nfet on trip_n |
 | amacc_driver | trip_n trip gate ladder vdd5 vss (gate is the top's net drive) | two inverters of 5 V devices, the second sized for the pass gate, the power-up hold, and a pull-down on the pass gate driven from the ladder |
@@ -340,11 +340,12 @@ amacc_pass, at about -0.7 to -0.8 V for the 0.25 A of a -10 V surge through
 see vdd5 plus the clamp voltage, so a gate tracker (nfet_g5v0d10v5, W 160 um,
 L 1 um, source on the pad, drain on the gate) takes the gate down toward the
 pad. Its gate sits on a replica of half its width fed about 1 uA by four long
-pfets, so the tracker rests at about 2 uA and turns on hard as the pad goes
-below vss. The driver reaches the gate through a resistor of about 40 kohm
-that the tracker can overcome. The tracker's rest current leaves the gate
-about 0.1 V under vdd5, which keeps the oxide within its rating on the
-surge's edge at ff_hot. A pfet across the resistor, with its gate on the
+pfets, so the tracker rests at about 2.5 uA and turns on hard as the pad goes
+below vss. The driver reaches the gate through a resistor of about 38 kohm
+that the tracker can overcome. The rest currents of the tracker and of the
+gate's one-way clamp leave the gate about 0.12 to 0.17 V under vdd5 (run R
+of the datasheet), which keeps the oxide within its rating on the surge's
+edge at ff_hot. A pfet across the resistor, with its gate on the
 driver's side, takes the gate down at full speed when the driver trips and is
 off while the tracker holds the gate below the driver.
 
@@ -376,7 +377,7 @@ net, from that extraction less what the leaves' extractions carry.
 | amacc_pass | 7290.2 | the switch's 100 fingers in one array inside a p+ ring on vss and an n-well ring on vdd5, the four clamp diodes in a row above it, the tracker and replica side by side on shared rings below the switch's left end, the bias pfets, gate resistor and fall pfet at the lower left under the MIM capacitor, pad and cc on plates of metal3 and metal4 |
 | amacc_trigger | 3691.4 | R_lim and the ladder as one array of four rows of equal units with dummies at both ends, the three diodes upright and side by side in their own wells beside the tap tree, the tap tree in one row |
 | amacc_latch | 1440.3 | R_b as one row of 34 units with end dummies, Mpr and Mp0 between dummies in one well, Mn0 between dummies in a column, the two joins in a column of their own, and the snap diode, Mn2, the release switch and Mn1 in a row under the vss rail |
-| amacc_driver | 794.8 | the pfets in one n-well on vdd5 above a channel of signal tracks, the nfets below it |
+| amacc_driver | 1402.3 | the hold capacitor at the top, the monitor's long load and diode stacks in two banks below it, and the gate inverter and the ladder pull-down at their right ends |
 | amacc_ls_up | 348.6 | an nmos row and a pmos row in five columns, the 1.8 V inverter in its own n-well on vlogic |
 | amacc_ls_down | 47.7 | one inverter, the pfet's n-well on vlogic |
 | amacc | 24725 | 185.09 um by 133.585 um, the trigger on the left, the latch, driver and both level shifters in a band along the bottom, the pass switch above them, vss on a rail around three sides and vdd5 on metal4 across the middle |
