@@ -205,9 +205,10 @@ HELD_HIGH_V = 10.5
 def bench_release_held():
     _, code = production_trim()
     vdd = corner_vdd()
-    top = SURGE_START + 20e-6 + (HELD_HIGH_V - HELD_LOW_V) / RAMP_SLEW
+    sweep = (HELD_HIGH_V - HELD_LOW_V) / RAMP_SLEW
+    top = SURGE_START + 20e-6 + sweep
     points = [(0, 0), (SURGE_START, 0), (SURGE_START + 20e-6, HELD_LOW_V), (top, HELD_HIGH_V),
-              (top + (HELD_HIGH_V - HELD_LOW_V) / RAMP_SLEW, HELD_LOW_V)]
+              (top + sweep, HELD_LOW_V)]
     wave = run("release_held", deck(code, pwl_source(points), f".tran 0.1u {points[-1][0]:.9g} 0 0.2u", release=True),
                ["v(pad)", "v(xdut.gate)"])
     time, pad, gate = wave["time"], wave["v(pad)"], wave["v(xdut.gate)"]
